@@ -1,0 +1,65 @@
+# lubra-tiles
+
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+TCLSH := tclsh
+
+CASES := $(wildcard tests/cases/*.tcl)
+CELLS := $(basename $(notdir $(CASES)))
+SOURCES := $(wildcard tcl/*.tcl)
+SCHEMATICS := $(wildcard cells/*.sch cells/*.sym)
+
+# Configurations that make test signs off; the PVT one is for make characterise
+CONFIGS := signoff/primitives.toml
+
+LAYOUTS := $(CELLS:%=build/gds/%.gds)
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LEFS := $(CELLS:%=views/lef/%.lef)
+SYMBOLS := $(CELLS:%=views/symbols/%.sym)
+
+.PHONY: all cells views test unit configs clean
+.DELETE_ON_ERROR:
+
+all: cells views
+
+cells: $(LAYOUTS) $(NETLISTS)
+
+# Copy the small views that are committed
+views: $(LEFS) $(SYMBOLS)
+
+views/lef/%.lef: build/gds/%.gds
+	@mkdir -p $(@D)
+	cp build/lef/$*.lef $@
+
+views/symbols/%.sym: build/gds/%.gds
+	@mkdir -p $(@D)
+	cp build/symbols/$*.sym $@
+
+# Draw one case: mag, GDS, LEF, symbol and RC netlist
+build/gds/%.gds: tests/cases/%.tcl $(SOURCES)
+	@mkdir -p build/log
+	@echo "layout  $*"
+	@LUBRA_CASE=$< LUBRA_BUILD=build $(MAGIC) tcl/build_cell.tcl > build/log/$*.layout.log 2>&1 \
+		|| { grep -h "^lubra:" build/log/$*.layout.log; echo "see build/log/$*.layout.log"; exit 1; }
+
+# Export the schematic of one case
+build/netlist/%.spice: tests/cases/%.tcl $(SOURCES) $(SCHEMATICS)
+	@mkdir -p build/log
+	@echo "netlist $*"
+	@$(TCLSH) tcl/netlist_cell.tcl $< build > build/log/$*.netlist.log 2>&1 \
+		|| { grep -h "^lubra:" build/log/$*.netlist.log; echo "see build/log/$*.netlist.log"; exit 1; }
+
+unit:
+	$(TCLSH) tests/all.tcl
+
+configs:
+	@for config in $(CONFIGS); do echo "$$config"; done
+
+test: cells
+	$(TCLSH) tests/all.tcl
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,151 @@
+Design review
+=============
+
+The plan in the lubra-tiles architecture was checked before any design work began,
+by reviewers who had only the requirements and the plan, each looking for one kind
+of failure (normal operation, limits and mode changes, budgets). The table gives
+every finding with the change it caused and the test or run that covers it in the
+present state of the project. The figures come from the reviewers' own ngspice
+probes with the SG13G2 hv models. The probes behind R6 and R9 were run a second time
+before their fix was adopted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - R1
+     - A pump with drain switches at tt, 1.65 V and a 300 ps reset overlap leaves
+       -15 to -89 fC of offset charge per cycle (three probes). A +50 ps error then
+       gives -10 to -84 fC where +3.5 to +6.5 fC is needed. The first plan held
+       charge sharing to 0.3 fC with no mechanism that could achieve it.
+     - high
+     - Both currents are steered into a dump node that a unity-gain buffer holds at
+       Vout. A probe of this gave +0.15 fC at zero error and +5.18 and -4.85 fC at
+       +50 and -50 ps. Source switching is simulated beside steering before the
+       topology is frozen (the architecture, section The charge pump and PFD).
+     - Not built yet, because the charge pump, its schematic and its benches do not
+       exist. When built, the ``transfer`` bench prints ``q_zero_fc``, and a
+       schematic run at 5 process corners and at 3.0 and 3.6 V must keep
+       ``abs(Q(0))`` below 1 fC before layout starts.
+   * - R2
+     - Steering adds 100 uA (not 200). The PFD with its drivers draws about 100 uA
+       at ff, -40 C, 3.6 V, and two drivers alone measured 28 uA. The first budget
+       with steering added came to about 380 uA against the 350 uA limit.
+     - medium
+     - The replica is scaled 1:4 and the dump buffer takes 20 uA. The budget was
+       rebuilt at 295 uA with 100 uA for the PFD line.
+     - Not built yet. When built, ``supply_ua`` of the schematic at ff, -40 C,
+       3.6 V with steering in place.
+   * - R3
+     - With Vout near 0 V (a discharged filter, or ``ref`` stopped), the replica
+       down current falls to zero and the replica loop matches the up current to
+       it. A probe with -5 mV of offset gave 15 pA, so the PLL never starts.
+     - high
+     - The amplifier reference is clamped to the larger of Vout and about 0.45 V.
+       A new binding row ``startup_current`` asks for at least 50 uA of up current
+       from 0 to 0.4 V.
+     - Not built yet. When built, the ``static`` bench ramps ``out`` from 0 V and
+       prints ``iup_floor_ua``. Characterisation starts the loop from 0 V and after
+       ``ref`` has stopped for 2 us.
+   * - R4
+     - At vdd = 3.0 V and Vout = 2.9 V the up path is in triode, and each mV of
+       replica error turns into about 1 % of mismatch. With 60 dB of amplifier gain
+       the output swing alone costs 1.2 %.
+     - medium
+     - The amplifier must have at least 70 dB of gain down to a 0.3 V output, at
+       most 1 mV of offset (3 sigma) at a 2.9 V common mode, and input devices of
+       at least 100 um2 each.
+     - Not built yet. When built, ``static`` at 3.0 V, ss 125 C and ff -40 C prints
+       ``V(replica) - V(out)`` at 2.9 V, and a mismatch Monte Carlo follows.
+   * - R5
+     - Run as a DC sweep, ``static`` can settle with UP = 0 where UP should be held
+       on, because the PFD flip-flops have two DC solutions. The bench then reads
+       100 % mismatch.
+     - medium
+     - ``static`` is a transient. One ``ref`` (or ``fb``) edge sets the state, and
+       then ``out`` ramps slowly.
+     - Not built yet. When built, the bench prints the UP or DN level and fails
+       unless it sits at a rail.
+   * - R6
+     - The flat xschem export (``-f``) of a parametrised wrapper writes no
+       ``.subckt`` line, and with ``lvs_netlist`` set it leaves ``m=M`` in the
+       netlist.
+     - medium
+     - Export hierarchically with ``set top_is_subckt 1``. The second probe showed
+       that signoff's LVS evaluates hierarchical parameters. W=3u in the
+       subcircuit call against a 2 um layout device failed, and the message named
+       both sizes.
+     - The schematic export in ``tcl/schematic.tcl`` is always hierarchical with
+       ``set top_is_subckt 1`` and never uses ``-f``. It refuses a netlist without
+       its ``.subckt CELL`` line (``tests/schematic.test``). ``make test`` runs
+       ``signoff run signoff/primitives.toml``, which includes the LVS of every
+       case.
+   * - R7
+     - A ring rule of "closed and tied" is met trivially once the ring is removed.
+       A rule that every ring must enclose every device fails any cell with both
+       ring kinds. cap_cmim had no port to tie its ring to.
+     - medium
+     - The checker reads the case dict and requires the rings it asks for. Each
+       device must be enclosed by a ring of its own kind. Every primitive has a
+       ``body`` port.
+     - Not built yet, because the layout checker does not exist. When built,
+       ``make check-layout`` must fail on the ring-removed patch and pass a
+       ``ring none`` case and a cap_cmim case. Every primitive already has a
+       ``body`` port, and the mirror cases draw the ring that their dict asks for.
+   * - R8
+     - Inputs below the kit minimum (cap_cmim 1 um, rppd 0.35 um), per-finger
+       widths off the grid, and misspelt keys. Magic's generator clamps without
+       complaint, and a misspelt key falls back to its default in layout and
+       schematic alike, so LVS passes the wrong device.
+     - medium
+     - A minimum table per device, a 5 nm grid for the per-finger width, refusal
+       of unknown keys and of any gencell clamp message. Nothing is written when a
+       case is refused.
+     - ``lubra::validate`` applies the kit minimum table, the 5 nm per-finger grid
+       and the refusal of unknown keys (``tests/validate.test``). The Magic build
+       refuses each bad case in ``tests/cases/refused/`` with one line and writes no
+       file (``tests/build.test``). ``lubra::gencell`` treats any message that the
+       kit's generator writes to stderr as a refusal (``tests/gencell.test``).
+   * - R9
+     - The first CI time budget rested on a 17 s DC run of one device, while a
+       120-transistor transient proxy took 253 s per 100 ns.
+     - high
+     - The second probe traced the 253 s to ``tran 1p``, which forces a 1 ps step.
+       With ``tran 50p`` the proxy took 8.7 s and its charge moved by 0.6 %.
+       Benches use one transient per corner, the loop rows run at tt only
+       (locked), the PVT configuration never runs in CI, and the budget is rebuilt
+       from the first timed extracted run.
+     - Not built yet, because there is no extracted ``cp_pfd`` run to time. That
+       run will add each bench's time from report.json to this document, and
+       ``.ci/run`` prints the configurations it runs.
+   * - R10
+     - rppd cells exported from Magic fail DRC on CntB.h1 with ``bar 1``, and their
+       GDS has no EXTBlock (111/0).
+     - medium
+     - Draw with ``bar 0``. The build adds EXTBlock over every rppd body.
+     - Not built yet, because no rppd cell exists. When built,
+       ``signoff run signoff/primitives.toml`` on the first rppd case.
+   * - R11
+     - If ``make test`` ran every configuration, CI would run the 45-corner PVT
+       set.
+     - medium
+     - ``make test`` runs ``primitives`` and ``cp_pfd`` only.
+     - Today ``make test`` runs only ``signoff/primitives.toml``, because
+       ``signoff/cp_pfd.toml`` is not built yet. ``.ci/run`` prints the
+       configurations it runs. The PVT configuration belongs to
+       ``make characterise``, which does not exist yet.
+   * - R12
+     - The model check at +0.5 and -0.5 ns compares an ideal model with a netlist
+       whose offset charge is tens of fC, so it fails on a clean copy.
+     - medium
+     - No separate fix, because it follows from R1. Until the pump meets the
+       charge budget, this failure is a listed miss.
+     - Not built yet. The model check covers it once R1 is met.
+
+The review left the exact switch sizes, the amplifier topology and the PFD
+flip-flop style to the designers.

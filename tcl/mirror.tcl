@@ -1,0 +1,326 @@
+# Cascoded current mirror layout
+
+namespace eval lubra::mirror {
+    # Internal Magic units are 5 nm
+    variable track_width 60
+    variable track_pitch 120
+    variable margin 120
+    variable ring_width 72
+    variable contact_size 32
+    variable ring_metal 56
+    variable via_size 40
+
+    variable layers {
+        sg13_hv_nmos {diff hvndiff contact hvndiffc gate hvnmos tap hvpsd tapcontact hvpsc}
+        sg13_hv_pmos {diff hvpdiff contact hvpdiffc gate hvpmos tap hvnsd tapcontact hvnsc}
+    }
+}
+
+# Read rectangles per layer from a saved .mag file
+proc lubra::mirror::mag_rects {path} {
+    set in [open $path r]
+    set text [read $in]
+    close $in
+    set rects [dict create]
+    set layer ""
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>$} $line -> name]} {
+            set layer $name
+        } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
+            dict lappend rects $layer [list $x1 $y1 $x2 $y2]
+        }
+    }
+    return $rects
+}
+
+# Find contacts, gate contacts and extent of one unit device
+proc lubra::mirror::unit_geometry {path device} {
+    variable layers
+    set names [dict get $layers $device]
+    set rects [mag_rects $path]
+    foreach key {contact gate} {
+        if {![dict exists $rects [dict get $names $key]]} {
+            error "lubra: unit $path has no [dict get $names $key]"
+        }
+    }
+
+    # Bound the unit, wells excluded
+    set box {}
+    dict for {layer list} $rects {
+        if {$layer in {nwell pwell labels properties}} {
+            continue
+        }
+        foreach rect $list {
+            set box [union $box $rect]
+        }
+    }
+
+    set diff {}
+    foreach layer [list [dict get $names diff] [dict get $names contact] [dict get $names gate]] {
+        foreach rect [dict get $rects $layer] {
+            set diff [union $diff $rect]
+        }
+    }
+
+    set full {}
+    dict for {layer list} $rects {
+        if {$layer in {labels properties}} {
+            continue
+        }
+        foreach rect $list {
+            set full [union $full $rect]
+        }
+    }
+
+    set contacts [lsort -integer -index 0 [dict get $rects [dict get $names contact]]]
+    set gates [lsort -integer -index 0 [dict get $rects polycont]]
+    return [dict create box $box full $full diff $diff contacts $contacts gates $gates]
+}
+
+proc lubra::mirror::union {box rect} {
+    if {$box eq {}} {
+        return $rect
+    }
+    lassign $box a b c d
+    lassign $rect e f g h
+    return [list [expr {min($a, $e)}] [expr {min($b, $f)}] [expr {max($c, $g)}] [expr {max($d, $h)}]]
+}
+
+proc lubra::mirror::paint_rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# Nets of one unit: source, drain and gate
+proc lubra::mirror::unit_nets {kind letter} {
+    if {$letter eq "D"} {
+        return {body body body}
+    }
+    if {$kind eq "mirror"} {
+        return [expr {$letter eq "A" ? {body na iin} : {body nb iin}}]
+    }
+    return [expr {$letter eq "A" ? {na iin vcas} : {nb iout vcas}}]
+}
+
+# Draw the mirror into the edit cell
+proc lubra::mirror::draw {case unit geometry} {
+    variable track_width
+    variable track_pitch
+    variable margin
+    variable via_size
+
+    set rows [lubra::pattern::rows [dict get $case pattern]]
+    set dummies [dict get $case dummies]
+
+    # Build the row list, mirror rows first
+    set layout {}
+    foreach kind {mirror cascode} {
+        foreach row $rows {
+            set letters [concat [lrepeat $dummies D] $row [lrepeat $dummies D]]
+            lappend layout [list $kind $letters]
+        }
+    }
+
+    lassign [dict get $geometry box] ux1 uy1 ux2 uy2
+    lassign [dict get $geometry diff] dx1 dy1 dx2 dy2
+    lassign [dict get $geometry full] fx1 fy1 fx2 fy2
+    set contacts [dict get $geometry contacts]
+    set gates [dict get $geometry gates]
+    set pitch [expr {$dx2 - $dx1 + $margin}]
+    set straps {body na nb iin iout vcas}
+    set strap_pitch $track_pitch
+
+    # Place straps left of the units
+    set x0 0
+    set strap_x [dict create]
+    set index 0
+    foreach net [lrange $straps 1 end] {
+        dict set strap_x $net [expr {$x0 + $index * $strap_pitch}]
+        incr index
+    }
+    set first_unit [expr {$x0 + $index * $strap_pitch + $margin - $dx1}]
+    set columns [llength [lindex $layout 0 1]]
+    set last_x [expr {$first_unit + ($columns - 1) * $pitch}]
+    set right [expr {$last_x + $dx2 + $margin}]
+
+    set tracks [dict create]
+    set y 0
+    set placed {}
+    foreach entry $layout {
+        lassign $entry kind letters
+        set nets [expr {$kind eq "mirror" ? {body na nb} : {body na nb iin iout}}]
+
+        # Place source and drain tracks below the row
+        set track_y [dict create]
+        foreach net $nets {
+            dict set track_y $net $y
+            incr y $track_pitch
+        }
+        set top_track [expr {$y - $track_pitch + $track_width}]
+        set oy [expr {$top_track + $margin - [lindex $contacts 0 1]}]
+        set gate_y [expr {$oy + $uy2 + $margin}]
+
+        # Place units and their stubs
+        set extent [dict create]
+        set column 0
+        foreach letter $letters {
+            set ox [expr {$first_unit + $column * $pitch}]
+            box values [expr {$ox + $fx1}] [expr {$oy + $fy1}] [expr {$ox + $fx1}] [expr {$oy + $fy1}]
+            getcell $unit
+            lassign [unit_nets $kind $letter] source drain gate
+            set k 0
+            foreach contact $contacts {
+                lassign $contact cx1 cy1 cx2 cy2
+                set net [expr {$k % 2 == 0 ? $source : $drain}]
+                set cx [expr {$ox + ($cx1 + $cx2) / 2}]
+                set ty [dict get $track_y $net]
+                paint_rect metal2 [expr {$cx - $via_size / 2}] $ty [expr {$cx + $via_size / 2}] [expr {$oy + ($cy1 + $cy2) / 2}]
+                paint_rect via2 [expr {$cx - $via_size / 2}] [expr {$ty + 10}] [expr {$cx + $via_size / 2}] [expr {$ty + 10 + $via_size}]
+                extend extent $net $cx
+                incr k
+            }
+            if {$letter eq "D"} {
+                # Tie dummy gate to its outer contact
+                lassign [lindex $contacts 0] cx1 cy1 cx2 cy2
+                lassign [lindex $gates 0] gx1 gy1 gx2 gy2
+                set cx [expr {$ox + ($cx1 + $cx2) / 2}]
+                paint_rect metal1 [expr {$cx - 30}] [expr {$oy + $cy2}] [expr {$cx + 30}] [expr {$oy + ($gy1 + $gy2) / 2}]
+            } else {
+                foreach contact $gates {
+                    # Keep the gate via clear of the contact strips
+                    lassign $contact gx1 gy1 gx2 gy2
+                    set gx [expr {$ox + ($gx1 + $gx2) / 2}]
+                    set gc [expr {$oy + ($gy1 + $gy2) / 2}]
+                    set half [expr {max($via_size / 2, ($gx2 - $gx1) / 2 - 30)}]
+                    paint_rect metal1 [expr {$gx - $half}] [expr {$gc - 22}] [expr {$gx + $half}] [expr {$gc + 22}]
+                    paint_rect via1 [expr {$gx - $half}] [expr {$gc - 20}] [expr {$gx + $half}] [expr {$gc + 20}]
+                    paint_rect metal2 [expr {$gx - $half}] [expr {$gc - 20}] [expr {$gx + $half}] [expr {$gate_y + $track_width}]
+                    paint_rect via2 [expr {$gx - $via_size / 2}] [expr {$gate_y + 10}] [expr {$gx + $via_size / 2}] [expr {$gate_y + 10 + $via_size}]
+                    extend extent $gate $gx
+                }
+            }
+            incr column
+        }
+
+        # Draw tracks from their strap to their last stub
+        dict set track_y [expr {$kind eq "mirror" ? "iin" : "vcas"}] $gate_y
+        dict for {net ty} $track_y {
+            if {![dict exists $extent $net]} {
+                continue
+            }
+            if {$net eq "body"} {
+                set x1 [expr {-$margin - $track_width}]
+                set x2 [expr {$right + $track_width}]
+            } else {
+                set x1 [dict get $strap_x $net]
+                set x2 [expr {[lindex [dict get $extent $net] 1] + $via_size / 2 + 10}]
+            }
+            paint_rect metal3 $x1 $ty $x2 [expr {$ty + $track_width}]
+            dict lappend tracks $net $ty
+        }
+        set y [expr {$gate_y + $track_width + $margin}]
+    }
+
+    # Join tracks of each net with a strap, long enough for the metal2 area rule
+    foreach net [lrange $straps 1 end] {
+        set x [dict get $strap_x $net]
+        set levels [lsort -integer [dict get $tracks $net]]
+        set low [expr {[lindex $levels 0] - $track_width / 2}]
+        set high [expr {[lindex $levels end] + $track_width + $track_width / 2}]
+        paint_rect metal2 $x $low [expr {$x + $track_width}] $high
+        foreach ty $levels {
+            paint_rect via2 [expr {$x + 10}] [expr {$ty + 10}] [expr {$x + 10 + $via_size}] [expr {$ty + 10 + $via_size}]
+        }
+        box values $x [lindex $levels end] [expr {$x + $track_width}] [expr {[lindex $levels end] + $track_width}]
+        dict set ports $net [box values]
+    }
+
+    set body_levels [lsort -integer [dict get $tracks body]]
+    return [dict create left [expr {-$margin - $track_width}] right [expr {$right + $track_width}] \
+        bottom [expr {-$margin}] top [expr {$y}] body $body_levels ports $ports]
+}
+
+proc lubra::mirror::extend {varName net x} {
+    upvar 1 $varName extent
+    if {[dict exists $extent $net]} {
+        lassign [dict get $extent $net] low high
+        dict set extent $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        dict set extent $net [list $x $x]
+    }
+}
+
+# Draw body straps, the guard ring and the well around the units
+proc lubra::mirror::ring {case frame} {
+    variable layers
+    variable ring_width
+    variable contact_size
+    variable ring_metal
+    variable track_width
+    variable via_size
+
+    set names [dict get $layers [dict get $case device]]
+    set half [expr {$track_width / 2}]
+    set left [expr {[dict get $frame left] + $half}]
+    set right [expr {[dict get $frame right] - $half}]
+    set bottom [expr {[dict get $frame bottom] - $half}]
+    set top [expr {[dict get $frame top] + $half}]
+
+    set port [list [expr {$left - $half}] [expr {[lindex [dict get $frame body] 0]}] \
+        [expr {$left + $half}] [expr {[lindex [dict get $frame body] 0] + $track_width}]]
+
+    # Join body tracks to the straps on both sides
+    foreach x [list $left $right] {
+        paint_rect metal2 [expr {$x - $half}] [expr {$bottom - $half}] [expr {$x + $half}] [expr {$top + $half}]
+        foreach ty [dict get $frame body] {
+            paint_rect via2 [expr {$x - $via_size / 2}] [expr {$ty + 10}] [expr {$x + $via_size / 2}] [expr {$ty + 10 + $via_size}]
+        }
+    }
+
+    if {[dict get $case ring] eq "none"} {
+        return $port
+    }
+
+    # Draw four sides of tap, contact and metal
+    set sides [list \
+        [list $left $bottom $left $top] [list $right $bottom $right $top] \
+        [list $left $bottom $right $bottom] [list $left $top $right $top]]
+    foreach side $sides {
+        lassign $side x1 y1 x2 y2
+        foreach {layer width} [list [dict get $names tap] $ring_width metal1 $ring_metal] {
+            set h [expr {$width / 2}]
+            paint_rect $layer [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]
+        }
+        contacts $case [dict get $names tapcontact] $x1 $y1 $x2 $y2
+    }
+
+    # Stitch the body straps down to the ring
+    foreach x [list $left $right] {
+        paint_rect via1 [expr {$x - $via_size / 2}] [expr {$bottom}] [expr {$x + $via_size / 2}] [expr {$top}]
+    }
+
+    if {[dict get $case device] eq "sg13_hv_pmos"} {
+        # Well covers units and ring
+        set grow [expr {$ring_width / 2 + 124}]
+        paint_rect nwell [expr {$left - $grow}] [expr {$bottom - $grow}] [expr {$right + $grow}] [expr {$top + $grow}]
+    }
+    return $port
+}
+
+# Place tap contacts along one side, densest or at most tap_pitch apart
+proc lubra::mirror::contacts {case layer x1 y1 x2 y2} {
+    variable contact_size
+    set h [expr {$contact_size / 2}]
+    if {![dict exists $case tap_pitch]} {
+        paint_rect $layer [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]
+        return
+    }
+    set length [expr {max($x2 - $x1, $y2 - $y1)}]
+    set pitch [expr {int(floor([dict get $case tap_pitch] / 0.005 + 1e-6))}]
+    set count [expr {int(ceil(double($length) / $pitch))}]
+    for {set i 0} {$i <= $count} {incr i} {
+        set cx [expr {$x1 + ($x2 - $x1) * $i / $count}]
+        set cy [expr {$y1 + ($y2 - $y1) * $i / $count}]
+        paint_rect $layer [expr {$cx - $h}] [expr {$cy - $h}] [expr {$cx + $h}] [expr {$cy + $h}]
+    }
+}

@@ -1,0 +1,41 @@
+# Schematic netlist of one case
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+lappend auto_path [file join $root tcl]
+package require lubra
+
+proc run {case_path build} {
+    # Read and check the case
+    lassign [lubra::case::read $case_path] generator case
+    set case [lubra::validate $generator $case]
+    if {$generator ne "cascode_mirror"} {
+        error "lubra: generator $generator has no schematic yet"
+    }
+    set name [dict get $case name]
+    set rows [lubra::pattern::rows [dict get $case pattern]]
+    set count_a [lubra::pattern::count $rows A]
+    set count_b [lubra::pattern::count $rows B]
+    puts "netlist: $name ([dict get $case device], A $count_a, B $count_b)"
+
+    # Write the wrapper
+    set directory [file join $build xschem]
+    file mkdir $directory
+    set schematic [file join $directory $name.sch]
+    lubra::schematic::wrapper $schematic $name [dict get $case device] \
+        [dict get $case w] [dict get $case l] [dict get $case fingers] $count_a $count_b
+    puts "netlist: wrote $schematic"
+
+    # Export it
+    set netlist [file join $build netlist $name.spice]
+    lubra::schematic::export $schematic $netlist $name
+    puts "netlist: wrote $netlist"
+}
+
+if {$argc != 2} {
+    puts stderr "usage: tclsh tcl/netlist_cell.tcl CASE BUILD"
+    exit 2
+}
+if {[catch {run {*}$argv} message]} {
+    puts stderr $message
+    exit 1
+}

@@ -1,0 +1,67 @@
+# Layout build refusals
+
+package require tcltest
+namespace import ::tcltest::*
+configure -verbose {body pass skip error} {*}$argv
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set rc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+
+# Run the Magic build on one case into an empty folder
+proc build_case {case} {
+    global env here root rc
+    set out [file join [temporaryDirectory] build-[file rootname [file tail $case]]]
+    file delete -force $out
+    file mkdir $out
+    set saved [array get env]
+    set env(LUBRA_CASE) $case
+    set env(LUBRA_BUILD) $out
+    set code [catch {exec magic -dnull -noconsole -rcfile $rc [file join $root tcl build_cell.tcl] </dev/null 2>@1} output]
+    array unset env LUBRA_*
+    set lines [lsearch -all -inline [split $output \n] "lubra: *"]
+    set files [glob -nocomplain -directory $out -type f */* *]
+    file delete -force $out
+    return [list $code $lines $files]
+}
+
+set refusals {
+    unknown_key    {lubra: unknown key finger with value 2}
+    unknown_device {lubra: device nokit is not a known device}
+    below_minimum  {lubra: w 0.59 with fingers 2 gives 0.295 um per finger, below the sg13_hv_nmos minimum of 0.30 um}
+    off_grid       {lubra: w 10 with fingers 3 gives 3.33333 um per finger, off the 5 nm grid}
+    zero_fingers   {lubra: fingers 0 is not a positive integer}
+    zero_tap_pitch {lubra: tap_pitch 0 is not a positive number}
+    no_role        {lubra: pattern ABCA has letter C, which has no role in cascode_mirror (letters A, B)}
+    unequal_rows   {lubra: pattern ABBA/BAB has rows of unequal length}
+    missing_key    {lubra: missing key l, no value given}
+    gencell_clamp  {lubra: magic::gencell clamped sg13_hv_nmos: Warning: Fingers may need to be reduced to prevent tap distance violation}
+}
+
+# Each refusal is one line and leaves no file
+dict for {name message} $refusals {
+    test build-refused-$name "build refuses $name with one line and writes nothing" {
+        build_case [file join $here cases refused $name.tcl]
+    } [list 1 [list $message] {}]
+}
+
+test build-refused-missing-case {a missing case file is refused} {
+    lrange [build_case [file join $here cases refused no_such_case.tcl]] 0 0
+} 1
+
+# A good case writes every view
+test build-accepts-good-case {a good case writes mag, GDS, LEF, symbol and RC netlist} {
+    global root rc env
+    set out [file join [temporaryDirectory] build-good]
+    file delete -force $out
+    set env(LUBRA_CASE) [file join $here cases mirror_n_abba.tcl]
+    set env(LUBRA_BUILD) $out
+    set code [catch {exec magic -dnull -noconsole -rcfile $rc [file join $root tcl build_cell.tcl] </dev/null 2>@1} output]
+    array unset env LUBRA_*
+    set found [lmap view {mag/mirror_n_abba.mag gds/mirror_n_abba.gds lef/mirror_n_abba.lef rc/mirror_n_abba.spice symbols/mirror_n_abba.sym} {
+        file exists [file join $out $view]
+    }]
+    file delete -force $out
+    list $code $found
+} {0 {1 1 1 1 1}}
+
+cleanupTests

@@ -1,0 +1,8 @@
+cascode_mirror {
+    name     mirror_n_abba
+    device   sg13_hv_nmos
+    w        40
+    l        1
+    fingers  4
+    pattern  ABBA
+}

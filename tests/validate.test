@@ -1,0 +1,247 @@
+# Generator input check tests
+
+package require tcltest
+namespace import ::tcltest::*
+configure -verbose {body pass skip error} {*}$argv
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
+package require lubra
+
+set base {name mirror_n_abba device sg13_hv_nmos w 10 l 2 fingers 2 pattern ABBA}
+
+# Validate the base dict with some keys replaced
+proc check {args} {
+    lubra::validate cascode_mirror [dict merge $::base $args]
+}
+
+# Return the errorcode and message of a refusal, after checking its form
+proc refusal {generator parameters key args} {
+    if {![catch {lubra::validate $generator $parameters} message options]} {
+        return "accepted: $message"
+    }
+    if {[string first \n $message] >= 0} {
+        return "message has a newline: $message"
+    }
+    if {[string first $key $message] < 0} {
+        return "message does not name key $key: $message"
+    }
+    if {[llength $args] > 0 && [string first [lubra::Show [lindex $args 0]] $message] < 0} {
+        return "message does not name value [lindex $args 0]: $message"
+    }
+    list [dict get $options -errorcode] $message
+}
+
+# Accepted dicts
+test validate-1.1 {defaults are filled in, tap_pitch stays absent} {
+    check
+} {name mirror_n_abba device sg13_hv_nmos w 10 l 2 fingers 2 pattern ABBA dummies 1 ring ptap}
+test validate-1.2 {fingers defaults to 1} {
+    dict get [lubra::validate cascode_mirror [dict remove $base fingers]] fingers
+} 1
+test validate-1.3 {PMOS ring defaults to ntap} {
+    dict get [check device sg13_hv_pmos] ring
+} ntap
+test validate-1.4 {given values are kept} {
+    check dummies 0 ring none tap_pitch 0.5
+} {name mirror_n_abba device sg13_hv_nmos w 10 l 2 fingers 2 pattern ABBA dummies 0 ring none tap_pitch 0.5}
+test validate-1.5 {two-row pattern with unequal counts} {
+    dict get [check pattern ABBB/BBBA] pattern
+} ABBB/BBBA
+
+# Keys
+set cases {
+    2.1 {finger 2} finger 2 {lubra: unknown key finger with value 2}
+    2.2 {rings ptap} rings ptap {lubra: unknown key rings with value ptap}
+    2.3 {Name x} Name x {lubra: unknown key Name with value x}
+    2.4 {finger "a\nb"} finger "a\nb" {lubra: unknown key finger with value "a\nb"}
+}
+foreach {number change key value expected} $cases {
+    test validate-$number "refuse unknown key $key" {
+        refusal cascode_mirror [dict merge $base $change] $key $value
+    } [list {LUBRA REFUSED} $expected]
+}
+set number 0
+foreach key {name device w l pattern} {
+    test validate-2.1[incr number] "refuse missing key $key" {
+        refusal cascode_mirror [dict remove $base $key] $key
+    } [list {LUBRA REFUSED} "lubra: missing key $key, no value given"]
+}
+test validate-2.20 {refuse a key given twice} {
+    refusal cascode_mirror [concat $base {w 12}] w 12
+} {{LUBRA REFUSED} {lubra: key w is given twice, again with value 12}}
+test validate-2.21 {refuse a dict of odd length} {
+    refusal cascode_mirror {name a device} dict
+} {{LUBRA REFUSED} {lubra: dict "name a device" for cascode_mirror has odd length or is a broken list}}
+test validate-2.22 {refuse an unknown generator} {
+    refusal mirror $base generator mirror
+} {{LUBRA REFUSED} {lubra: generator mirror is not known}}
+
+# Name
+set cases {
+    3.1 1mirror {lubra: name 1mirror is not a letter followed by letters, digits or _}
+    3.2 mirror-n {lubra: name mirror-n is not a letter followed by letters, digits or _}
+    3.3 {} {lubra: name "" is not a letter followed by letters, digits or _}
+    3.4 "mirror\n" {lubra: name "mirror\n" is not a letter followed by letters, digits or _}
+    3.5 {mirror n} {lubra: name "mirror n" is not a letter followed by letters, digits or _}
+    3.6 _mirror {lubra: name _mirror is not a letter followed by letters, digits or _}
+}
+foreach {number value expected} $cases {
+    test validate-$number "refuse name [lubra::Show $value]" {
+        refusal cascode_mirror [dict merge $base [list name $value]] name $value
+    } [list {LUBRA REFUSED} $expected]
+}
+test validate-3.7 {accept a name with digits and _} {
+    dict get [check name M2_cascode_9] name
+} M2_cascode_9
+
+# Device
+set cases {
+    4.1 nokit {lubra: device nokit is not a known device}
+    4.2 cap_cmim {lubra: device cap_cmim is not taken by cascode_mirror, which takes sg13_hv_nmos or sg13_hv_pmos}
+    4.3 rppd {lubra: device rppd is not taken by cascode_mirror, which takes sg13_hv_nmos or sg13_hv_pmos}
+    4.4 sg13_lv_nmos {lubra: device sg13_lv_nmos is not a known device}
+}
+foreach {number value expected} $cases {
+    test validate-$number "refuse device $value" {
+        refusal cascode_mirror [dict merge $base [list device $value]] device $value
+    } [list {LUBRA REFUSED} $expected]
+}
+
+# Counts
+set cases {
+    5.1 fingers 0 {lubra: fingers 0 is not a positive integer}
+    5.2 fingers -1 {lubra: fingers -1 is not a positive integer}
+    5.3 fingers 1.5 {lubra: fingers 1.5 is not a positive integer}
+    5.4 fingers two {lubra: fingers two is not a positive integer}
+    5.5 fingers 010 {lubra: fingers 010 is not a positive integer}
+    5.6 fingers {} {lubra: fingers "" is not a positive integer}
+    5.7 dummies -1 {lubra: dummies -1 is not a non-negative integer}
+    5.8 dummies 0.5 {lubra: dummies 0.5 is not a non-negative integer}
+    5.9 dummies x {lubra: dummies x is not a non-negative integer}
+}
+foreach {number key value expected} $cases {
+    test validate-$number "refuse $key [lubra::Show $value]" {
+        refusal cascode_mirror [dict merge $base [list $key $value]] $key $value
+    } [list {LUBRA REFUSED} $expected]
+}
+test validate-5.10 {accept dummies 0 and fingers 1} {
+    dict get [check dummies 0 fingers 1 w 5] dummies
+} 0
+
+# Sizes
+set cases {
+    6.1 {w abc} w abc {lubra: w abc is not a number}
+    6.2 {l {}} l {} {lubra: l "" is not a number}
+    6.3 {w Inf} w Inf {lubra: w Inf is not a number}
+    6.4 {l NaN} l NaN {lubra: l NaN is not a number}
+    6.5 {w 0.295 fingers 1} w 0.295 {lubra: w 0.295 with fingers 1 gives 0.295 um per finger, below the sg13_hv_nmos minimum of 0.30 um}
+    6.6 {w 0.59 fingers 2} w 0.59 {lubra: w 0.59 with fingers 2 gives 0.295 um per finger, below the sg13_hv_nmos minimum of 0.30 um}
+    6.7 {device sg13_hv_pmos w 0.295 fingers 1} w 0.295 {lubra: w 0.295 with fingers 1 gives 0.295 um per finger, below the sg13_hv_pmos minimum of 0.30 um}
+    6.8 {l 0.445} l 0.445 {lubra: l 0.445 is below the sg13_hv_nmos minimum of 0.45 um}
+    6.9 {l 0.40} l 0.40 {lubra: l 0.40 is below the sg13_hv_nmos minimum of 0.45 um}
+    6.10 {device sg13_hv_pmos l 0.395} l 0.395 {lubra: l 0.395 is below the sg13_hv_pmos minimum of 0.40 um}
+    6.11 {w -1} w -1 {lubra: w -1 with fingers 2 gives -0.5 um per finger, below the sg13_hv_nmos minimum of 0.30 um}
+    6.12 {w 0.3025 fingers 1} w 0.3025 {lubra: w 0.3025 with fingers 1 gives 0.3025 um per finger, off the 5 nm grid}
+    6.13 {w 1.0 fingers 3} w 1.0 {lubra: w 1.0 with fingers 3 gives 0.333333 um per finger, off the 5 nm grid}
+    6.14 {w 0.605 fingers 2} w 0.605 {lubra: w 0.605 with fingers 2 gives 0.3025 um per finger, off the 5 nm grid}
+    6.15 {l 0.4525} l 0.4525 {lubra: l 0.4525 is off the 5 nm grid}
+    6.16 {l 0.4550001} l 0.4550001 {lubra: l 0.4550001 is off the 5 nm grid}
+}
+foreach {number change key value expected} $cases {
+    test validate-$number "refuse $change" {
+        refusal cascode_mirror [dict merge $base $change] $key $value
+    } [list {LUBRA REFUSED} $expected]
+}
+set cases {
+    6.20 {w 0.300 fingers 1}
+    6.21 {w 0.60 fingers 2}
+    6.22 {device sg13_hv_pmos w 0.30 fingers 1}
+    6.23 {l 0.45}
+    6.24 {device sg13_hv_pmos l 0.40}
+    6.25 {w 1.5 fingers 3}
+    6.26 {w 0.35 fingers 1}
+    6.27 {w 0.305 fingers 1 l 0.455}
+    6.28 {w 4.2 fingers 7 l 1.15}
+    6.29 {w 0.61 fingers 2}
+}
+foreach {number change} $cases {
+    test validate-$number "accept $change" {
+        dict get [check {*}$change] w
+    } [dict get [dict merge $base $change] w]
+}
+
+# Tap pitch
+set cases {
+    7.1 0 {lubra: tap_pitch 0 is not a positive number}
+    7.2 -1 {lubra: tap_pitch -1 is not a positive number}
+    7.3 dense {lubra: tap_pitch dense is not a positive number}
+    7.4 {} {lubra: tap_pitch "" is not a positive number}
+    7.5 0.335 {lubra: tap_pitch 0.335 is below the densest contact pitch of 0.34 um}
+}
+foreach {number value expected} $cases {
+    test validate-$number "refuse tap_pitch [lubra::Show $value]" {
+        refusal cascode_mirror [dict merge $base [list tap_pitch $value]] tap_pitch $value
+    } [list {LUBRA REFUSED} $expected]
+}
+test validate-7.6 {accept tap_pitch 0.34} {
+    dict get [check tap_pitch 0.34] tap_pitch
+} 0.34
+
+# Ring
+set cases {
+    8.1 {ring xtap} xtap {lubra: ring xtap is not one of ptap ntap none}
+    8.2 {ring PTAP} PTAP {lubra: ring PTAP is not one of ptap ntap none}
+    8.3 {ring ntap} ntap {lubra: ring ntap does not suit sg13_hv_nmos, which takes ptap or none}
+    8.4 {device sg13_hv_pmos ring ptap} ptap {lubra: ring ptap does not suit sg13_hv_pmos, which takes ntap or none}
+}
+foreach {number change value expected} $cases {
+    test validate-$number "refuse $change" {
+        refusal cascode_mirror [dict merge $base $change] ring $value
+    } [list {LUBRA REFUSED} $expected]
+}
+test validate-8.5 {accept the right ring or none for each device} {
+    lmap change {{ring ptap} {ring none} {device sg13_hv_pmos ring ntap} {device sg13_hv_pmos ring none}} {
+        dict get [check {*}$change] ring
+    }
+} {ptap none ntap none}
+
+# Pattern
+set cases {
+    9.1 ABCA {lubra: pattern ABCA has letter C, which has no role in cascode_mirror (letters A, B)}
+    9.2 ABBA/BAAD {lubra: pattern ABBA/BAAD has letter D, which has no role in cascode_mirror (letters A, B)}
+    9.3 AAAA {lubra: pattern AAAA has no B unit, which cascode_mirror needs}
+    9.4 BB/BB {lubra: pattern BB/BB has no A unit, which cascode_mirror needs}
+    9.5 ABBA/BAB {lubra: pattern ABBA/BAB has rows of unequal length}
+    9.6 AB/ABBA {lubra: pattern AB/ABBA has rows of unequal length}
+    9.7 {} {lubra: pattern "" is empty}
+    9.8 ABBA/ {lubra: pattern ABBA/ has an empty row}
+    9.9 /ABBA {lubra: pattern /ABBA has an empty row}
+    9.10 AB//BA {lubra: pattern AB//BA has an empty row}
+    9.11 abba {lubra: pattern abba has a character other than A to Z in row abba}
+    9.12 {AB BA} {lubra: pattern "AB BA" has a character other than A to Z in row "AB BA"}
+    9.13 A1BA {lubra: pattern A1BA has a character other than A to Z in row A1BA}
+    9.14 "AB\nBA" {lubra: pattern "AB\nBA" has a character other than A to Z in row "AB\nBA"}
+    9.15 ABBA, {lubra: pattern ABBA, has a character other than A to Z in row ABBA,}
+}
+foreach {number value expected} $cases {
+    test validate-$number "refuse pattern [lubra::Show $value]" {
+        refusal cascode_mirror [dict merge $base [list pattern $value]] pattern $value
+    } [list {LUBRA REFUSED} $expected]
+}
+
+# Purity
+test validate-10.1 {validate writes no file and opens no channel} -setup {
+    set directory [makeDirectory validate_pure]
+    set home [pwd]
+    cd $directory
+    set channels [lsort [file channels]]
+} -body {
+    check
+    catch {check finger 2}
+    catch {check w 0.1}
+    list [glob -nocomplain -directory $directory *] [expr {[lsort [file channels]] eq $channels}]
+} -cleanup {
+    cd $home
+    removeDirectory validate_pure
+} -result {{} 1}
+
+cleanupTests
