@@ -84,7 +84,10 @@ before their fix was adopted.
        ``set top_is_subckt 1`` and never uses ``-f``. It refuses a netlist without
        its ``.subckt CELL`` line (``tests/schematic.test``). ``make test`` runs
        ``signoff run signoff/primitives.toml``, which includes the LVS of every
-       case.
+       case. Note that netgen takes the values of a hierarchical call only when
+       the subcircuit's default parameters are quoted (``W='10'``), so the mirror
+       schematics under ``cells/`` quote them. A probe also showed that netgen does
+       not compare the finger count (``ng``) of two devices of equal total width.
    * - R7
      - A ring rule of "closed and tied" is met trivially once the ring is removed.
        A rule that every ring must enclose every device fails any cell with both
@@ -149,3 +152,31 @@ before their fix was adopted.
 
 The review left the exact switch sizes, the amplifier topology and the PFD
 flip-flop style to the designers.
+
+Second review
+-------------
+
+A second reading of the plan and the specification added the case below. Nothing
+was simulated for it, because the block does not exist yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - S1
+     - The 40 mismatch samples of ``mismatch_mc`` run only at tt, 3.3 V, where
+       the up path has about 400 mV and the amplifier offset hardly shows. At
+       vdd = 3.0 V and Vout = 2.9 V each mV of replica error gives about 1 % of
+       mismatch, so an amplifier with 6 mV of 3-sigma offset and 4 % from the other
+       devices stays inside +/-6 % at 3.3 V and reaches about 7.2 % at 3.0 V. No run
+       samples mismatch at 3.0 V.
+     - medium
+     - The 40 samples also run at ``ss_3v0_125`` and are held to the same +/-6 %,
+       at least in ``make characterise``.
+     - Not built yet. The pending row of ``mismatch_mc`` names both corners.
+

@@ -4,12 +4,16 @@
 set here [file dirname [file normalize [info script]]]
 set totals {Passed 0 Failed 0 Skipped 0}
 
+# Keep scratch files of the tests under build/
+set scratch [file join [file dirname $here] build tests]
+file mkdir $scratch
+
 # Run each test file in its own tclsh
 foreach path [lsort [glob -directory $here *.test]] {
     set name [file tail $path]
     puts "== $name"
     flush stdout
-    set channel [open |[list [info nameofexecutable] $path 2>@1] r]
+    set channel [open |[list [info nameofexecutable] $path -tmpdir $scratch 2>@1] r]
     set counts {}
     while {[gets $channel line] >= 0} {
         puts $line

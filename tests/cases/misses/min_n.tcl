@@ -1,0 +1,8 @@
+cascode_mirror {
+    name     min_n
+    device   sg13_hv_nmos
+    w        0.6
+    l        0.45
+    fingers  2
+    pattern  ABBA
+}

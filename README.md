@@ -76,6 +76,29 @@ and `MB`. For each case the build writes a one-instance wrapper and exports it
 hierarchically with the top level as a subcircuit. The flat export is not used, because
 it drops the `.subckt` line. A netlist without its `.subckt CELL` line is refused.
 
+## Mirror characterisation
+
+The testbench benches/mirror.sp biases every mirror case for 100 uA of output
+current (25 uA into `iin` of the 1:4 mirror), with `vcas` held 0.25 V above `iin` for
+NMOS and 0.25 V below it for PMOS, and prints two figures for each cell. The sign-off
+runs it at the five corners of the specification on the RC-extracted netlists.
+
+| Figure | Meaning | Limit |
+|---|---|---|
+| `ratio_error_pct` | abs(Iout / (N Iin) - 1) at 1.65 V on the output | 2 %, the charge pump's mismatch limit |
+| `sink_drift_pct` | largest change of an NMOS mirror's output current from its value at 1.65 V, output from 0.4 to 2.9 V | 5 %, the charge pump's down-flatness limit |
+
+## Known limitations
+
+The four cases in tests/cases (L of 1 um, fingers of 5 or 10 um) are DRC and LVS clean.
+The cases in tests/cases/misses are accepted by the generator but are not clean yet.
+Built in a scratch copy of the project and run through `signoff run
+signoff/primitives.toml --only drc,lvs`, they failed the kit's DRC deck: `min_n` and
+`min_p` (0.3 um fingers) on metal1 area and via1 enclosure around the source and
+drain vias, and `odd_n` (L of 0.5 um, 1 um fingers) on via1 enclosure. `odd_n` also
+has `ring none`, so it has no substrate tie of its own and fails the latch-up rule
+and LVS alone. Such a cell is meant to sit inside a ring of the block above it.
+
 ## Sign-off
 
 The project needs the `signoff` command on PATH. It is the project's sign-off: it runs
