@@ -127,18 +127,16 @@ proc lubra::mirror::draw {case unit geometry} {
     set contacts [dict get $geometry contacts]
     set gates [dict get $geometry gates]
     set pitch [expr {$dx2 - $dx1 + $margin}]
-    set straps {body na nb iin iout vcas}
-    set strap_pitch $track_pitch
+    set straps {na nb iin iout vcas}
 
     # Place straps left of the units
-    set x0 0
     set strap_x [dict create]
     set index 0
-    foreach net [lrange $straps 1 end] {
-        dict set strap_x $net [expr {$x0 + $index * $strap_pitch}]
+    foreach net $straps {
+        dict set strap_x $net [expr {$index * $track_pitch}]
         incr index
     }
-    set first_unit [expr {$x0 + $index * $strap_pitch + $margin - $dx1}]
+    set first_unit [expr {$index * $track_pitch + $margin - $dx1}]
     set columns [llength [lindex $layout 0 1]]
     set last_x [expr {$first_unit + ($columns - 1) * $pitch}]
     set right [expr {$last_x + $dx2 + $margin}]
@@ -222,7 +220,7 @@ proc lubra::mirror::draw {case unit geometry} {
     }
 
     # Join tracks of each net with a strap, long enough for the metal2 area rule
-    foreach net [lrange $straps 1 end] {
+    foreach net $straps {
         set x [dict get $strap_x $net]
         set levels [lsort -integer [dict get $tracks $net]]
         set low [expr {[lindex $levels 0] - $track_width / 2}]
