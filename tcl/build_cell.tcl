@@ -28,7 +28,7 @@ proc run_build {} {
     units internal
     box values 0 0 0 0
     set unit [lubra::gencell $device [list w [format %.3f $finger_width] l [dict get $case l] \
-        nf $fingers m 1 guard 0 topc 1 botc 0 full_metal 1 conn_gates 1 viagate 0]]
+        nf $fingers m 1 guard 0 topc 1 botc 0 full_metal 1 conn_gates 1 viasrc 0 viadrn 0 viagate 0]]
 
     # Read the unit's shapes from a scratch copy
     set scratch [file normalize [file join /tmp lubra-[pid]]]

@@ -155,7 +155,9 @@ proc lubra::mirror::draw {case unit geometry} {
             incr y $track_pitch
         }
         set top_track [expr {$y - $track_pitch + $track_width}]
-        set oy [expr {$top_track + $margin - [lindex $contacts 0 1]}]
+        # Land source and drain vias below the unit, clear of the gate poly
+        set pad [expr {$uy1 - $margin / 2 - $via_size}]
+        set oy [expr {$top_track + $margin - $pad + 10}]
         set gate_y [expr {$oy + $uy2 + $margin}]
 
         # Place units and their stubs
@@ -172,7 +174,10 @@ proc lubra::mirror::draw {case unit geometry} {
                 set net [expr {$k % 2 == 0 ? $source : $drain}]
                 set cx [expr {$ox + ($cx1 + $cx2) / 2}]
                 set ty [dict get $track_y $net]
-                paint_rect metal2 [expr {$cx - $via_size / 2}] $ty [expr {$cx + $via_size / 2}] [expr {$oy + ($cy1 + $cy2) / 2}]
+                set py [expr {$oy + $pad}]
+                paint_rect metal1 [expr {$cx - 30}] [expr {$py - 10}] [expr {$cx + 30}] [expr {$oy + ($cy1 + $cy2) / 2}]
+                paint_rect via1 [expr {$cx - $via_size / 2}] $py [expr {$cx + $via_size / 2}] [expr {$py + $via_size}]
+                paint_rect metal2 [expr {$cx - $via_size / 2}] $ty [expr {$cx + $via_size / 2}] [expr {$py + $via_size + 10}]
                 paint_rect via2 [expr {$cx - $via_size / 2}] [expr {$ty + 10}] [expr {$cx + $via_size / 2}] [expr {$ty + 10 + $via_size}]
                 extend extent $net $cx
                 incr k
@@ -190,9 +195,9 @@ proc lubra::mirror::draw {case unit geometry} {
                     set gx [expr {$ox + ($gx1 + $gx2) / 2}]
                     set gc [expr {$oy + ($gy1 + $gy2) / 2}]
                     set half [expr {max($via_size / 2, ($gx2 - $gx1) / 2 - 30)}]
-                    paint_rect metal1 [expr {$gx - $half}] [expr {$gc - 22}] [expr {$gx + $half}] [expr {$gc + 22}]
+                    paint_rect metal1 [expr {$gx - $half - 10}] [expr {$gc - 22}] [expr {$gx + $half + 10}] [expr {$gc + 22}]
                     paint_rect via1 [expr {$gx - $half}] [expr {$gc - 20}] [expr {$gx + $half}] [expr {$gc + 20}]
-                    paint_rect metal2 [expr {$gx - $half}] [expr {$gc - 20}] [expr {$gx + $half}] [expr {$gate_y + $track_width}]
+                    paint_rect metal2 [expr {$gx - $half}] [expr {$gc - 30}] [expr {$gx + $half}] [expr {$gate_y + $track_width}]
                     paint_rect via2 [expr {$gx - $via_size / 2}] [expr {$gate_y + 10}] [expr {$gx + $via_size / 2}] [expr {$gate_y + 10 + $via_size}]
                     extend extent $gate $gx
                 }

@@ -93,11 +93,11 @@ runs it at the five corners of the specification on the RC-extracted netlists.
 The four cases in tests/cases (L of 1 um, fingers of 5 or 10 um) are DRC and LVS clean.
 The cases in tests/cases/misses are accepted by the generator but are not clean yet.
 Built in a scratch copy of the project and run through `signoff run
-signoff/primitives.toml --only drc,lvs`, they failed the kit's DRC deck: `min_n` and
-`min_p` (0.3 um fingers) on metal1 area and via1 enclosure around the source and
-drain vias, and `odd_n` (L of 0.5 um, 1 um fingers) on via1 enclosure. `odd_n` also
-has `ring none`, so it has no substrate tie of its own and fails the latch-up rule
-and LVS alone. Such a cell is meant to sit inside a ring of the block above it.
+signoff/primitives.toml --only drc,lvs`, `min_n` (L of 0.45 um, 0.3 um fingers) and
+`min_p` (L of 0.4 um, 0.3 um fingers) fail the kit's metal1 spacing rule (M1.b) near
+their dummy and gate contacts. `odd_n` (L of 0.5 um, 1 um fingers) is drawn cleanly but
+has `ring none`, so it has no substrate tie of its own and fails the latch-up rule (LU.b)
+and LVS on its own. Such a cell is meant to sit inside a ring of the block above it.
 
 ## Sign-off
 
