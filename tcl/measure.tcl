@@ -1,0 +1,341 @@
+# Bench reductions
+
+namespace eval ::lubra::measure {
+    # Widen every Vout window by 1 uV, because a ramp sample at 2.9 V can be
+    # written as 2.8999999 and would otherwise drop the end point.
+    variable slack 1e-6
+}
+
+# Convert one decimal number or refuse
+proc ::lubra::measure::Number {what value} {
+    if {![regexp {^[-+]?(?:[0-9]+(?:\.[0-9]*)?|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} $value]} {
+        lubra::Refuse "$what [lubra::Show $value] is not a number"
+    }
+
+    # Read with scan, since expr takes a leading zero as octal
+    scan $value %g number
+    if {abs($number) > 1.7976931348623157e308} {
+        lubra::Refuse "$what [lubra::Show $value] is out of range"
+    }
+    return $number
+}
+
+# Convert a list of numbers or refuse
+proc ::lubra::measure::Numbers {what values {least 1}} {
+    if {![string is list $values]} {
+        lubra::Refuse "$what [lubra::Show $values] is not a list"
+    }
+    if {[llength $values] < $least} {
+        lubra::Refuse "$what has [llength $values] values, at least $least needed"
+    }
+    set numbers {}
+    set index 0
+    foreach value $values {
+        lappend numbers [Number "$what value [incr index]" $value]
+    }
+    return $numbers
+}
+
+# Require lists of equal length
+proc ::lubra::measure::SameLength {caller args} {
+    lassign $args firstName firstList
+    foreach {name values} $args {
+        if {[llength $values] != [llength $firstList]} {
+            lubra::Refuse "$caller $name has [llength $values] values and $firstName has [llength $firstList]"
+        }
+    }
+}
+
+# Require a positive number
+proc ::lubra::measure::Positive {what value} {
+    set number [Number $what $value]
+    if {$number <= 0} {
+        lubra::Refuse "$what [lubra::Show $value] is not above 0"
+    }
+    return $number
+}
+
+# List the indices of points inside a window
+proc ::lubra::measure::Window {caller name values low high} {
+    variable slack
+    set low [Number "$caller low" $low]
+    set high [Number "$caller high" $high]
+    set inside {}
+    set index 0
+    foreach value $values {
+        if {$value >= $low - $slack && $value <= $high + $slack} {
+            lappend inside $index
+        }
+        incr index
+    }
+    if {[llength $inside] == 0} {
+        lubra::Refuse "$caller has no $name point from $low to $high"
+    }
+    return $inside
+}
+
+# Require strictly increasing values
+proc ::lubra::measure::Increasing {caller name values} {
+    set previous {}
+    set index 0
+    foreach value $values {
+        incr index
+        if {$previous ne {} && $value <= $previous} {
+            lubra::Refuse "$caller $name is not increasing at value $index ($value after $previous)"
+        }
+        set previous $value
+    }
+}
+
+# Interpolate linearly inside increasing x values
+proc ::lubra::measure::Interpolate {xs ys x} {
+    set last [expr {[llength $xs] - 1}]
+    for {set index 0} {$index < $last} {incr index} {
+        set x1 [lindex $xs [expr {$index + 1}]]
+        if {$x <= $x1} {
+            break
+        }
+    }
+    set x0 [lindex $xs $index]
+    set x1 [lindex $xs [expr {$index + 1}]]
+    set y0 [lindex $ys $index]
+    set y1 [lindex $ys [expr {$index + 1}]]
+    if {$x == $x0} {
+        return $y0
+    }
+    if {$x == $x1} {
+        return $y1
+    }
+    expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}
+}
+
+proc ::lubra::measure::read_table {path} {
+    set shown [lubra::Show $path]
+    set text [string trimright [lubra::ReadFile $path table] " \t\r\n"]
+    if {$text eq ""} {
+        lubra::Refuse "table $shown is empty"
+    }
+
+    # Collect rows of numbers with one column count
+    set rows {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {$number == 1} {
+            set width [llength $fields]
+        } elseif {[llength $fields] != $width} {
+            lubra::Refuse "table $shown line $number has [llength $fields] columns and line 1 has $width"
+        }
+        set row {}
+        set column 0
+        foreach field $fields {
+            lappend row [Number "table $shown line $number column [incr column] value" $field]
+        }
+        lappend rows $row
+    }
+
+    # Turn rows into columns
+    set columns {}
+    for {set column 0} {$column < $width} {incr column} {
+        lappend columns [lmap row $rows {lindex $row $column}]
+    }
+    return $columns
+}
+
+# Sample a curve at the given x values
+proc ::lubra::measure::resample {xs ys grid} {
+    set xs [Numbers "resample x" $xs 2]
+    set ys [Numbers "resample y" $ys]
+    set grid [Numbers "resample grid" $grid]
+    SameLength resample x $xs y $ys
+    Increasing resample x $xs
+    set low [lindex $xs 0]
+    set high [lindex $xs end]
+    lmap x $grid {
+        if {$x < $low || $x > $high} {
+            lubra::Refuse "resample point $x is outside x from $low to $high"
+        }
+        Interpolate $xs $ys $x
+    }
+}
+
+proc ::lubra::measure::mismatch {vout iup idn icp {low 0.4} {high 2.9}} {
+    set vout [Numbers "mismatch vout" $vout]
+    set iup [Numbers "mismatch iup" $iup]
+    set idn [Numbers "mismatch idn" $idn]
+    SameLength mismatch vout $vout iup $iup idn $idn
+    set icp [Positive "mismatch icp" $icp]
+
+    # Keep the first point of largest magnitude with its sign
+    set worst {}
+    foreach index [Window mismatch vout $vout $low $high] {
+        set error [expr {([lindex $iup $index] - [lindex $idn $index]) / $icp * 100.0}]
+        if {$worst eq {} || abs($error) > abs($worst)} {
+            set worst $error
+        }
+    }
+    dict create mismatch_pct [expr {abs($worst)}] signed_pct $worst
+}
+
+proc ::lubra::measure::drift {vout current {centre 1.65} {low 0.4} {high 2.9}} {
+    set vout [Numbers "drift vout" $vout 2]
+    set current [Numbers "drift current" $current]
+    SameLength drift vout $vout current $current
+    Increasing drift vout $vout
+    set centre [Number "drift centre" $centre]
+
+    # Interpolate the current at the centre
+    if {$centre < [lindex $vout 0] || $centre > [lindex $vout end]} {
+        lubra::Refuse "drift centre $centre is outside the swept vout from [lindex $vout 0] to [lindex $vout end]"
+    }
+    set reference [Interpolate $vout $current $centre]
+    if {$reference == 0} {
+        lubra::Refuse "drift current at centre $centre is 0"
+    }
+
+    # Take the largest change from the centre value
+    set worst 0.0
+    foreach index [Window drift vout $vout $low $high] {
+        set change [expr {abs([lindex $current $index] - $reference) / abs($reference) * 100.0}]
+        if {$change > $worst} {
+            set worst $change
+        }
+    }
+    return $worst
+}
+
+proc ::lubra::measure::floor {vout current {low 0} {high 0.4}} {
+    set vout [Numbers "floor vout" $vout]
+    set current [Numbers "floor current" $current]
+    SameLength floor vout $vout current $current
+
+    set least {}
+    foreach index [Window floor vout $vout $low $high] {
+        set value [lindex $current $index]
+        if {$least eq {} || $value < $least} {
+            set least $value
+        }
+    }
+    return $least
+}
+
+proc ::lubra::measure::inl {phase charge icp_ua {span_ns 2.0}} {
+    set phase [Numbers "inl phase" $phase 3]
+    set charge [Numbers "inl charge" $charge 3]
+    SameLength inl phase $phase charge $charge
+    set icp_ua [Positive "inl icp_ua" $icp_ua]
+    set span_ns [Positive "inl span_ns" $span_ns]
+
+    if {[llength [lsort -real -unique $phase]] == 1} {
+        lubra::Refuse "inl phase has no spread, every value is [lindex $phase 0]"
+    }
+
+    # Fit the least-squares line
+    set count [llength $phase]
+    set meanPhase [expr {[tcl::mathop::+ {*}$phase] / $count}]
+    set meanCharge [expr {[tcl::mathop::+ {*}$charge] / $count}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $phase y $charge {
+        set sxx [expr {$sxx + ($x - $meanPhase) ** 2}]
+        set sxy [expr {$sxy + ($x - $meanPhase) * ($y - $meanCharge)}]
+    }
+    set slope [expr {$sxy / $sxx}]
+
+    # Take the largest residual, in fC against uA times ns
+    set worst 0.0
+    foreach x $phase y $charge {
+        set residual [expr {abs($y - $meanCharge - $slope * ($x - $meanPhase))}]
+        if {$residual > $worst} {
+            set worst $residual
+        }
+    }
+    expr {$worst / ($icp_ua * $span_ns) * 100.0}
+}
+
+# Integrate by trapezoids with interpolated window ends
+proc ::lubra::measure::Integrate {caller name time current t0 t1} {
+    set time [Numbers "$caller time" $time 2]
+    set current [Numbers "$caller $name" $current]
+    SameLength $caller time $time $name $current
+    Increasing $caller time $time
+    set t0 [Number "$caller t0" $t0]
+    set t1 [Number "$caller t1" $t1]
+    if {$t0 >= $t1} {
+        lubra::Refuse "$caller t0 $t0 is not before t1 $t1"
+    }
+    if {$t0 < [lindex $time 0] || $t1 > [lindex $time end]} {
+        lubra::Refuse "$caller window $t0 to $t1 is not inside time from [lindex $time 0] to [lindex $time end]"
+    }
+
+    # Gather the window ends and the samples between them
+    set xs [list $t0]
+    set ys [list [Interpolate $time $current $t0]]
+    foreach x $time y $current {
+        if {$x > $t0 && $x < $t1} {
+            lappend xs $x
+            lappend ys $y
+        }
+    }
+    lappend xs $t1
+    lappend ys [Interpolate $time $current $t1]
+
+    # Sum the trapezoids
+    set total 0.0
+    for {set index 1} {$index < [llength $xs]} {incr index} {
+        set previous [expr {$index - 1}]
+        set total [expr {$total + ([lindex $xs $index] - [lindex $xs $previous])
+            * ([lindex $ys $index] + [lindex $ys $previous]) / 2.0}]
+    }
+    return $total
+}
+
+proc ::lubra::measure::charge {time current t0 t1} {
+    Integrate charge current $time $current $t0 $t1
+}
+
+proc ::lubra::measure::dead_zone {q_lead_fc q_lag_fc icp_ua {step_ps 50}} {
+    set q_lead_fc [Number "dead_zone q_lead_fc" $q_lead_fc]
+    set q_lag_fc [Number "dead_zone q_lag_fc" $q_lag_fc]
+    set icp_ua [Positive "dead_zone icp_ua" $icp_ua]
+    set step_ps [Positive "dead_zone step_ps" $step_ps]
+
+    # Scale uA times ps to fC
+    set ideal [expr {$icp_ua * $step_ps * 1e-3}]
+    dict create dz_lead_ratio [expr {$q_lead_fc / $ideal}] dz_lag_ratio [expr {$q_lag_fc / -$ideal}]
+}
+
+proc ::lubra::measure::supply {time isupply iout iref_ua t0 t1} {
+    set iref_ua [Number "supply iref_ua" $iref_ua]
+    if {$iref_ua < 0} {
+        lubra::Refuse "supply iref_ua $iref_ua is below 0"
+    }
+
+    # Average both currents over the window
+    set drawn [Integrate supply isupply $time $isupply $t0 $t1]
+    set delivered [Integrate supply iout $time $iout $t0 $t1]
+    expr {($drawn - $delivered) / ($t1 - $t0) * 1e6 + $iref_ua}
+}
+
+proc ::lubra::measure::print {figures} {
+    if {![string is list $figures] || [llength $figures] % 2} {
+        lubra::Refuse "print figures [lubra::Show $figures] is a broken list or has odd length"
+    }
+    if {[llength $figures] == 0} {
+        lubra::Refuse "print has no figures"
+    }
+    if {[dict size $figures] * 2 != [llength $figures]} {
+        lubra::Refuse "print figures [lubra::Show $figures] name a figure twice"
+    }
+
+    # Check every line before printing any
+    set lines {}
+    dict for {name value} $figures {
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+            lubra::Refuse "print figure name [lubra::Show $name] is not a letter followed by letters, digits or _"
+        }
+        lappend lines "$name = [format %.8g [Number "print figure $name" $value]]"
+    }
+    puts [join $lines \n]
+}

@@ -1,0 +1,420 @@
+# Bench reduction tests
+
+package require tcltest
+namespace import ::tcltest::*
+configure -verbose {body pass skip error} {*}$argv
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join $here .. tcl]
+package require lubra
+
+set cases [file join $here cases measure]
+namespace path ::lubra::measure
+
+# Run a script and return its refusal with the case folder shown as CASES
+proc refusal {script} {
+    if {![catch {uplevel 1 $script} message options]} {
+        return "accepted: $message"
+    }
+    if {[string first \n $message] >= 0} {
+        return "message has a newline: $message"
+    }
+    if {![string match "lubra: *" $message]} {
+        return "message does not start with lubra: $message"
+    }
+    list [dict get $options -errorcode] [string map [list $::cases CASES] $message]
+}
+
+# Round every number of a dict or list
+proc rounded {values {digits 4}} {
+    lmap value $values {
+        if {[string is double -strict $value]} {
+            format %.${digits}f $value
+        } else {
+            set value
+        }
+    }
+}
+
+# Make a Vout sweep from 0.4 to 2.9 V in 50 mV steps
+proc sweep {{from 0.4} {to 2.9} {step 0.05}} {
+    set count [expr {round(($to - $from) / $step)}]
+    set values {}
+    for {set index 0} {$index <= $count} {incr index} {
+        lappend values [expr {$from + $index * $step}]
+    }
+    return $values
+}
+
+# Make a list of one value with some points replaced
+proc flat {count value args} {
+    set values [lrepeat $count $value]
+    foreach {index other} $args {
+        lset values $index $other
+    }
+    return $values
+}
+
+set vout [sweep]
+set points [llength $vout]
+
+# Table reader
+test measure-1.1 {read an ngspice wrdata file of one vector} {
+    set columns [read_table [file join $cases pulse.txt]]
+    list [llength $columns] [llength [lindex $columns 0]] [format %g [lindex $columns 0 end]] [format %g [lindex $columns 1 60]]
+} {2 120 5e-09 0.0001}
+test measure-1.2 {read four columns of two vectors} {
+    set columns [read_table [file join $cases static.txt]]
+    list [llength $columns] [lindex $columns 0] [format %g [lindex $columns 1 0]] [format %g [lindex $columns 3 end]]
+} {4 {0.4 0.9 1.4 1.9 2.4 2.9} 9.79e-05 0.0001}
+test measure-1.3 {refuse a missing file} {
+    refusal {read_table [file join $cases absent.txt]}
+} {{LUBRA REFUSED} {lubra: table CASES/absent.txt cannot be read: no such file or directory}}
+test measure-1.4 {refuse an empty file} {
+    refusal {read_table [file join $cases empty.txt]}
+} {{LUBRA REFUSED} {lubra: table CASES/empty.txt is empty}}
+test measure-1.5 {refuse a file of blank lines} {
+    refusal {read_table [file join $cases blank.txt]}
+} {{LUBRA REFUSED} {lubra: table CASES/blank.txt is empty}}
+test measure-1.6 {refuse a garbled number} {
+    refusal {read_table [file join $cases garbled.txt]}
+} {{LUBRA REFUSED} {lubra: table CASES/garbled.txt line 3 column 2 value 1.0000000Oe-04 is not a number}}
+test measure-1.7 {refuse a NaN} {
+    refusal {read_table [file join $cases nan.txt]}
+} {{LUBRA REFUSED} {lubra: table CASES/nan.txt line 4 column 2 value nan is not a number}}
+test measure-1.8 {refuse a line with a missing value} {
+    refusal {read_table [file join $cases short.txt]}
+} {{LUBRA REFUSED} {lubra: table CASES/short.txt line 5 has 3 columns and line 1 has 4}}
+test measure-1.9 {refuse a blank line between rows} {
+    refusal {read_table [file join $cases gap.txt]}
+} {{LUBRA REFUSED} {lubra: table CASES/gap.txt line 4 has 0 columns and line 1 has 4}}
+
+# Mismatch
+set idn [flat $points 100.0]
+test measure-2.1 {mismatch just past 2 %} {
+    rounded [mismatch $vout [flat $points 100.0 20 102.1] $idn 100]
+} {mismatch_pct 2.1000 signed_pct 2.1000}
+test measure-2.2 {mismatch just inside 2 %} {
+    rounded [mismatch $vout [flat $points 100.0 20 101.9] $idn 100]
+} {mismatch_pct 1.9000 signed_pct 1.9000}
+test measure-2.3 {worst point first} {
+    rounded [mismatch $vout [flat $points 100.0 0 102.1 25 101.0 50 100.5] $idn 100]
+} {mismatch_pct 2.1000 signed_pct 2.1000}
+test measure-2.4 {worst point last} {
+    rounded [mismatch $vout [flat $points 100.0 0 100.5 25 101.0 50 102.1] $idn 100]
+} {mismatch_pct 2.1000 signed_pct 2.1000}
+test measure-2.5 {Iup above Idn keeps a positive sign beside a smaller negative error} {
+    rounded [mismatch $vout [flat $points 100.0 5 102.1 40 98.1] $idn 100]
+} {mismatch_pct 2.1000 signed_pct 2.1000}
+test measure-2.6 {Idn above Iup gives a negative sign beside a smaller positive error} {
+    rounded [mismatch $vout [flat $points 100.0 5 101.9 40 97.9] $idn 100]
+} {mismatch_pct 2.1000 signed_pct -2.1000}
+test measure-2.7 {Idn above Iup when Iup is the flat one} {
+    rounded [mismatch $vout $idn [flat $points 100.0 49 102.1] 100]
+} {mismatch_pct 2.1000 signed_pct -2.1000}
+test measure-2.8 {points outside 0.4 to 2.9 V are ignored} {
+    set wide [concat 0.2 $vout 3.1]
+    set up [concat 80.0 [flat $points 100.0 10 101.0] 120.0]
+    rounded [mismatch $wide $up [flat [llength $wide] 100.0] 100]
+} {mismatch_pct 1.0000 signed_pct 1.0000}
+test measure-2.9 {an end sample written just under 2.9 V still counts} {
+    rounded [mismatch {1.65 2.8999999} {100.0 102.1} {100.0 100.0} 100]
+} {mismatch_pct 2.1000 signed_pct 2.1000}
+test measure-2.10 {a narrower window given by the caller} {
+    rounded [mismatch $vout [flat $points 100.0 0 105.0 30 101.0] $idn 100 1.0 2.0]
+} {mismatch_pct 1.0000 signed_pct 1.0000}
+test measure-2.11 {mismatch from a wrdata file in amperes} {
+    lassign [read_table [file join $cases static.txt]] sweptUp up sweptDown down
+    rounded [mismatch $sweptUp $up $down 1e-4]
+} {mismatch_pct 2.1000 signed_pct -2.1000}
+test measure-2.12 {refuse a missing down current} {
+    refusal {mismatch $vout $idn [lrange $idn 1 end] 100}
+} [list {LUBRA REFUSED} "lubra: mismatch idn has [expr {$points - 1}] values and vout has $points"]
+test measure-2.13 {refuse a NaN current} {
+    refusal {mismatch $vout [flat $points 100.0 7 NaN] $idn 100}
+} {{LUBRA REFUSED} {lubra: mismatch iup value 8 NaN is not a number}}
+test measure-2.14 {refuse a garbled current} {
+    refusal {mismatch $vout [flat $points 100.0 7 1.0.0] $idn 100}
+} {{LUBRA REFUSED} {lubra: mismatch iup value 8 1.0.0 is not a number}}
+test measure-2.15 {refuse an empty value} {
+    refusal {mismatch $vout [flat $points 100.0 7 {}] $idn 100}
+} {{LUBRA REFUSED} {lubra: mismatch iup value 8 "" is not a number}}
+test measure-2.16 {refuse a sweep with no point in range} {
+    refusal {mismatch {0.1 0.2 3.0} {100 100 100} {100 100 100} 100}
+} {{LUBRA REFUSED} {lubra: mismatch has no vout point from 0.4 to 2.9}}
+test measure-2.17 {refuse Icp of 0} {
+    refusal {mismatch $vout $idn $idn 0}
+} {{LUBRA REFUSED} {lubra: mismatch icp 0 is not above 0}}
+test measure-2.18 {refuse a negative Icp} {
+    refusal {mismatch $vout $idn $idn -100}
+} {{LUBRA REFUSED} {lubra: mismatch icp -100 is not above 0}}
+test measure-2.19 {refuse empty lists} {
+    refusal {mismatch {} {} {} 100}
+} {{LUBRA REFUSED} {lubra: mismatch vout has 0 values, at least 1 needed}}
+test measure-2.20 {refuse a broken list} {
+    set broken "\{0.4 1"
+    refusal {mismatch $broken {100 100} {100 100} 100}
+} [list {LUBRA REFUSED} "lubra: mismatch vout \"\{0.4 1\" is not a list"]
+
+# Drift from the 1.65 V value
+proc linear {slope} {
+    lmap voltage $::vout {expr {100.0 + $slope * ($voltage - 1.65)}}
+}
+test measure-3.1 {drift just past 5 % at both ends} {
+    rounded [drift $vout [linear 4.08]]
+} 5.1000
+test measure-3.2 {drift just inside 5 % at both ends} {
+    rounded [drift $vout [linear 3.92]]
+} 4.9000
+test measure-3.3 {largest change first} {
+    rounded [drift $vout [flat $points 100.0 0 94.9 50 97.0]]
+} 5.1000
+test measure-3.4 {largest change last} {
+    rounded [drift $vout [flat $points 100.0 0 97.0 50 105.1]]
+} 5.1000
+test measure-3.5 {centre value interpolated between two samples} {
+    rounded [drift {0.4 1.6 1.7 2.9} {100.0 100.0 110.0 110.0}]
+} [format %.4f [expr {5.0 / 105.0 * 100}]]
+test measure-3.6 {a negative current is measured by magnitude} {
+    rounded [drift $vout [flat $points -100.0 3 -105.1]]
+} 5.1000
+test measure-3.7 {points outside the window are ignored} {
+    rounded [drift [concat 0.0 $vout] [concat 10.0 [flat $points 100.0 12 102.0]]]
+} 2.0000
+test measure-3.8 {refuse a centre outside the sweep} {
+    refusal {drift {0.4 1.0 1.6} {100 100 100}}
+} {{LUBRA REFUSED} {lubra: drift centre 1.65 is outside the swept vout from 0.4 to 1.6}}
+test measure-3.9 {refuse a current of 0 at the centre sample} {
+    refusal {drift {0.4 1.65 2.9} {100.0 0.0 100.0}}
+} {{LUBRA REFUSED} {lubra: drift current at centre 1.65 is 0}}
+test measure-3.15 {refuse a current of 0 interpolated at the centre} {
+    refusal {drift {1.0 3.0} {1.0 -1.0} 2.0 1.0 3.0}
+} {{LUBRA REFUSED} {lubra: drift current at centre 2.0 is 0}}
+test measure-3.10 {refuse a sweep that turns back} {
+    refusal {drift {0.4 1.0 0.9 2.9} {100 100 100 100}}
+} {{LUBRA REFUSED} {lubra: drift vout is not increasing at value 3 (0.9 after 1.0)}}
+test measure-3.11 {refuse a missing current} {
+    refusal {drift {0.4 1.65 2.9} {100 100}}
+} {{LUBRA REFUSED} {lubra: drift current has 2 values and vout has 3}}
+test measure-3.12 {refuse a NaN current} {
+    refusal {drift {0.4 1.65 2.9} {100 nan 100}}
+} {{LUBRA REFUSED} {lubra: drift current value 2 nan is not a number}}
+test measure-3.13 {refuse a garbled voltage} {
+    refusal {drift {0.4 1.65V 2.9} {100 100 100}}
+} {{LUBRA REFUSED} {lubra: drift vout value 2 1.65V is not a number}}
+test measure-3.14 {refuse one point} {
+    refusal {drift 1.65 100}
+} {{LUBRA REFUSED} {lubra: drift vout has 1 values, at least 2 needed}}
+
+# Up current floor near 0 V
+set low [sweep 0.0 0.4]
+set lowPoints [llength $low]
+test measure-4.1 {floor just under 50 uA} {
+    rounded [floor $low [flat $lowPoints 80.0 3 49.0]]
+} 49.0000
+test measure-4.2 {floor just over 50 uA} {
+    rounded [floor $low [flat $lowPoints 80.0 3 51.0]]
+} 51.0000
+test measure-4.3 {least current first} {
+    rounded [floor $low [flat $lowPoints 80.0 0 49.0 8 60.0]]
+} 49.0000
+test measure-4.4 {least current last} {
+    rounded [floor $low [flat $lowPoints 80.0 0 60.0 8 49.0]]
+} 49.0000
+test measure-4.5 {points above 0.4 V are ignored} {
+    rounded [floor [concat $low 0.5 1.0] [concat [flat $lowPoints 80.0] 10.0 5.0]]
+} 80.0000
+test measure-4.6 {refuse a sweep with no point below 0.4 V} {
+    refusal {floor {0.5 1.0} {80 80}}
+} {{LUBRA REFUSED} {lubra: floor has no vout point from 0.0 to 0.4}}
+test measure-4.7 {refuse a missing current} {
+    refusal {floor {0.0 0.2 0.4} {80 80}}
+} {{LUBRA REFUSED} {lubra: floor current has 2 values and vout has 3}}
+test measure-4.8 {refuse a NaN current} {
+    refusal {floor {0.0 0.2 0.4} {80 -nan 80}}
+} {{LUBRA REFUSED} {lubra: floor current value 2 -nan is not a number}}
+test measure-4.9 {refuse a garbled current} {
+    refusal {floor {0.0 0.2 0.4} {80 8O 80}}
+} {{LUBRA REFUSED} {lubra: floor current value 2 8O is not a number}}
+
+# Phase-to-charge INL
+set phase [sweep -2.0 2.0 0.25]
+proc parabola {phases curve} {
+    lmap x $phases {expr {100.0 * $x + $curve * $x * $x}}
+}
+test measure-5.1 {INL of points on a line is 0} {
+    rounded [inl $phase [lmap x $phase {expr {100.0 * $x + 3.0}}] 100] 9
+} 0.000000000
+test measure-5.2 {INL of a parabola worked by hand} {
+    # Five points of 100 x + 1.5 x^2 leave residuals of 3, -1.5 and -3 fC
+    rounded [inl {-2 -1 0 1 2} [parabola {-2 -1 0 1 2} 1.5] 100]
+} 1.5000
+test measure-5.3 {INL just past 3 %} {
+    # Over 17 points the largest residual of a x^2 is 2.5 a at the ends
+    rounded [inl $phase [parabola $phase 2.48] 100]
+} 3.1000
+test measure-5.4 {INL just inside 3 %} {
+    rounded [inl $phase [parabola $phase 2.32] 100]
+} 2.9000
+test measure-5.5 {outlier at the first point} {
+    rounded [inl {-2 -1 0 1 2} {-190.0 -100.0 0.0 100.0 200.0} 100]
+} 2.0000
+test measure-5.6 {outlier at the last point} {
+    rounded [inl {-2 -1 0 1 2} {-200.0 -100.0 0.0 100.0 210.0} 100]
+} 2.0000
+test measure-5.7 {span and Icp scale the result} {
+    rounded [inl {-2 -1 0 1 2} [parabola {-2 -1 0 1 2} 1.5] 50 4.0]
+} 1.5000
+test measure-5.8 {refuse two points} {
+    refusal {inl {-1 1} {-100 100} 100}
+} {{LUBRA REFUSED} {lubra: inl phase has 2 values, at least 3 needed}}
+test measure-5.9 {refuse phases without spread} {
+    refusal {inl {0.5 0.5 0.5} {1 2 3} 100}
+} {{LUBRA REFUSED} {lubra: inl phase has no spread, every value is 0.5}}
+test measure-5.10 {refuse a missing charge} {
+    refusal {inl {-1 0 1 2} {-100 0 100} 100}
+} {{LUBRA REFUSED} {lubra: inl charge has 3 values and phase has 4}}
+test measure-5.11 {refuse a NaN charge} {
+    refusal {inl {-1 0 1} {-100 NaN 100} 100}
+} {{LUBRA REFUSED} {lubra: inl charge value 2 NaN is not a number}}
+test measure-5.12 {refuse an Icp of 0} {
+    refusal {inl {-1 0 1} {-100 0 100} 0}
+} {{LUBRA REFUSED} {lubra: inl icp_ua 0 is not above 0}}
+
+# Charge by trapezoids
+test measure-6.1 {100 uA pulse 2 ns wide gives 200 fC within 0.1 %} {
+    lassign [read_table [file join $cases pulse.txt]] time current
+    set charge [charge $time $current 0.525e-9 4.475e-9]
+    expr {abs($charge / 200e-15 - 1.0) < 1e-3}
+} 1
+test measure-6.2 {window ends interpolated inside a step} {
+    # 0.75 + 2 + 0.75 for a ramp to 2, a flat top and a ramp down
+    rounded [charge {0 1 2 3} {0 2 2 0} 0.5 2.5]
+} 3.5000
+test measure-6.3 {window on the samples} {
+    rounded [charge {0 1 2 3} {0 2 2 0} 0 3]
+} 4.0000
+test measure-6.4 {negative current gives negative charge} {
+    rounded [charge {0 1 2} {-1 -1 -1} 0.25 1.75]
+} -1.5000
+test measure-6.5 {refuse a window starting before the data} {
+    refusal {charge {0 1 2} {1 1 1} -0.5 1}
+} {{LUBRA REFUSED} {lubra: charge window -0.5 to 1.0 is not inside time from 0.0 to 2.0}}
+test measure-6.6 {refuse a window ending after the data} {
+    refusal {charge {0 1 2} {1 1 1} 1 2.5}
+} {{LUBRA REFUSED} {lubra: charge window 1.0 to 2.5 is not inside time from 0.0 to 2.0}}
+test measure-6.7 {refuse an empty window} {
+    refusal {charge {0 1 2} {1 1 1} 1 1}
+} {{LUBRA REFUSED} {lubra: charge t0 1.0 is not before t1 1.0}}
+test measure-6.8 {refuse time that does not increase} {
+    refusal {charge {0 1 1 2} {1 1 1 1} 0 2}
+} {{LUBRA REFUSED} {lubra: charge time is not increasing at value 3 (1.0 after 1.0)}}
+test measure-6.9 {refuse a missing current} {
+    refusal {charge {0 1 2} {1 1} 0 2}
+} {{LUBRA REFUSED} {lubra: charge current has 2 values and time has 3}}
+test measure-6.10 {refuse a NaN current} {
+    refusal {charge {0 1 2} {1 nan 1} 0 2}
+} {{LUBRA REFUSED} {lubra: charge current value 2 nan is not a number}}
+test measure-6.11 {refuse a garbled window end} {
+    refusal {charge {0 1 2} {1 1 1} 0 2ns}
+} {{LUBRA REFUSED} {lubra: charge t1 2ns is not a number}}
+
+# Dead zone ratios
+test measure-7.1 {ratios just outside 0.7 and 1.3} {
+    rounded [dead_zone 3.45 -6.55 100]
+} {dz_lead_ratio 0.6900 dz_lag_ratio 1.3100}
+test measure-7.2 {ratios just inside 0.7 and 1.3} {
+    rounded [dead_zone 3.55 -6.45 100]
+} {dz_lead_ratio 0.7100 dz_lag_ratio 1.2900}
+test measure-7.3 {ratios the other way round} {
+    rounded [dead_zone 6.55 -3.45 100]
+} {dz_lead_ratio 1.3100 dz_lag_ratio 0.6900}
+test measure-7.4 {a lag charge of the wrong sign gives a negative ratio} {
+    rounded [dead_zone 5.0 5.0 100]
+} {dz_lead_ratio 1.0000 dz_lag_ratio -1.0000}
+test measure-7.5 {another step and Icp} {
+    rounded [dead_zone 2.0 -2.0 40 25]
+} {dz_lead_ratio 2.0000 dz_lag_ratio 2.0000}
+test measure-7.6 {refuse a missing charge} {
+    refusal {dead_zone {} -5.0 100}
+} {{LUBRA REFUSED} {lubra: dead_zone q_lead_fc "" is not a number}}
+test measure-7.7 {refuse a NaN charge} {
+    refusal {dead_zone 5.0 NaN 100}
+} {{LUBRA REFUSED} {lubra: dead_zone q_lag_fc NaN is not a number}}
+test measure-7.8 {refuse a garbled Icp} {
+    refusal {dead_zone 5.0 -5.0 100uA}
+} {{LUBRA REFUSED} {lubra: dead_zone icp_ua 100uA is not a number}}
+test measure-7.9 {refuse a step of 0} {
+    refusal {dead_zone 5.0 -5.0 100 0}
+} {{LUBRA REFUSED} {lubra: dead_zone step_ps 0 is not above 0}}
+
+# Supply current
+set time [sweep 0.0 20e-9 1e-9]
+set timePoints [llength $time]
+test measure-8.1 {supply just over 350 uA} {
+    rounded [supply $time [flat $timePoints 350e-6] [flat $timePoints 9e-6] 10 0 20e-9]
+} 351.0000
+test measure-8.2 {supply just under 350 uA} {
+    rounded [supply $time [flat $timePoints 350e-6] [flat $timePoints 11e-6] 10 0 20e-9]
+} 349.0000
+test measure-8.3 {current sunk from out adds to the supply} {
+    rounded [supply $time [flat $timePoints 340e-6] [flat $timePoints -1e-6] 10 0 20e-9]
+} 351.0000
+test measure-8.4 {average of a pulse over part of the run} {
+    # 1 mA more at 5 and 6 ns carries 2 pC into a 10 ns window
+    set drawn [flat $timePoints 300e-6 5 1300e-6 6 1300e-6]
+    rounded [supply $time $drawn [flat $timePoints 0.0] 10 2e-9 12e-9]
+} 510.0000
+test measure-8.5 {refuse a negative reference current} {
+    refusal {supply $time [flat $timePoints 350e-6] [flat $timePoints 0.0] -10 0 20e-9}
+} {{LUBRA REFUSED} {lubra: supply iref_ua -10.0 is below 0}}
+test measure-8.6 {refuse a missing output current} {
+    refusal {supply $time [flat $timePoints 350e-6] [flat [expr {$timePoints - 1}] 0.0] 10 0 20e-9}
+} [list {LUBRA REFUSED} "lubra: supply iout has [expr {$timePoints - 1}] values and time has $timePoints"]
+test measure-8.7 {refuse a NaN supply current} {
+    refusal {supply $time [flat $timePoints 350e-6 4 nan] [flat $timePoints 0.0] 10 0 20e-9}
+} {{LUBRA REFUSED} {lubra: supply isupply value 5 nan is not a number}}
+test measure-8.8 {refuse a window past the data} {
+    refusal {supply $time [flat $timePoints 350e-6] [flat $timePoints 0.0] 10 0 30e-9}
+} {{LUBRA REFUSED} {lubra: supply window 0.0 to 3e-8 is not inside time from 0.0 to 2e-8}}
+test measure-8.9 {refuse a garbled reference current} {
+    refusal {supply $time [flat $timePoints 350e-6] [flat $timePoints 0.0] 10u 0 20e-9}
+} {{LUBRA REFUSED} {lubra: supply iref_ua 10u is not a number}}
+
+# Printed figures
+test measure-9.1 {print one line per figure} -body {
+    print [dict create mismatch_pct 2.1 mismatch_signed_pct -2.1 supply_ua 351.0]
+} -output "mismatch_pct = 2.1\nmismatch_signed_pct = -2.1\nsupply_ua = 351\n"
+test measure-9.2 {print a reduction result straight through} -body {
+    print [dead_zone 3.45 -6.55 100]
+} -output "dz_lead_ratio = 0.69\ndz_lag_ratio = 1.31\n"
+test measure-9.3 {refuse a NaN and print nothing} -body {
+    refusal {print {inl_pct 1.2 supply_ua NaN}}
+} -result {{LUBRA REFUSED} {lubra: print figure supply_ua NaN is not a number}} -output {}
+test measure-9.4 {refuse a missing value} -body {
+    refusal {print {inl_pct 1.2 supply_ua}}
+} -result {{LUBRA REFUSED} {lubra: print figures "inl_pct 1.2 supply_ua" is a broken list or has odd length}} -output {}
+test measure-9.5 {refuse an empty dict} -body {
+    refusal {print {}}
+} -result {{LUBRA REFUSED} {lubra: print has no figures}} -output {}
+test measure-9.6 {refuse a garbled name} -body {
+    refusal {print {inl_pct 1.2 {supply ua} 300}}
+} -result {{LUBRA REFUSED} {lubra: print figure name "supply ua" is not a letter followed by letters, digits or _}} -output {}
+test measure-9.7 {refuse a figure given twice} -body {
+    refusal {print {inl_pct 1.2 inl_pct 1.4}}
+} -result {{LUBRA REFUSED} {lubra: print figures "inl_pct 1.2 inl_pct 1.4" name a figure twice}} -output {}
+
+# Resampling onto a voltage grid
+test measure-10.1 {resample between and on sample points} {
+    lmap value [resample {0.0 1.0 2.0} {0.0 10.0 30.0} {0.0 0.5 1.0 1.5 2.0}] {format %.3f $value}
+} {0.000 5.000 10.000 20.000 30.000}
+test measure-10.2 {refuse a grid point just past the last sample} {
+    refusal {resample {0.0 1.0 2.0} {0.0 10.0 30.0} {2.001}}
+} {{LUBRA REFUSED} {lubra: resample point 2.001 is outside x from 0.0 to 2.0}}
+test measure-10.3 {refuse x values that fall back} {
+    refusal {resample {0.0 1.0 0.5} {0.0 10.0 30.0} {0.5}}
+} {{LUBRA REFUSED} {lubra: resample x is not increasing at value 3 (0.5 after 1.0)}}
+test measure-10.4 {refuse a garbled y value} {
+    lindex [refusal {resample {0.0 1.0} {0.0 1O.0} {0.5}}] 0
+} {LUBRA REFUSED}
+
+cleanupTests
