@@ -9,20 +9,26 @@ CELLS := $(basename $(notdir $(CASES)))
 SOURCES := $(wildcard tcl/*.tcl)
 SCHEMATICS := $(wildcard cells/*.sch cells/*.sym)
 
-# Configurations that make test signs off; the PVT one is for make characterise
+# Charge pump block, from hand-drawn top and generated part schematics
+BLOCK_PARTS := cells/pfd cells/pump
+BLOCK_NETLIST := build/netlist/cp_pfd.spice
+
+# Configurations that make test signs off; the PVT one is for make characterise.
+# cp_pfd joins once every binding row holds on its schematic (see signoff/pending).
 CONFIGS := signoff/primitives.toml
+STUDY_CONFIGS := signoff/cp_pfd.toml
 
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LEFS := $(CELLS:%=views/lef/%.lef)
 SYMBOLS := $(CELLS:%=views/symbols/%.sym)
 
-.PHONY: all cells views test unit configs clean
+.PHONY: all cells views test unit configs study clean
 .DELETE_ON_ERROR:
 
 all: cells views
 
-cells: $(LAYOUTS) $(NETLISTS)
+cells: $(LAYOUTS) $(NETLISTS) $(BLOCK_NETLIST) benches/transfer_edges.inc
 
 # Copy the small views that are committed
 views: $(LEFS) $(SYMBOLS)
@@ -49,6 +55,19 @@ build/netlist/%.spice: tests/cases/%.tcl $(SOURCES) $(SCHEMATICS)
 	@$(TCLSH) tcl/netlist_cell.tcl $< build > build/log/$*.netlist.log 2>&1 \
 		|| { grep -h "^lubra:" build/log/$*.netlist.log; echo "see build/log/$*.netlist.log"; exit 1; }
 
+# Draw part schematics from their SPICE source
+cells/%.sch cells/%.sym: cells/%.spice tcl/make_schematic.tcl tcl/symbol.tcl
+	$(TCLSH) tcl/make_schematic.tcl $<
+
+$(BLOCK_NETLIST): cells/cp_pfd.sch $(BLOCK_PARTS:%=%.sch) $(BLOCK_PARTS:%=%.sym) tcl/schematic.tcl tcl/export_schematic.tcl
+	@mkdir -p build/log
+	@echo "netlist cp_pfd"
+	@$(TCLSH) tcl/export_schematic.tcl cells/cp_pfd.sch $@ cp_pfd > build/log/cp_pfd.netlist.log 2>&1 \
+		|| { grep -h "^lubra:" build/log/cp_pfd.netlist.log; echo "see build/log/cp_pfd.netlist.log"; exit 1; }
+
+benches/transfer_edges.inc: benches/transfer_edges.tcl
+	$(TCLSH) $<
+
 unit:
 	$(TCLSH) tests/all.tcl
 
@@ -60,6 +79,9 @@ test: cells
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+study: cells
+	@for config in $(STUDY_CONFIGS); do echo "signoff run $$config"; signoff run $$config; done
 
 clean:
 	rm -rf build

@@ -1,0 +1,98 @@
+* Charge pump core
+
+.subckt pump vdd vss up upb dn dnb iref out
+
+* Sink iref in the reference stack
+XSR na iref vss vss sg13_hv_nmos w=10u l=1u ng=2 m=2
+XCR iref vcasn na vss sg13_hv_nmos w=10u l=0.5u ng=2 m=2
+
+* Mirror 1:10 into the down sink
+XSD nsd iref vss vss sg13_hv_nmos w=10u l=1u ng=2 m=20
+XCD ndn vcasn nsd vss sg13_hv_nmos w=10u l=0.5u ng=2 m=20
+
+* Steer the down current
+XWD out dn ndn vss sg13_hv_nmos w=1.2u l=0.45u ng=1 m=4
+XWDD dump dnb ndn vss sg13_hv_nmos w=1.2u l=0.45u ng=1 m=4
+
+* Source and steer the up current
+XPU nup vgp vdd vdd sg13_hv_pmos w=8u l=0.5u ng=2 m=4
+XWU out upb nup vdd sg13_hv_pmos w=6u l=0.4u ng=2 m=4
+XWUD dump up nup vdd sg13_hv_pmos w=6u l=0.4u ng=2 m=4
+
+* Copy both paths at one quarter with the switches held on
+XPR nupr vgp vdd vdd sg13_hv_pmos w=8u l=0.5u ng=2 m=1
+XWUR rep vss nupr vdd sg13_hv_pmos w=6u l=0.4u ng=2 m=1
+XWDR rep vdd ndr vss sg13_hv_nmos w=1.2u l=0.45u ng=1 m=1
+XCDR ndr vcasn nsr vss sg13_hv_nmos w=10u l=0.5u ng=2 m=5
+XSDR nsr iref vss vss sg13_hv_nmos w=10u l=1u ng=2 m=5
+
+* Bias the PMOS current sources
+XB1 vbp iref vss vss sg13_hv_nmos w=4u l=1u ng=1 m=1
+XB2 vbp vbp vdd vdd sg13_hv_pmos w=2u l=2u ng=1 m=1
+
+* Bias the sink cascodes
+XB3 vcasn vbp vdd vdd sg13_hv_pmos w=2u l=2u ng=1 m=1
+XB4 vcasn vcasn vss vss sg13_hv_nmos w=2u l=4u ng=1 m=1
+
+* Bias the amplifier cascodes
+XB5 vcp iref vss vss sg13_hv_nmos w=4u l=1u ng=1 m=1
+XB6 vcp vcp vdd vdd sg13_hv_pmos w=1u l=6u ng=1 m=1
+XB11 vcn vbp vdd vdd sg13_hv_pmos w=2u l=2u ng=1 m=1
+XB12 vcn vcn vss vss sg13_hv_nmos w=1u l=2u ng=1 m=1
+
+* Set the clamp level
+* A small down stack is fed about 2/3 of its own saturated current, so vcl sits just
+* below its knee and the replica still carries most of its current when clamped.
+XB7 vcl vbp vdd vdd sg13_hv_pmos w=2u l=2u ng=1 m=1
+XB8 vcl vdd nk1 vss sg13_hv_nmos w=0.36u l=1.1u ng=1 m=1
+XB9 nk1 vcasn nk2 vss sg13_hv_nmos w=6u l=0.5u ng=1 m=1
+XB10 nk2 iref vss vss sg13_hv_nmos w=6u l=1u ng=1 m=1
+
+* Compare the replica with out, NMOS pair
+XAT1 tn iref vss vss sg13_hv_nmos w=3u l=1u ng=1 m=2
+XAN1 fa1 rep tn vss sg13_hv_nmos w=25u l=4u ng=2 m=1
+XAN2 fa2 out tn vss sg13_hv_nmos w=25u l=4u ng=2 m=1
+
+* Compare the replica with max(out, vcl), PMOS pair
+* XAK2 turns the out side into a series pair, so the higher of out and vcl sets its
+* current. XAK1 only mirrors that structure on the replica side.
+XAT2 tp vbp vdd vdd sg13_hv_pmos w=3u l=2u ng=1 m=1
+XAP1 pc1 rep tp vdd sg13_hv_pmos w=25u l=4u ng=2 m=1
+XAP2 pc2 out tp vdd sg13_hv_pmos w=25u l=4u ng=2 m=1
+XAK1 fb1 vss pc1 vdd sg13_hv_pmos w=10u l=1u ng=1 m=1
+XAK2 fb2 vcl pc2 vdd sg13_hv_pmos w=10u l=1u ng=1 m=1
+
+* Fold both pairs onto the up gate
+XAS1 fa1 vbp vdd vdd sg13_hv_pmos w=2u l=2u ng=1 m=3
+XAS2 fa2 vbp vdd vdd sg13_hv_pmos w=2u l=2u ng=1 m=3
+XAC1 xa vcp fa1 vdd sg13_hv_pmos w=16u l=2u ng=2 m=1
+XAC2 vgp vcp fa2 vdd sg13_hv_pmos w=16u l=2u ng=2 m=1
+XAC3 xa vcn fb1 vss sg13_hv_nmos w=20u l=2u ng=2 m=2
+XAC4 vgp vcn fb2 vss sg13_hv_nmos w=20u l=2u ng=2 m=2
+XAM1 fb1 xa vss vss sg13_hv_nmos w=20u l=2u ng=2 m=2
+XAM2 fb2 xa vss vss sg13_hv_nmos w=20u l=2u ng=2 m=2
+
+* Compensate across the replica up device
+XCC vgp rep cap_cmim w=36u l=36u
+
+* Buffer out onto the dump node, NMOS half
+XDT1 dtn iref vss vss sg13_hv_nmos w=8u l=1u ng=1 m=2
+XDN1 dl1 out dtn vss sg13_hv_nmos w=10u l=1u ng=1 m=1
+XDN2 dump dump dtn vss sg13_hv_nmos w=10u l=1u ng=1 m=1
+XDL1 dl1 dl1 vdd vdd sg13_hv_pmos w=10u l=1u ng=1 m=1
+XDL2 dump dl1 vdd vdd sg13_hv_pmos w=10u l=1u ng=1 m=1
+
+* Buffer out onto the dump node, PMOS half
+XDT2 dtp vbp vdd vdd sg13_hv_pmos w=2u l=2u ng=1 m=4
+XDP1 dl2 out dtp vdd sg13_hv_pmos w=10u l=1u ng=1 m=1
+XDP2 dump dump dtp vdd sg13_hv_pmos w=10u l=1u ng=1 m=1
+XDL3 dl2 dl2 vss vss sg13_hv_nmos w=10u l=1u ng=1 m=1
+XDL4 dump dl2 vss vss sg13_hv_nmos w=10u l=1u ng=1 m=1
+
+* Decouple the dump node
+* The buffer sources or sinks only about 8 uA, so these gate capacitors absorb the
+* 100 uA that lands on the dump node while only one of UP and DN is asserted.
+XKN vss dump vss vss sg13_hv_nmos w=20u l=10u ng=2 m=1
+XKP vdd dump vdd vdd sg13_hv_pmos w=20u l=10u ng=2 m=1
+
+.ends pump
