@@ -1,11 +1,11 @@
 Charge pump charge against phase error at 50 MHz
 
-* fb edges step through the phase errors of transfer_edges.inc
+* ref and fb edges of transfer_edges.inc step through the phase errors
 Vdd vdd 0 {vdd}
 Vbias vbias 0 {vdd}
 Iref vbias iref 10u
-Vref ref 0 PULSE(0 {vdd} 10n 100p 100p 9.9n 20n)
 .include $ROOT/benches/transfer_edges.inc
+Eref ref 0 refunit 0 {vdd}
 Efb fb 0 fbunit 0 {vdd}
 Vout out 0 1.65
 X1 vdd 0 ref fb iref out cp_pfd
