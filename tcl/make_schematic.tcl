@@ -9,11 +9,13 @@ set pins {
     sg13_hv_nmos {D {20 -30 0 -20} G {-20 0 -20 0} S {20 30 0 20} B {20 0 20 0}}
     sg13_hv_pmos {S {20 -30 0 -20} G {-20 0 -20 0} D {20 30 0 20} B {20 0 20 0}}
     cap_cmim     {c0 {0 -30 0 -20} c1 {0 30 0 20}}
+    rppd         {P {0 -30 0 -20} M {0 30 0 20}}
 }
 set order {
     sg13_hv_nmos {D G S B}
     sg13_hv_pmos {D G S B}
     cap_cmim     {c0 c1}
+    rppd         {P M}
 }
 
 proc read_subckt {path} {
@@ -87,6 +89,12 @@ proc write_schematic {path name ports devices} {
         set position [lsearch $words $model]
         set nets [lrange $words 1 [expr {$position - 1}]]
         set parameters [lrange $words [expr {$position + 1}] end]
+
+        # The resistor symbol takes its substrate net as an attribute
+        if {$model eq "rppd" && [llength $nets] == 3} {
+            lappend parameters body=[lindex $nets end]
+            set nets [lrange $nets 0 1]
+        }
         if {[llength $nets] != [llength [dict get $order $model]]} {
             error "lubra: device [lindex $words 0] has [llength $nets] nets, $model takes [llength [dict get $order $model]]"
         }
