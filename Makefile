@@ -13,17 +13,15 @@ SCHEMATICS := $(wildcard cells/*.sch cells/*.sym)
 BLOCK_PARTS := cells/pfd cells/pump
 BLOCK_NETLIST := build/netlist/cp_pfd.spice
 
-# Configurations that make test signs off; the PVT one is for make characterise.
-# cp_pfd joins once every binding row holds on its schematic (see signoff/pending).
-CONFIGS := signoff/primitives.toml
-STUDY_CONFIGS := signoff/cp_pfd.toml
+# Configurations that make test signs off; the PVT one is for make characterise
+CONFIGS := signoff/primitives.toml signoff/cp_pfd.toml
 
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LEFS := $(CELLS:%=views/lef/%.lef)
 SYMBOLS := $(CELLS:%=views/symbols/%.sym)
 
-.PHONY: all cells views test unit configs study clean
+.PHONY: all cells views test unit configs clean
 .DELETE_ON_ERROR:
 
 all: cells views
@@ -79,9 +77,6 @@ test: cells
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-
-study: cells
-	@for config in $(STUDY_CONFIGS); do echo "signoff run $$config"; signoff run $$config; done
 
 clean:
 	rm -rf build

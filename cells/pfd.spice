@@ -30,10 +30,13 @@ XM_up_na1 inverted_up copy_up vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
 XM_up_ntg passed_up vdd copy_up vss sg13_hv_nmos w=0.4u l=0.45u ng=1 m=1
 XM_up_ptg passed_up vss copy_up vdd sg13_hv_pmos w=0.8u l=0.4u ng=1 m=1
 * Predrive both branches
-XM_up_pa2 predrive_upb inverted_up vdd vdd sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1
+* The pull-down of predrive_up and the pull-up of predrive_upb are a little
+* stronger than the rest. This widens the up pulse by the few picoseconds that
+* the heavier PMOS switch load takes from it, so a zero phase error gives no charge.
+XM_up_pa2 predrive_upb inverted_up vdd vdd sg13_hv_pmos w=1.4u l=0.4u ng=1 m=1
 XM_up_na2 predrive_upb inverted_up vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
 XM_up_pb2 predrive_up passed_up vdd vdd sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1
-XM_up_nb2 predrive_up passed_up vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
+XM_up_nb2 predrive_up passed_up vss vss sg13_hv_nmos w=0.7u l=0.45u ng=1 m=1
 * Drive up and upb
 XM_up_po up predrive_up vdd vdd sg13_hv_pmos w=3u l=0.4u ng=1 m=1
 XM_up_no up predrive_up vss vss sg13_hv_nmos w=1.5u l=0.45u ng=1 m=1
@@ -73,10 +76,13 @@ XM_dn_na2 predrive_dnb inverted_dn vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
 XM_dn_pb2 predrive_dn passed_dn vdd vdd sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1
 XM_dn_nb2 predrive_dn passed_dn vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
 * Drive dn and dnb
-XM_dn_po dn predrive_dn vdd vdd sg13_hv_pmos w=3u l=0.4u ng=1 m=1
-XM_dn_no dn predrive_dn vss vss sg13_hv_nmos w=1.5u l=0.45u ng=1 m=1
-XM_dn_pob dnb predrive_dnb vdd vdd sg13_hv_pmos w=3u l=0.4u ng=1 m=1
-XM_dn_nob dnb predrive_dnb vss vss sg13_hv_nmos w=1.5u l=0.45u ng=1 m=1
+* Strong pull-ups and weak pull-downs make dn and dnb cross high, so the NMOS
+* steering switch being turned on conducts before the other turns off. A pair
+* crossing at mid-supply leaves both off and the sink drain discharges each edge.
+XM_dn_po dn predrive_dn vdd vdd sg13_hv_pmos w=5u l=0.4u ng=1 m=1
+XM_dn_no dn predrive_dn vss vss sg13_hv_nmos w=0.4u l=0.45u ng=1 m=1
+XM_dn_pob dnb predrive_dnb vdd vdd sg13_hv_pmos w=5u l=0.4u ng=1 m=1
+XM_dn_nob dnb predrive_dnb vss vss sg13_hv_nmos w=0.4u l=0.45u ng=1 m=1
 
 * Detect both states set
 XM_rst_pa rstb state_up vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1
@@ -84,8 +90,9 @@ XM_rst_pb rstb state_dn vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1
 XM_rst_na rstb state_up nand_stack vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XM_rst_nb nand_stack state_dn vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 * Delay the reset
-* The narrow pull-up charging the four reset gates is the delay element. The
-* flip-flop loop supplies the rest of the 300 ps minimum pulse.
-XM_del_p rst rstb vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1 m=1
+* The narrow, long pull-up charging the four reset gates is the delay element.
+* The flip-flop loop supplies the rest of the minimum pulse, which must outlast
+* the driver edges so that the later of up and dn is not cut short.
+XM_del_p rst rstb vdd vdd sg13_hv_pmos w=0.4u l=0.8u ng=1 m=1
 XM_del_n rst rstb vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
 .ends pfd

@@ -13,6 +13,8 @@ XCD ndn vcasn nsd vss sg13_hv_nmos w=10u l=0.5u ng=2 m=20
 * Steer the down current
 XWD out dn ndn vss sg13_hv_nmos w=1.2u l=0.45u ng=1 m=4
 XWDD dump dnb ndn vss sg13_hv_nmos w=1.2u l=0.45u ng=1 m=4
+* Cancel the channel charge of XWD at out with a half-size dummy on dnb
+XWDX out dnb out vss sg13_hv_nmos w=1.2u l=0.45u ng=1 m=2
 
 * Source and steer the up current
 * XPU is wide enough to sit near weak inversion, so its gate moves only a little as
@@ -20,6 +22,8 @@ XWDD dump dnb ndn vss sg13_hv_nmos w=1.2u l=0.45u ng=1 m=4
 XPU nup vgp vdd vdd sg13_hv_pmos w=8u l=0.5u ng=2 m=16
 XWU out upb nup vdd sg13_hv_pmos w=6u l=0.4u ng=2 m=4
 XWUD dump up nup vdd sg13_hv_pmos w=6u l=0.4u ng=2 m=4
+* Cancel the channel charge of XWU at out with a half-size dummy on up
+XWUX out up out vdd sg13_hv_pmos w=6u l=0.4u ng=2 m=2
 
 * Copy both paths at one quarter with the switches held on
 XPR nupr vgp vdd vdd sg13_hv_pmos w=8u l=0.5u ng=2 m=4
@@ -84,21 +88,23 @@ XRZ ncc rep vss rppd w=0.5u l=19u b=0
 XCV vgp vdd cap_cmim w=20u l=20u
 
 * Buffer out onto the dump node, NMOS half
-XDT1 dtn iref vss vss sg13_hv_nmos w=8u l=1u ng=1 m=2
+* The dn switches overlap while they steer, so any dump error moves charge into
+* out. The tails run at about 16 uA to let the dump node recover between cycles.
+XDT1 dtn iref vss vss sg13_hv_nmos w=8u l=1u ng=1 m=4
 XDN1 dl1 out dtn vss sg13_hv_nmos w=10u l=1u ng=1 m=1
 XDN2 dump dump dtn vss sg13_hv_nmos w=10u l=1u ng=1 m=1
 XDL1 dl1 dl1 vdd vdd sg13_hv_pmos w=10u l=1u ng=1 m=1
 XDL2 dump dl1 vdd vdd sg13_hv_pmos w=10u l=1u ng=1 m=1
 
 * Buffer out onto the dump node, PMOS half
-XDT2 dtp vbp vdd vdd sg13_hv_pmos w=2u l=2u ng=1 m=4
+XDT2 dtp vbp vdd vdd sg13_hv_pmos w=2u l=2u ng=1 m=8
 XDP1 dl2 out dtp vdd sg13_hv_pmos w=10u l=1u ng=1 m=1
 XDP2 dump dump dtp vdd sg13_hv_pmos w=10u l=1u ng=1 m=1
 XDL3 dl2 dl2 vss vss sg13_hv_nmos w=10u l=1u ng=1 m=1
 XDL4 dump dl2 vss vss sg13_hv_nmos w=10u l=1u ng=1 m=1
 
 * Decouple the dump node
-* The buffer sources or sinks only about 8 uA, so these gate capacitors absorb the
+* The buffer sources or sinks only about 16 uA, so these gate capacitors absorb the
 * 100 uA that lands on the dump node while only one of UP and DN is asserted.
 XKN vss dump vss vss sg13_hv_nmos w=20u l=10u ng=2 m=1
 XKP vdd dump vdd vdd sg13_hv_pmos w=20u l=10u ng=2 m=1

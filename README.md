@@ -99,6 +99,23 @@ their dummy and gate contacts. `odd_n` (L of 0.5 um, 1 um fingers) is drawn clea
 has `ring none`, so it has no substrate tie of its own and fails the latch-up rule (LU.b)
 and LVS on its own. Such a cell is meant to sit inside a ring of the block above it.
 
+## Charge pump and PFD
+
+The block `cp_pfd` (ports `vdd vss ref fb iref out`) is a 100 uA charge pump with a
+phase-frequency detector, at schematic level so far. Its top schematic
+cells/cp_pfd.sch places the PFD and the pump, whose sources are the SPICE subcircuits
+cells/pfd.spice and cells/pump.spice. `make` draws cells/pfd.sch and cells/pump.sch from
+them with tcl/make_schematic.tcl, so edit the SPICE files rather than the generated
+schematics. The design study, with its figures per corner, is in doc/cp_pfd_study.md.
+
+| Testbench | What it does |
+|---|---|
+| benches/static.sp | Holds UP (then DN) with one clock edge and ramps `out` from 0 to 2.9 V in 29 us, then prints the mismatch, drift and start-up figures and the UP and DN levels. The run fails unless the held flag sits at its rail |
+| benches/transfer.sp | Steps the phase error from -2 to +2 ns at 50 MHz in one transient with `out` held at 1.65 V, and prints INL, the dead-zone ratios, supply current and the charge at 0 and +2 ns |
+| benches/charge.sp | Compares the charge integrated from the output source with the voltage step on 100 pF, at +2 ns |
+
+The post scripts (benches/*_post.tcl) reduce the waveforms with tcl/measure.tcl.
+
 ## Sign-off
 
 The project needs the `signoff` command on PATH. It is the project's sign-off: it runs
@@ -110,6 +127,7 @@ signoff/pending, which `make test` prints at the end.
 | Configuration | Cells | Run by |
 |---|---|---|
 | `signoff/primitives.toml` | every case in tests/cases | `make test`, so every CI run |
+| `signoff/cp_pfd.toml` | `cp_pfd`, schematic only until the layout exists | `make test`, so every CI run |
 
 The limits files under signoff/ and spec/ are copies of the locked specification and
 are never edited here.
