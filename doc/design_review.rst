@@ -28,10 +28,12 @@ before their fix was adopted.
        Vout. A probe of this gave +0.15 fC at zero error and +5.18 and -4.85 fC at
        +50 and -50 ps. Source switching is simulated beside steering before the
        topology is frozen (the architecture, section The charge pump and PFD).
-     - Not built yet, because the charge pump, its schematic and its benches do not
-       exist. When built, the ``transfer`` bench prints ``q_zero_fc``, and a
-       schematic run at 5 process corners and at 3.0 and 3.6 V must keep
-       ``abs(Q(0))`` below 1 fC before layout starts.
+     - Covered on the schematic. ``transfer`` prints ``q_zero_fc`` in every run of
+       ``signoff run signoff/cp_pfd.toml`` (``make test``), and ``signoff sim
+       signoff/cp_pfd.toml transfer --schematic --samples 0 --at vdd=3.0,3.6`` at
+       commit 38c0d58 gave Q(0) from -0.50 to +0.91 fC at the five process corners
+       at both supplies. Steering was frozen after source switching was simulated
+       beside it (the charge pump study, section Source-side switching).
    * - R2
      - Steering adds 100 uA (not 200). The PFD with its drivers draws about 100 uA
        at ff, -40 C, 3.6 V, and two drivers alone measured 28 uA. The first budget
@@ -39,8 +41,9 @@ before their fix was adopted.
      - medium
      - The replica is scaled 1:4 and the dump buffer takes 20 uA. The budget was
        rebuilt at 295 uA with 100 uA for the PFD line.
-     - Not built yet. When built, ``supply_ua`` of the schematic at ff, -40 C,
-       3.6 V with steering in place.
+     - ``supply_ua`` of ``transfer`` in ``signoff run signoff/cp_pfd.toml``:
+       319.8 uA at ff, -40 C, 3.6 V on the schematic with steering (commit
+       38c0d58).
    * - R3
      - With Vout near 0 V (a discharged filter, or ``ref`` stopped), the replica
        down current falls to zero and the replica loop matches the up current to
@@ -49,9 +52,11 @@ before their fix was adopted.
      - The amplifier reference is clamped to the larger of Vout and about 0.45 V.
        A new binding row ``startup_current`` asks for at least 50 uA of up current
        from 0 to 0.4 V.
-     - Not built yet. When built, the ``static`` bench ramps ``out`` from 0 V and
-       prints ``iup_floor_ua``. Characterisation starts the loop from 0 V and after
-       ``ref`` has stopped for 2 us.
+     - ``static`` ramps ``out`` from 0 V and prints ``iup_floor_ua`` in every run
+       of ``signoff run signoff/cp_pfd.toml``: 61.9 uA or more on the schematic
+       (commit 38c0d58). The clamp level ``vcl`` is 0.14 to 0.28 V rather than
+       0.45 V, and it still holds the row. The loop start-up from 0 V and after
+       ``ref`` stops for 2 us is not built yet (no loop bench).
    * - R4
      - At vdd = 3.0 V and Vout = 2.9 V the up path is in triode, and each mV of
        replica error turns into about 1 % of mismatch. With 60 dB of amplifier gain
@@ -60,8 +65,12 @@ before their fix was adopted.
      - The amplifier must have at least 70 dB of gain down to a 0.3 V output, at
        most 1 mV of offset (3 sigma) at a 2.9 V common mode, and input devices of
        at least 100 um2 each.
-     - Not built yet. When built, ``static`` at 3.0 V, ss 125 C and ff -40 C prints
-       ``V(replica) - V(out)`` at 2.9 V, and a mismatch Monte Carlo follows.
+     - ``static`` prints ``replica_error_mv``. ``signoff sim signoff/cp_pfd.toml
+       static --schematic --samples 0 --at vdd=3.0`` at commit 38c0d58 gave
+       -3.28 mV at ss 125 C and -0.50 mV at ff -40 C, ramp lag included. The
+       amplifier's gain (52 to 66 dB) and its 1.2 to 1.5 mV offset at the 3.6 V
+       corners miss this row's targets, while the mismatch rows hold. The 40-sample
+       ``mismatch_mc`` run at tt misses its stretch row (8.6 % against 6 %).
    * - R5
      - Run as a DC sweep, ``static`` can settle with UP = 0 where UP should be held
        on, because the PFD flip-flops have two DC solutions. The bench then reads
@@ -69,8 +78,10 @@ before their fix was adopted.
      - medium
      - ``static`` is a transient. One ``ref`` (or ``fb``) edge sets the state, and
        then ``out`` ramps slowly.
-     - Not built yet. When built, the bench prints the UP or DN level and fails
-       unless it sits at a rail.
+     - ``static`` prints ``up_held_v``, ``dn_held_v``, ``up_idle_v`` and
+       ``dn_idle_v``, and its post script fails the run unless the held flag is
+       above 95 % of vdd and the idle one below 5 % (``tests/bench_post.test``).
+       A common edge on ``ref`` and ``fb`` clears the PFD before the held edge.
    * - R6
      - The flat xschem export (``-f``) of a parametrised wrapper writes no
        ``.subckt`` line, and with ``lvs_netlist`` set it leaves ``m=M`` in the
@@ -123,9 +134,12 @@ before their fix was adopted.
        Benches use one transient per corner, the loop rows run at tt only
        (locked), the PVT configuration never runs in CI, and the budget is rebuilt
        from the first timed extracted run.
-     - Not built yet, because there is no extracted ``cp_pfd`` run to time. That
-       run will add each bench's time from report.json to this document, and
-       ``.ci/run`` prints the configurations it runs.
+     - Partly. On the schematic, each corner's ``static`` (UP and DN runs) took 18
+       to 23 s of CPU and ``transfer`` 39 to 52 s (the charge pump study, section
+       Simulation cost), and a whole ``signoff run signoff/cp_pfd.toml`` with 40
+       mismatch samples took about 3 minutes of wall time on 8 cores. The extracted
+       run that the budget must be rebuilt from is not built yet. ``.ci/run``
+       prints the configurations it runs.
    * - R10
      - rppd cells exported from Magic fail DRC on CntB.h1 with ``bar 1``, and their
        GDS has no EXTBlock (111/0).
@@ -138,17 +152,18 @@ before their fix was adopted.
        set.
      - medium
      - ``make test`` runs ``primitives`` and ``cp_pfd`` only.
-     - Today ``make test`` runs only ``signoff/primitives.toml``, because
-       ``signoff/cp_pfd.toml`` is not built yet. ``.ci/run`` prints the
-       configurations it runs. The PVT configuration belongs to
-       ``make characterise``, which does not exist yet.
+     - ``make test`` runs ``signoff/primitives.toml`` and ``signoff/cp_pfd.toml``,
+       and ``.ci/run`` prints the configurations it runs. The PVT configuration
+       belongs to ``make characterise``, which does not exist yet.
    * - R12
      - The model check at +0.5 and -0.5 ns compares an ideal model with a netlist
        whose offset charge is tens of fC, so it fails on a clean copy.
      - medium
      - No separate fix, because it follows from R1. Until the pump meets the
        charge budget, this failure is a listed miss.
-     - Not built yet. The model check covers it once R1 is met.
+     - Not built yet (no Verilog-A model). R1 is now met on the schematic, so the
+       model check can compare against a pump whose offset charge is within
+       +/-1 fC once the model exists.
 
 The review left the exact switch sizes, the amplifier topology and the PFD
 flip-flop style to the designers.
