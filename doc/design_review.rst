@@ -171,8 +171,7 @@ flip-flop style to the designers.
 Second review
 -------------
 
-A second reading of the plan and the specification added the case below. Nothing
-was simulated for it, because the block does not exist yet.
+A second reading of the plan and the specification added the case below.
 
 .. list-table::
    :header-rows: 1
@@ -193,5 +192,9 @@ was simulated for it, because the block does not exist yet.
      - medium
      - The 40 samples also run at ``ss_3v0_125`` and are held to the same +/-6 %,
        at least in ``make characterise``.
-     - Not built yet. The pending row of ``mismatch_mc`` names both corners.
+     - The case holds. ``signoff sim signoff/cp_pfd.toml static --schematic
+       --samples 40 --corner ss_3v0_125`` at commit 38c0d58 gave -9.6 to +10.3 %
+       (mean minus and plus 3 sigma) against -6.5 to +8.6 % at tt. The stretch row
+       ``mismatch_mc_3v0`` of ``signoff/cp_pfd.toml`` now samples ss_3v0_125 in every
+       run, and the pending row of ``mismatch_mc`` lists the miss at both corners.
 

@@ -84,7 +84,10 @@ amplifier's offset.
 
 The 40 mismatch samples of `mismatch_mc` at tt_3v3_27 (same run) give a mean of +1.07 %
 and a 3-sigma spread of about 7.5 %, so mean plus 3 sigma reaches 8.6 % against the
-+/-6 % of the stretch row. This row is not met. The up device pair XPU/XPR sits near weak
++/-6 % of the stretch row. At ss_3v0_125 (`signoff sim signoff/cp_pfd.toml static
+--schematic --samples 40 --corner ss_3v0_125`, commit 38c0d58) the samples spread from
+-9.6 to +10.3 %, as the second review expected for the 3.0 V corners, and the stretch
+row `mismatch_mc_3v0` now samples that corner in every run. Neither row is met. The up device pair XPU/XPR sits near weak
 inversion with 64 um2 for the main device and 16 um2 for the replica, and its threshold
 mismatch goes almost one to one into the current ratio. A longer and larger up pair would
 cut it, at the cost of the headroom at 2.9 V and 3.0 V.
@@ -165,8 +168,7 @@ Making the PMOS pair overlap as well did not improve the ratios.
 
 ## Open points
 
-- The `mismatch_mc` stretch row misses at tt (8.6 % against 6 %), and no sample run exists
-  at ss_3v0_125 yet, where the second review expects the amplifier offset to weigh most.
+- The mismatch stretch rows miss at tt (8.6 % against 6 %) and at ss_3v0_125 (10.3 %).
 - The replica amplifier has 52 to 66 dB of gain, short of the 70 dB target of the
   architecture's headroom table, and its systematic offset is 1.2 to 1.5 mV at the
   3.6 V corners against the 1 mV target of review case R4. Both figures come from
