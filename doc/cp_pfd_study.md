@@ -186,13 +186,15 @@ Making the PMOS pair overlap as well did not improve the ratios.
 
 ## Simulation cost
 
-User CPU seconds per corner, each corner run alone on the final netlist during the
-dead-zone work (`signoff sim` with `--corner`).
+User CPU seconds per corner, each corner run alone on the final netlist (`signoff sim`
+with `--corner`; `static` and `transfer` during the dead-zone work, `charge` under
+`/usr/bin/time` with `-j 1` at commit 38c0d58).
 
 | Testbench | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
 | `static` (UP and DN runs) | 22.4 | 19.7 | 22.5 | 21.5 | 17.8 |
 | `transfer` | 51.9 | 47.1 | 40.6 | 39.4 | 46.2 |
+| `charge` (two copies of the block) | 28.7 | 29.0 | 29.9 | 23.5 | 19.3 |
 
 A whole `signoff run signoff/cp_pfd.toml` with the 40 mismatch samples took 3 minutes of
 wall time and 20 minutes of CPU time on 8 cores.
