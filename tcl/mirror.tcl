@@ -175,7 +175,7 @@ proc lubra::mirror::draw {case unit geometry} {
                 set cx [expr {$ox + ($cx1 + $cx2) / 2}]
                 set ty [dict get $track_y $net]
                 set py [expr {$oy + $pad}]
-                paint_rect metal1 [expr {$cx - 30}] [expr {$py - 10}] [expr {$cx + 30}] [expr {$oy + ($cy1 + $cy2) / 2}]
+                paint_rect metal1 [expr {$cx - 30}] [expr {$py - 10}] [expr {$cx + 30}] [expr {$oy + $cy2}]
                 paint_rect via1 [expr {$cx - $via_size / 2}] $py [expr {$cx + $via_size / 2}] [expr {$py + $via_size}]
                 paint_rect metal2 [expr {$cx - $via_size / 2}] $ty [expr {$cx + $via_size / 2}] [expr {$py + $via_size + 10}]
                 paint_rect via2 [expr {$cx - $via_size / 2}] [expr {$ty + 10}] [expr {$cx + $via_size / 2}] [expr {$ty + 10 + $via_size}]

@@ -1,5 +1,5 @@
 cascode_mirror {
-    name     min_n
+    name     mirror_n_min
     device   sg13_hv_nmos
     w        0.6
     l        0.45

@@ -90,14 +90,13 @@ runs it at the five corners of the specification on the RC-extracted netlists.
 
 ## Known limitations
 
-The four cases in tests/cases (L of 1 um, fingers of 5 or 10 um) are DRC and LVS clean.
-The cases in tests/cases/misses are accepted by the generator but are not clean yet.
-Built in a scratch copy of the project and run through `signoff run
-signoff/primitives.toml --only drc,lvs`, `min_n` (L of 0.45 um, 0.3 um fingers) and
-`min_p` (L of 0.4 um, 0.3 um fingers) fail the kit's metal1 spacing rule (M1.b) near
-their dummy and gate contacts. `odd_n` (L of 0.5 um, 1 um fingers) is drawn cleanly but
-has `ring none`, so it has no substrate tie of its own and fails the latch-up rule (LU.b)
-and LVS on its own. Such a cell is meant to sit inside a ring of the block above it.
+The cases in tests/cases run from the kit minimum (`mirror_n_min`, `mirror_p_min`) to
+the 100 uA current sources of the charge pump, and all are DRC and LVS clean. The case
+in tests/cases/misses (`odd_n`) is drawn cleanly but has `ring none`, so it has no
+substrate tie of its own. Built in a scratch copy of the project and run through
+`signoff run signoff/primitives.toml --only drc,lvs`, it fails the latch-up rule
+(LU.b) and LVS on its own. Such a cell is meant to sit inside a ring of the block above
+it.
 
 ## Charge pump and PFD
 
