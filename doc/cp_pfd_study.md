@@ -92,6 +92,38 @@ inversion with 64 um2 for the main device and 16 um2 for the replica, and its th
 mismatch goes almost one to one into the current ratio. A longer and larger up pair would
 cut it, at the cost of the headroom at 2.9 V and 3.0 V.
 
+### Where the mismatch comes from
+
+Samples with the kit's mismatch switched off on all but one group of devices (own
+scratch decks with signoff's seeds, which reproduced signoff's first eight tt samples and
+its ss result) give the sigma of (Iup - Idn)/Icp at tt_3v3_27:
+
+| Group | Sigma |
+|---|---|
+| up pair XPU/XPR | 1.69 % |
+| down sink pair XSD/XSDR | 1.59 % |
+| cascodes and switches | 0.06 % |
+| replica amplifier | 0.12 % |
+
+Both current pairs run at a gm/Id of 11 to 15, and the kit adds a length error per
+instance that does not shrink with m, so the up pair at L = 0.5 um gains little from
+more fingers. At ss_3v0_125 the sigma is 1.87 % at mid-range and 2.90 % at Vout = 2.9 V,
+where the amplifier's offset takes over (2.16 %, mostly from its NMOS load mirror
+XAM1/XAM2 and cascodes XAC3/XAC4). Three recorded attempts did not find a pump that
+meets the stretch rows and every binding row:
+
+| Attempt | Change | Mismatch samples, mean -/+ 3 sigma | Binding rows |
+|---|---|---|---|
+| 1 | sinks and iref-gated bias at L = 2 um, up pair at L = 1 um | tt -2.9 to +4.5 %, ss -14.4 to +6.5 % | static mismatch 5.1 % at ss (the larger up pair slows the replica loop) |
+| 2 | as 1, up pair with four times the area, larger amplifier load mirror | ss -9.7 to +4.6 % | static mismatch -3.2 % at ss |
+| 3 | sinks at L = 2 um, up pair 12/0.75, up switches doubled, faster amplifier | tt -3.4 to +5.0 %, ss -4.9 to +5.7 % | supply up to 393 uA, dead-zone ratios 0.55 to 1.68, Q(0) to -2.5 fC, start-up 45.5 uA at ff |
+
+Attempt 3 shows that the spread can be brought inside +/-6 %. Its misses come from the
+extra bias current that the longer reference device forces through the L = 1 um bias
+devices and, most likely, from the doubled up switches. The next attempt keeps the
+larger pairs and amplifier load, returns the switches to their size, and moves the
+iref-gated bias devices to L = 2 um.
+
 ## Review cases at schematic level
 
 | Case | Condition | Result | Command |
@@ -168,7 +200,8 @@ Making the PMOS pair overlap as well did not improve the ratios.
 
 ## Open points
 
-- The mismatch stretch rows miss at tt (8.6 % against 6 %) and at ss_3v0_125 (10.3 %).
+- The mismatch stretch rows miss at tt (8.6 % against 6 %) and at ss_3v0_125 (10.3 %),
+  after three recorded attempts (see Where the mismatch comes from).
 - The replica amplifier has 52 to 66 dB of gain, short of the 70 dB target of the
   architecture's headroom table, and its systematic offset is 1.2 to 1.5 mV at the
   3.6 V corners against the 1 mV target of review case R4. Both figures come from
