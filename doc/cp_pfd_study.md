@@ -105,9 +105,9 @@ its ss result) give the sigma of (Iup - Idn)/Icp at tt_3v3_27:
 | cascodes and switches | 0.06 % |
 | replica amplifier | 0.12 % |
 
-Both current pairs run at a gm/Id of 11 to 15, and the kit adds a length error per
-instance that does not shrink with m, so the up pair at L = 0.5 um gains little from
-more fingers. At ss_3v0_125 the sigma is 1.87 % at mid-range and 2.90 % at Vout = 2.9 V,
+Both current pairs run at a gm/Id of 11 to 15. The kit's mismatch model also draws each
+instance's length with a sigma of 3 nm whatever its m, which is 0.6 % at L = 0.5 um, so
+the up pair gains little from more instances and needs a longer L. At ss_3v0_125 the sigma is 1.87 % at mid-range and 2.90 % at Vout = 2.9 V,
 where the amplifier's offset takes over (2.16 %, mostly from its NMOS load mirror
 XAM1/XAM2 and cascodes XAC3/XAC4). Three recorded attempts did not find a pump that
 meets the stretch rows and every binding row:
