@@ -13,7 +13,7 @@ You need two commands in a fresh clone.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds every cell of tests/cases: Magic layout (build/mag, one cell per file), GDS (build/gds), RC-extracted netlist (build/rc), schematic netlist (build/netlist), and copies the LEF and symbol into views/ |
+| `make` | Builds every cell of tests/cases: Magic layout (build/mag, one cell per file), GDS (build/gds), RC-extracted netlist (build/rc), schematic netlist (build/netlist), and copies the LEF and symbol into views/. It also exports the charge pump's schematic netlist |
 | `make test` | Builds the cells, runs the Tcl unit tests (`tclsh tests/all.tcl`) and `signoff run` on every configuration of the project, then prints signoff/pending. `.ci/run` calls exactly this |
 
 Everything generated is written under build/, which is not committed. The LEF and symbol
@@ -28,9 +28,9 @@ A case file under tests/cases holds one generator command and its dict. The file
 cascode_mirror {
     name     mirror_n_abba
     device   sg13_hv_nmos
-    w        10
-    l        2
-    fingers  2
+    w        40
+    l        1
+    fingers  4
     pattern  ABBA
 }
 ```
