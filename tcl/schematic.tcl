@@ -4,22 +4,9 @@ namespace eval ::lubra::schematic {
     variable cells [file normalize [file join [file dirname [file normalize [info script]]] .. cells]]
     variable symbols {sg13_hv_nmos cascode_mirror_n sg13_hv_pmos cascode_mirror_p}
     variable ports {iin iout vcas body}
-}
 
-# Refuse with the package's error code, also when sourced alone
-proc ::lubra::schematic::Refuse {text} {
-    throw {LUBRA REFUSED} "lubra: $text"
-}
-
-# Quote a value for a one-line message
-proc ::lubra::schematic::Show {value} {
-    if {[llength [info commands ::lubra::Show]]} {
-        return [::lubra::Show $value]
-    }
-    if {[regexp {^[^\s"\\]+$} $value]} {
-        return $value
-    }
-    return "\"[string map {\\ \\\\ \" \\\" \n \\n \r \\r \t \\t} $value]\""
+    # Take Refuse and Show from the package
+    namespace path ::lubra
 }
 
 proc ::lubra::schematic::wrapper {path cell device w l fingers count_a count_b} {
