@@ -119,6 +119,12 @@ test measure-2.8 {points outside 0.4 to 2.9 V are ignored} {
 test measure-2.9 {an end sample written just under 2.9 V still counts} {
     rounded [mismatch {1.65 2.8999999} {100.0 102.1} {100.0 100.0} 100]
 } {mismatch_pct 2.1000 signed_pct 2.1000}
+test measure-2.21 {a sample written just above 2.9 V, inside the 1 uV slack, still counts} {
+    rounded [mismatch {1.65 2.9000005} {100.0 102.1} {100.0 100.0} 100]
+} {mismatch_pct 2.1000 signed_pct 2.1000}
+test measure-2.22 {a sample 2 uV above 2.9 V is outside the window} {
+    rounded [mismatch {1.65 2.900002} {100.0 102.1} {100.0 100.0} 100]
+} {mismatch_pct 0.0000 signed_pct 0.0000}
 test measure-2.10 {a narrower window given by the caller} {
     rounded [mismatch $vout [flat $points 100.0 0 105.0 30 101.0] $idn 100 1.0 2.0]
 } {mismatch_pct 1.0000 signed_pct 1.0000}
@@ -189,6 +195,12 @@ test measure-3.9 {refuse a current of 0 at the centre sample} {
 test measure-3.15 {refuse a current of 0 interpolated at the centre} {
     refusal {drift {1.0 3.0} {1.0 -1.0} 2.0 1.0 3.0}
 } {{LUBRA REFUSED} {lubra: drift current at centre 2.0 is 0}}
+test measure-3.16 {a centre on the first sample} {
+    rounded [drift {1.65 2.0 2.9} {100.0 103.0 104.9}]
+} 4.9000
+test measure-3.17 {a centre on the last sample} {
+    rounded [drift {0.4 1.0 1.65} {95.1 98.0 100.0}]
+} 4.9000
 test measure-3.10 {refuse a sweep that turns back} {
     refusal {drift {0.4 1.0 0.9 2.9} {100 100 100 100}}
 } {{LUBRA REFUSED} {lubra: drift vout is not increasing at value 3 (0.9 after 1.0)}}
@@ -263,6 +275,13 @@ test measure-5.6 {outlier at the last point} {
 } 2.0000
 test measure-5.7 {span and Icp scale the result} {
     rounded [inl {-2 -1 0 1 2} [parabola {-2 -1 0 1 2} 1.5] 50 4.0]
+} 1.5000
+test measure-5.13 {INL of a line over a sweep not centred on 0 is 0} {
+    rounded [inl {0 0.5 1 1.5 2} {3.0 53.0 103.0 153.0 203.0} 100] 9
+} 0.000000000
+test measure-5.14 {INL of a parabola over 0 to 4 ns worked by hand} {
+    # 100 x + 1.5 x^2 over five points leaves residuals of 3, -1.5 and -3 fC
+    rounded [inl {0 1 2 3 4} [parabola {0 1 2 3 4} 1.5] 100]
 } 1.5000
 test measure-5.8 {refuse two points} {
     refusal {inl {-1 1} {-100 100} 100}
