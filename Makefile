@@ -13,7 +13,7 @@ SCHEMATICS := $(wildcard cells/*.sch cells/*.sym)
 BLOCK_PARTS := cells/pfd cells/pump
 BLOCK_NETLIST := build/netlist/cp_pfd.spice
 
-# Configurations that make test signs off; the PVT one is for make characterise
+# Configurations that make test signs off; make characterise runs signoff/cp_pfd_pvt.toml
 CONFIGS := signoff/primitives.toml signoff/cp_pfd.toml
 
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
@@ -21,7 +21,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LEFS := $(CELLS:%=views/lef/%.lef)
 SYMBOLS := $(CELLS:%=views/symbols/%.sym)
 
-.PHONY: all cells views test unit configs clean
+.PHONY: all cells views test unit configs characterise clean
 .DELETE_ON_ERROR:
 
 all: cells views
@@ -75,6 +75,12 @@ configs:
 test: cells
 	$(TCLSH) tests/all.tcl
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+# Full-PVT run of the block, never part of make test
+characterise: cells
+	signoff run signoff/cp_pfd_pvt.toml
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
