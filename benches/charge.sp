@@ -7,8 +7,14 @@ Vdd vdd 0 {vdd}
 Vbias vbias 0 {vdd}
 Iref1 vbias iref1 10u
 Iref2 vbias iref2 10u
-Vref ref 0 PULSE(0 {vdd} 10n 100p 100p 9.9n 20n)
-Vfb fb 0 PULSE(0 {vdd} 12n 100p 100p 9.9n 20n)
+
+* Clear both PFDs with a common pulse before the clock trains start. Without it a
+* PFD can leave the operating point with DN set and pair each fb edge with the
+* next ref edge (seen at sf, 3.6 V, -40 C).
+Vrefclear refclear 0 PWL(0 0 1n 0 1.1n {vdd} 3n {vdd} 3.1n 0)
+Vfbclear fbclear 0 PWL(0 0 1n 0 1.1n {vdd} 3n {vdd} 3.1n 0)
+Vref ref refclear PULSE(0 {vdd} 10n 100p 100p 9.9n 20n)
+Vfb fb fbclear PULSE(0 {vdd} 12n 100p 100p 9.9n 20n)
 Vout out1 0 1.65
 X1 vdd 0 ref fb iref1 out1 cp_pfd
 Cload out2 0 100p

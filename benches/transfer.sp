@@ -10,8 +10,13 @@ Efb fb 0 fbunit 0 {vdd}
 Vout out 0 1.65
 X1 vdd 0 ref fb iref out cp_pfd
 
+* A 5 fC charge needs reltol 1e-4. At the default 1e-3 the dead-zone ratios were
+* off by up to 0.2 against a run at 1e-5 with a 2 ps step.
+.options reltol=1e-4
+
 .control
 set num_threads=1
+set numdgt=12
 tran 50p 1150n
 wrdata transfer.txt i(Vout) i(Vdd)
 .endc
