@@ -36,7 +36,7 @@ XM_up_ptg passed_up vss copy_up vdd sg13_hv_pmos w=0.8u l=0.4u ng=1 m=1
 XM_up_pa2 predrive_upb inverted_up vdd vdd sg13_hv_pmos w=1.4u l=0.4u ng=1 m=1
 XM_up_na2 predrive_upb inverted_up vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
 XM_up_pb2 predrive_up passed_up vdd vdd sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1
-XM_up_nb2 predrive_up passed_up vss vss sg13_hv_nmos w=0.7u l=0.45u ng=1 m=1
+XM_up_nb2 predrive_up passed_up vss vss sg13_hv_nmos w=0.75u l=0.45u ng=1 m=1
 * Drive up and upb
 XM_up_po up predrive_up vdd vdd sg13_hv_pmos w=3u l=0.4u ng=1 m=1
 XM_up_no up predrive_up vss vss sg13_hv_nmos w=1.5u l=0.45u ng=1 m=1
@@ -79,10 +79,12 @@ XM_dn_nb2 predrive_dn passed_dn vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
 * Strong pull-ups and weak pull-downs make dn and dnb cross high, so the NMOS
 * steering switch being turned on conducts before the other turns off. A pair
 * crossing at mid-supply leaves both off and the sink drain discharges each edge.
+* The pull-down width sets how the offset charge moves with supply. At 0.4 um the
+* down pulse narrowed at 3.6 V and the offset charge rose by about 0.7 fC.
 XM_dn_po dn predrive_dn vdd vdd sg13_hv_pmos w=5u l=0.4u ng=1 m=1
-XM_dn_no dn predrive_dn vss vss sg13_hv_nmos w=0.4u l=0.45u ng=1 m=1
+XM_dn_no dn predrive_dn vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
 XM_dn_pob dnb predrive_dnb vdd vdd sg13_hv_pmos w=5u l=0.4u ng=1 m=1
-XM_dn_nob dnb predrive_dnb vss vss sg13_hv_nmos w=0.4u l=0.45u ng=1 m=1
+XM_dn_nob dnb predrive_dnb vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
 
 * Detect both states set
 XM_rst_pa rstb state_up vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1
@@ -93,6 +95,6 @@ XM_rst_nb nand_stack state_dn vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 * The narrow, long pull-up charging the four reset gates is the delay element.
 * The flip-flop loop supplies the rest of the minimum pulse, which must outlast
 * the driver edges so that the later of up and dn is not cut short.
-XM_del_p rst rstb vdd vdd sg13_hv_pmos w=0.4u l=0.8u ng=1 m=1
+XM_del_p rst rstb vdd vdd sg13_hv_pmos w=0.4u l=1u ng=1 m=1
 XM_del_n rst rstb vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
 .ends pfd

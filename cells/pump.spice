@@ -13,8 +13,10 @@ XCD ndn vcasn nsd vss sg13_hv_nmos w=10u l=0.5u ng=2 m=20
 * Steer the down current
 XWD out dn ndn vss sg13_hv_nmos w=1.2u l=0.45u ng=1 m=4
 XWDD dump dnb ndn vss sg13_hv_nmos w=1.2u l=0.45u ng=1 m=4
-* Cancel the channel charge of XWD at out with a half-size dummy on dnb
-XWDX out dnb out vss sg13_hv_nmos w=1.2u l=0.45u ng=1 m=2
+* Cancel part of the channel charge of XWD at out with a dummy on dnb
+* A quarter-size dummy leaves the offset charge flatter over temperature than a
+* half-size one, which over-cancels at the hot corners.
+XWDX out dnb out vss sg13_hv_nmos w=1.2u l=0.45u ng=1 m=1
 
 * Source and steer the up current
 * XPU is wide enough to sit near weak inversion, so its gate moves only a little as
@@ -47,12 +49,11 @@ XB11 vcn vbp vdd vdd sg13_hv_pmos w=2u l=2u ng=1 m=1
 XB12 vcn vcn vss vss sg13_hv_nmos w=1u l=2u ng=1 m=1
 
 * Set the clamp level
-* A small down stack is fed about 2/3 of its own saturated current, so vcl sits just
-* below its knee and the replica still carries most of its current when clamped.
+* About 2 uA into 75 kohm puts vcl near 0.15 V. A current source feeding a small
+* stack at its knee gave the same level, but under mismatch the source could outrun
+* the stack and vcl rose to 1.6 to 2.8 V.
 XB7 vcl vbp vdd vdd sg13_hv_pmos w=2u l=2u ng=1 m=1
-XB8 vcl vdd nk1 vss sg13_hv_nmos w=0.36u l=1.1u ng=1 m=1
-XB9 nk1 vcasn nk2 vss sg13_hv_nmos w=6u l=0.5u ng=1 m=1
-XB10 nk2 iref vss vss sg13_hv_nmos w=6u l=1u ng=1 m=1
+XRCL vcl vss vss rppd w=0.5u l=146u b=0
 
 * Compare the replica with out, NMOS pair
 * This pair alone sets the loop speed near the top of the range, so it carries most
