@@ -29,11 +29,11 @@ before their fix was adopted.
        +50 and -50 ps. Source switching is simulated beside steering before the
        topology is frozen (the architecture, section The charge pump and PFD).
      - Covered on the schematic. ``transfer`` prints ``q_zero_fc`` in every run of
-       ``signoff run signoff/cp_pfd.toml`` (``make test``), and ``signoff sim
-       signoff/cp_pfd.toml transfer --schematic --samples 0 --at vdd=3.0,3.6`` at
-       commit 38c0d58 gave Q(0) from -0.50 to +0.91 fC at the five process corners
-       at both supplies. Steering was frozen after source switching was simulated
-       beside it (the charge pump study, section Source-side switching).
+       ``signoff run signoff/cp_pfd.toml`` (``make test``), and ``make
+       characterise`` at commit e43966f gave Q(0) from -0.27 to +0.46 fC at all 45
+       corners, with the transfer bench at ``reltol=1e-4``. Steering was frozen
+       after source switching was simulated beside it (the charge pump study,
+       section Source-side switching).
    * - R2
      - Steering adds 100 uA (not 200). The PFD with its drivers draws about 100 uA
        at ff, -40 C, 3.6 V, and two drivers alone measured 28 uA. The first budget
@@ -41,9 +41,9 @@ before their fix was adopted.
      - medium
      - The replica is scaled 1:4 and the dump buffer takes 20 uA. The budget was
        rebuilt at 295 uA with 100 uA for the PFD line.
-     - ``supply_ua`` of ``transfer`` in ``signoff run signoff/cp_pfd.toml``:
-       319.8 uA at ff, -40 C, 3.6 V on the schematic with steering (commit
-       38c0d58).
+     - ``supply_ua`` of ``transfer`` in ``signoff run signoff/cp_pfd.toml``, and
+       in ``make characterise``: 319.4 uA at ff, -40 C, 3.6 V, the worst of the 45
+       corners on the schematic (commit e43966f).
    * - R3
      - With Vout near 0 V (a discharged filter, or ``ref`` stopped), the replica
        down current falls to zero and the replica loop matches the up current to
@@ -53,10 +53,11 @@ before their fix was adopted.
        A new binding row ``startup_current`` asks for at least 50 uA of up current
        from 0 to 0.4 V.
      - ``static`` ramps ``out`` from 0 V and prints ``iup_floor_ua`` in every run
-       of ``signoff run signoff/cp_pfd.toml``: 61.9 uA or more on the schematic
-       (commit 38c0d58). The clamp level ``vcl`` is 0.14 to 0.28 V rather than
-       0.45 V, and it still holds the row. The loop start-up from 0 V and after
-       ``ref`` stops for 2 us is not built yet (no loop bench).
+       of ``signoff run signoff/cp_pfd.toml``: 60.5 uA or more at all 45 corners
+       on the schematic (``make characterise``, commit e43966f). The clamp level
+       ``vcl`` is set by 2 uA into 75 kohm of rppd and lies at 0.19 to 0.22 V
+       rather than 0.45 V, and it still holds the row. The loop start-up from 0 V
+       and after ``ref`` stops for 2 us is not built yet (no loop bench).
    * - R4
      - At vdd = 3.0 V and Vout = 2.9 V the up path is in triode, and each mV of
        replica error turns into about 1 % of mismatch. With 60 dB of amplifier gain
@@ -134,12 +135,12 @@ before their fix was adopted.
        Benches use one transient per corner, the loop rows run at tt only
        (locked), the PVT configuration never runs in CI, and the budget is rebuilt
        from the first timed extracted run.
-     - Partly. On the schematic, each corner's ``static`` (UP and DN runs) took 18
-       to 23 s of CPU and ``transfer`` 39 to 52 s (the charge pump study, section
-       Simulation cost), and a whole ``signoff run signoff/cp_pfd.toml`` with 40
-       mismatch samples took about 3 minutes of wall time on 8 cores. The extracted
-       run that the budget must be rebuilt from is not built yet. ``.ci/run``
-       prints the configurations it runs.
+     - Partly. On the schematic at commit e43966f, each corner's ``static`` (UP and
+       DN runs) took 17 to 21 s of CPU, ``transfer`` 68 to 77 s and ``charge`` 31
+       to 37 s (the charge pump study, section Simulation cost). ``.ci/run`` took
+       46 CPU minutes and ``make characterise`` 122. The extracted run that the
+       budget must be rebuilt from is not built yet. ``.ci/run`` prints the
+       configurations it runs.
    * - R10
      - rppd cells exported from Magic fail DRC on CntB.h1 with ``bar 1``, and their
        GDS has no EXTBlock (111/0).
@@ -153,8 +154,8 @@ before their fix was adopted.
      - medium
      - ``make test`` runs ``primitives`` and ``cp_pfd`` only.
      - ``make test`` runs ``signoff/primitives.toml`` and ``signoff/cp_pfd.toml``,
-       and ``.ci/run`` prints the configurations it runs. The PVT configuration
-       belongs to ``make characterise``, which does not exist yet.
+       and ``.ci/run`` prints the configurations it runs. ``make characterise``
+       runs ``signoff/cp_pfd_pvt.toml`` and is never called by ``make test``.
    * - R12
      - The model check at +0.5 and -0.5 ns compares an ideal model with a netlist
        whose offset charge is tens of fC, so it fails on a clean copy.
@@ -195,6 +196,40 @@ A second reading of the plan and the specification added the case below.
      - The case holds. ``signoff sim signoff/cp_pfd.toml static --schematic
        --samples 40 --corner ss_3v0_125`` at commit 38c0d58 gave -9.6 to +10.3 %
        (mean minus and plus 3 sigma) against -6.5 to +8.6 % at tt. The stretch row
-       ``mismatch_mc_3v0`` of ``signoff/cp_pfd.toml`` now samples ss_3v0_125 in every
-       run, and the pending row of ``mismatch_mc`` lists the miss at both corners.
+       ``mismatch_mc_3v0`` samples ss_3v0_125 in every CI run and in ``make
+       characterise`` (signoff/cp_pfd.common.toml), and the pending row of
+       ``mismatch_mc`` lists the miss at every corner sampled. ``make characterise``
+       at commit e43966f also samples tt, 3.0 V, -40 C, the first typical corner of
+       the full set, where mean plus 3 sigma reaches 11.4 %.
 
+Review of the block-layout plan
+-------------------------------
+
+A reading of the block-layout plan, by calculation only, added the cases below. Only
+the case that the schematic work covers is listed here. The others concern the layout
+primitives and the extracted run, and join this table with the issues that build them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - B4
+     - 1 fF from ``dn`` onto ``iref`` raises the down current by 3 to 4 % for a whole
+       pulse, which moves the lag ratio by about 0.2. The schematic already used
+       the whole dead-zone window at one corner, with a lag ratio of 1.305 at fs,
+       3.0 V, -40 C in a 45-corner run at commit d1ef8a5.
+     - high
+     - Bias nets join the keep-away list of the layout, with shields. Before layout,
+       the schematic holds both dead-zone ratios within 0.85 to 1.15 at all 45
+       corners, and CI runs ``transfer`` at 3.0 V and -40 C on ff and fs.
+     - ``make characterise`` at commit e43966f gave ratios of 0.909 to 1.100 and
+       Q(0) of -0.27 to +0.46 fC at all 45 corners. Most of the 1.305 was the
+       transfer bench's own error at the default ``reltol`` (the charge pump study,
+       section Accuracy of the transfer bench). ``signoff/cp_pfd.toml`` runs the two
+       extra ``transfer`` corners in every CI run, and two goals hold them to 0.7 to
+       1.3. The keep-away rule and its shields are not built yet (no layout).

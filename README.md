@@ -14,7 +14,10 @@ You need two commands in a fresh clone.
 | Command | What it does |
 |---|---|
 | `make` | Builds every cell of tests/cases: Magic layout (build/mag, one cell per file), GDS (build/gds), RC-extracted netlist (build/rc), schematic netlist (build/netlist), and copies the LEF and symbol into views/. It also exports the charge pump's schematic netlist |
-| `make test` | Builds the cells, runs the Tcl unit tests (`tclsh tests/all.tcl`) and `signoff run` on every configuration of the project, then prints signoff/pending. `.ci/run` calls exactly this |
+| `make test` | Builds the cells, runs the Tcl unit tests (`tclsh tests/all.tcl`) and `signoff run` on `signoff/primitives.toml` and `signoff/cp_pfd.toml`, then prints signoff/pending. `.ci/run` calls exactly this |
+
+`make characterise` runs the charge pump at all 45 corners of the full-PVT limits. It
+is never part of `make test`.
 
 Everything generated is written under build/, which is not committed. The LEF and symbol
 in views/ are committed, and the sign-off holds them equal to a fresh build.
@@ -111,9 +114,11 @@ schematics. The design study, with its figures per corner, is in doc/cp_pfd_stud
 |---|---|
 | benches/static.sp | Holds UP (then DN) with one clock edge and ramps `out` from 0 to 2.9 V in 29 us, then prints the mismatch, drift and start-up figures and the UP and DN levels. The run fails unless the held flag sits at its rail |
 | benches/transfer.sp | Steps the phase error from -2 to +2 ns at 50 MHz in one transient with `out` held at 1.65 V, and prints INL, the dead-zone ratios, supply current and the charge at 0 and +2 ns |
-| benches/charge.sp | Compares the charge integrated from the output source with the voltage step on 100 pF, at +2 ns |
+| benches/charge.sp | Clears both PFDs with a common edge, then compares the charge integrated from the output source with the voltage step on 100 pF, at +2 ns |
 
-The post scripts (benches/*_post.tcl) reduce the waveforms with tcl/measure.tcl.
+The post scripts (benches/*_post.tcl) reduce the waveforms with tcl/measure.tcl. The
+transfer bench runs at `reltol=1e-4`, because a 5 fC charge is not resolved at the
+default tolerance (see the study, section Accuracy of the transfer bench).
 
 ## Sign-off
 
@@ -126,7 +131,16 @@ signoff/pending, which `make test` prints at the end.
 | Configuration | Cells | Run by |
 |---|---|---|
 | `signoff/primitives.toml` | every case in tests/cases | `make test`, so every CI run |
-| `signoff/cp_pfd.toml` | `cp_pfd`, schematic only until the layout exists | `make test`, so every CI run |
+| `signoff/cp_pfd.toml` | `cp_pfd`, schematic only until the layout exists, at the five corners of the specification | `make test`, so every CI run |
+| `signoff/cp_pfd_pvt.toml` | `cp_pfd` at all 45 corners of the full-PVT limits | `make characterise`, never CI |
+
+Both charge pump configurations take the cell, the benches and the project's own
+stretch rows from signoff/cp_pfd.common.toml. signoff/cp_pfd.toml adds the planted
+fault and two rows that run `transfer` at 3.0 V and -40 C on the ff and fs processes,
+where the lag ratio reached 1.30 before the dead-zone work. They are stretch rows until
+the block has a layout, and two `[[goal]]` entries hold their schematic figures to 0.7
+to 1.3, so a miss fails every CI run. `make characterise` took 21 minutes on 8 cores and 122 CPU
+minutes at commit e43966f.
 
 The limits files under signoff/ and spec/ are copies of the locked specification and
 are never edited here.

@@ -5,7 +5,8 @@ PLL. It runs from 3.0 to 3.6 V, holds its up and down currents matched over an o
 of 0.4 to 2.9 V, and is built from sg13_hv devices, cap_cmim and rppd only. This page
 describes the circuit as it stands at schematic level, why the current-steering pump was
 chosen over source-side switching, and what each row of the specification gives at the
-five CI corners. No layout exists yet, so every figure here is a schematic figure.
+45 corners of the full-PVT limits. No layout exists yet, so every figure here is a
+schematic figure.
 
 ## Ports
 
@@ -25,24 +26,25 @@ A rising `ref` edge ahead of `fb` asserts UP, and the pump then sources charge i
 The PFD (cells/pfd.spice) holds two dynamic flip-flops with their D input tied high. Each
 flip-flop has a precharged arm node, a clocked stack and a weak keeper, so a single edge
 can hold UP or DN for microseconds. A NAND of the two states resets both through one
-inverter with a narrow, long pull-up (0.4/0.8 um), which gives a reset pulse of 230 to
-480 ps over the corners, so a 50 ps error still produces full-height current pulses.
-Each flip-flop drives a pair of outputs (`up`/`upb`, `dn`/`dnb`) through an inverter
-branch and a transmission-gate branch of equal delay. The `dn`/`dnb` output stage has a
-strong pull-up and a weak pull-down, so that pair crosses high and the NMOS steering
-switches make before they break.
+inverter with a narrow, long pull-up (0.4/1.0 um). At zero phase error both currents
+then flow into `out` for 360 ps (ff, 3.6 V, -40 C) to 820 ps (ss, 3.0 V, 125 C), so a
+50 ps error still produces full-height current pulses. Each flip-flop drives a pair of
+outputs (`up`/`upb`, `dn`/`dnb`) through an inverter branch and a transmission-gate
+branch of equal delay. The `dn`/`dnb` output stage has a strong pull-up (5 um) and a
+weaker pull-down (0.6 um), so that pair crosses high and the NMOS steering switches make
+before they break.
 
 The pump (cells/pump.spice) steers its currents instead of switching them off.
 
 | Part | Devices | Notes |
 |---|---|---|
 | Down sink | XSD 10/1 x20 under cascode XCD 10/0.5 x20 | 1:10 from the reference stack XSR/XCR, wide-swing cascode |
-| Down steering | XWD (to `out`, gate `dn`), XWDD (to the dump node, gate `dnb`), 1.2/0.45 x4 each; dummy XWDX x2 | |
+| Down steering | XWD (to `out`, gate `dn`), XWDD (to the dump node, gate `dnb`), 1.2/0.45 x4 each; dummy XWDX x1 | |
 | Up source | XPU 8/0.5, ng 2, x16 | single device, no cascode, near weak inversion |
 | Up steering | XWU (to `out`, gate `upb`), XWUD (to the dump node, gate `up`), 6/0.4 ng 2 x4 each; dummy XWUX x2 | |
 | Replica, 1:4 | XPR x4, XWUR x1, XWDR x1, XCDR x5, XSDR x5 | switches held on |
 | Replica amplifier | complementary folded cascode, inputs XAN1/2 and XAP1/2 of 25/4 (100 um2 each) | drives the up gate `vgp` |
-| Clamp | XAK1/XAK2 with reference `vcl` | the out-side input takes the larger of Vout and `vcl` |
+| Clamp | XAK1/XAK2 with reference `vcl`, set by 2 uA from XB7 into XRCL (rppd, 75 kohm) | the out-side input takes the larger of Vout and `vcl` (0.19 to 0.22 V) |
 | Compensation | XCC 26 x 26 um cap_cmim with XRZ (rppd, about 10 kohm); XCV 20 x 20 um from `vgp` to `vdd` | XCV holds the up gate at each steering edge |
 | Dump buffer | NMOS and PMOS five-transistor amplifiers in parallel, tails of about 16 uA each; XKN/XKP decoupling | holds the dump node at V(out) |
 | Bias | five branches of about 2 uA from `iref` | cascode, fold and clamp levels |
@@ -54,26 +56,57 @@ main up current therefore follows the accurate cascoded down current over the ou
 range. The clamp keeps the loop from following a vanishing down current when `out` sits
 near 0 V (review case R3).
 
-## Results at the five corners
+## Results over the 45 corners
 
-The table comes from `signoff run signoff/cp_pfd.toml` at commit 38c0d58, on the schematic
-netlist that xschem exports from cells/cp_pfd.sch. Limits are the specification's.
+The table comes from `make characterise` (`signoff run signoff/cp_pfd_pvt.toml`) at
+commit e43966f, on the schematic netlist that xschem exports from cells/cp_pfd.sch. It
+gives the worst corner of each row and its margin to the specification's limit. The last
+column is the same run at commit d1ef8a5, before the dead-zone work, with the transfer
+bench at its old tolerance.
+
+| Row | Limit | Worst | Corner | Margin | At d1ef8a5 |
+|---|---|---|---|---|---|
+| `mismatch` | at most 2 % | 1.01 % | fs, 3.0 V, 125 C | 0.99 % | 1.18 % (ss, 3.0 V, 125 C) |
+| `up_flatness` | at most 5 % | 1.51 % | ss, 3.0 V, 125 C | 3.49 % | 1.51 % (ss, 3.0 V, 125 C) |
+| `down_flatness` | at most 5 % | 0.91 % | fs, 3.0 V, -40 C | 4.09 % | 0.94 % (ff, 3.6 V, -40 C) |
+| `startup_current` | at least 50 uA | 60.5 uA | ff, 3.0 V, -40 C | 10.5 uA | 62.2 uA (ss, 3.0 V, 125 C) |
+| `inl` | at most 3 % | 0.80 % | fs, 3.6 V, 125 C | 2.20 % | 1.64 % (tt, 3.6 V, -40 C) |
+| `dead_zone_lead` | 0.7 to 1.3 | 0.947 to 1.068 | fs, 3.3 V, -40 C and sf, 3.6 V, 125 C | 0.232 | 0.918 to 1.184 |
+| `dead_zone_lag` | 0.7 to 1.3 | 0.909 to 1.100 | ss, 3.6 V, 125 C and ff, 3.3 V, -40 C | 0.200 | 0.796 to 1.305, failed at fs, 3.0 V, -40 C |
+| `supply_current` | at most 350 uA | 319.4 uA | ff, 3.6 V, -40 C | 30.6 uA | 319.9 uA (ff, 3.6 V, -40 C) |
+| `q_zero_fc` (budget, not a row) | within 1 fC | -0.27 to +0.46 fC | fs, 3.3 V, -40 C and ff, 3.6 V, 125 C | 0.54 fC | -1.31 to +1.03 fC |
+| `charge_at_2ns` (stretch) | 180 to 220 fC | 185.6 to 196.1 fC | fs, 3.6 V, 125 C | 5.6 fC | 183.0 to 194.9 fC |
+| `charge_cross_check` (stretch) | at most 10 % | 0.53 % | ff, 3.0 V, -40 C | 9.47 % | 894 % at sf, 3.6 V, -40 C (see Operating points) |
+| `mismatch_mc` (stretch), tt, 3.0 V, -40 C | +/-6 % | -8.4 to +11.4 % | | missed | -8.4 to +11.6 % |
+| `mismatch_mc_3v0` (stretch), ss, 3.0 V, 125 C | +/-6 % | -9.2 to +10.0 % | | missed | -9.5 to +10.4 % |
+
+Both dead-zone ratios lie within 0.85 to 1.15 at all 45 corners, which leaves the rest
+of the window to the layout, and Q(0) stays within 0.5 fC. Measured with the bench as
+it is now, the design of commit d1ef8a5 gave ratios of 0.831 to 1.162 (see Dead-zone
+margin). The old failure came mostly from the bench, but the old design still missed
+the 0.85 to 1.15 that the layout needs. The mismatch samples run at the first typical
+corner of the set, which is tt, 3.0 V, -40 C.
+
+At the five CI corners, `.ci/run` on a clean clone at commit 75dc631 gave:
 
 | Figure | Limit | tt 3.3 V 27 C | ss 3.0 V 125 C | ff 3.6 V -40 C | sf 3.0 V -40 C | fs 3.6 V 125 C |
 |---|---|---|---|---|---|---|
-| `mismatch_pct` | at most 2 | 0.60 | 1.29 | 0.52 | 0.68 | 0.59 |
-| `mismatch_signed_pct` | | +0.60 | -1.29 | +0.52 | +0.68 | +0.59 |
-| `iup_drift_pct` | at most 5 | 0.71 | 1.67 | 0.74 | 0.76 | 0.78 |
-| `idn_drift_pct` | at most 5 | 0.68 | 0.85 | 0.87 | 0.73 | 0.81 |
-| `iup_floor_ua` | at least 50 | 81.0 | 61.9 | 99.4 | 85.3 | 70.5 |
-| `inl_pct` | at most 3 | 0.81 | 0.65 | 1.17 | 0.67 | 1.19 |
-| `dz_lead_ratio` | 0.7 to 1.3 | 1.047 | 0.991 | 0.991 | 1.040 | 1.018 |
-| `dz_lag_ratio` | 0.7 to 1.3 | 0.972 | 0.995 | 1.020 | 1.109 | 0.958 |
-| `supply_ua` | at most 350 | 303.4 | 289.4 | 319.8 | 299.9 | 305.8 |
-| `q_zero_fc` | abs below 1 (budget) | -0.42 | +0.23 | +0.44 | +0.02 | +0.91 |
-| `q_2ns_fc` | 180 to 220 (Icp times 2 ns within 10 %) | 188.3 | 190.2 | 186.2 | 194.1 | 183.0 |
-| `charge_error_pct` | at most 10 | 0.02 | 0.48 | 0.57 | 0.40 | 0.36 |
+| `mismatch_pct` | at most 2 | 0.81 | 1.10 | 0.76 | 0.43 | 0.52 |
+| `mismatch_signed_pct` | | +0.81 | -1.10 | +0.76 | +0.43 | +0.52 |
+| `iup_drift_pct` | at most 5 | 0.71 | 1.67 | 0.71 | 0.76 | 0.78 |
+| `idn_drift_pct` | at most 5 | 0.73 | 0.89 | 0.79 | 0.81 | 0.71 |
+| `iup_floor_ua` | at least 50 | 83.9 | 60.7 | 98.0 | 88.8 | 72.6 |
+| `inl_pct` | at most 3 | 0.49 | 0.45 | 0.57 | 0.37 | 0.80 |
+| `dz_lead_ratio` | 0.7 to 1.3 | 1.008 | 0.977 | 1.005 | 1.050 | 1.030 |
+| `dz_lag_ratio` | 0.7 to 1.3 | 1.013 | 0.976 | 1.066 | 1.013 | 0.931 |
+| `supply_ua` | at most 350 | 303.1 | 289.4 | 319.4 | 299.8 | 305.8 |
+| `q_zero_fc` | within 1 (budget) | +0.06 | -0.03 | -0.06 | +0.13 | +0.26 |
+| `q_2ns_fc` | 180 to 220 (Icp times 2 ns within 10 %) | 190.6 | 190.4 | 190.9 | 195.8 | 185.6 |
+| `charge_error_pct` | at most 10 | 0.03 | 0.47 | 0.61 | 0.46 | 0.33 |
 | `replica_error_mv` at 2.9 V | | +0.20 | -3.28 | +0.67 | -0.66 | +0.64 |
+
+The rows of the project's own at 3.0 V and -40 C gave a lead ratio of 1.024 and 0.996
+and a lag ratio of 1.047 and 1.082 on ff and fs, and the goals that hold them passed.
 
 `q_2ns_fc` is the hand check of the transfer arithmetic against Icp times 2 ns, and
 `charge_error_pct` compares the charge integrated from the output source with the voltage
@@ -82,15 +115,15 @@ rows until the layout exists. `replica_error_mv` is V(rep) - V(out) at 2.9 V dur
 static ramp, so it contains the loop's lag behind the 0.1 V/us ramp as well as the
 amplifier's offset.
 
-The 40 mismatch samples of `mismatch_mc` at tt_3v3_27 (same run) give a mean of +1.07 %
-and a 3-sigma spread of about 7.5 %, so mean plus 3 sigma reaches 8.6 % against the
-+/-6 % of the stretch row. At ss_3v0_125 (`signoff sim signoff/cp_pfd.toml static
---schematic --samples 40 --corner ss_3v0_125`, commit 38c0d58) the samples spread from
--9.6 to +10.3 %, as the second review expected for the 3.0 V corners, and the stretch
-row `mismatch_mc_3v0` now samples that corner in every run. Neither row is met. The up device pair XPU/XPR sits near weak
-inversion with 64 um2 for the main device and 16 um2 for the replica, and its threshold
-mismatch goes almost one to one into the current ratio. A longer and larger up pair would
-cut it, at the cost of the headroom at 2.9 V and 3.0 V.
+The 40 mismatch samples of `mismatch_mc` at tt_3v3_27 (same run) reach 8.6 % as mean
+plus 3 sigma, and those of `mismatch_mc_3v0` at ss_3v0_125 spread from -9.5 to +10.0 %,
+against the +/-6 % of both stretch rows. In `make characterise` the first typical corner
+is tt, 3.0 V, -40 C, where mean plus 3 sigma reaches 11.4 % (11.6 % at commit d1ef8a5),
+so the cold 3.0 V corner is the worst place for mismatch that has been sampled. The up
+device pair XPU/XPR sits near weak inversion with 64 um2 for the main device and 16 um2
+for the replica, and its threshold mismatch goes almost one to one into the current
+ratio. A longer and larger up pair would cut it, at the cost of the headroom at 2.9 V
+and 3.0 V.
 
 ### Where the mismatch comes from
 
@@ -124,36 +157,157 @@ devices and, most likely, from the doubled up switches. The next attempt keeps t
 larger pairs and amplifier load, returns the switches to their size, and moves the
 iref-gated bias devices to L = 2 um.
 
+## Dead-zone margin
+
+A 50 ps error moves 5 fC, so the dead-zone ratios are set mostly by the offset charge
+Q(0): each ratio is about 1 +/- Q(0)/5 fC, times the small-signal gain of the
+transfer, which lies between 0.99 and 1.04. To keep both ratios within 0.85 to 1.15,
+Q(0) must stay within about 0.5 fC, which is a timing skew of 5 ps between the up and
+down pulses. The up and down currents themselves match to 0.1 % at 1.65 V, so the skew
+is the whole story.
+
+With the transfer bench corrected (see Accuracy of the transfer bench), the design of
+commit d1ef8a5 put Q(0) between -0.37 fC (fs, 3.0 V, -40 C) and +0.91 fC (ff, 3.6 V,
+125 C). At 27 C, Q(0) rose by 0.45 to 0.7 fC from 3.0 to 3.6 V at every process. Current probes in
+series with each steering switch, at tt and 27 C, gave equal effective up and down
+widths at 3.0 V (508.8 and 508.7 ps) and a down pulse 5.7 ps narrower than the up pulse
+at 3.6 V (416.4 against 422.1 ps). The pull-down width of the `dn` driver, which sets
+how high the `dn`/`dnb` pair crosses, turned out to decide how Q(0) moves with supply.
+
+The attempts below were simulated with a scratch deck that keeps the transfer bench's
+edges, window and reltol of 1e-4 but runs only four cycles each at 0, +50 ps, -50 ps
+and 0 (330 ns, 18 CPU s a corner). At fs, 3.0 V, -40 C it gave Q(0) of -0.37 and
+-0.35 fC where the transfer bench at reltol 1e-4, chgtol 1e-16 and a 10 ps step gave
+-0.36 fC. The deck is not committed. The last line is the adopted design in `make
+characterise`.
+
+| Attempt | Change from d1ef8a5 | Corners | Lead ratio | Lag ratio | Q(0), fC | Worst distance from 1 |
+|---|---|---|---|---|---|---|
+| 0 | none | 45 | 0.949 to 1.162 | 0.831 to 1.118 | -0.37 to +0.91 | 0.169 (ff, 3.6 V, 125 C) |
+| 1 | `dn`/`dnb` pull-downs 0.4 to 0.6 um | 8 | 0.947 to 1.018 | 0.953 to 1.124 | -0.42 to +0.13 | 0.124 (sf, 3.6 V, -40 C); 3.6 V now below 3.0 V |
+| 2 | pull-downs 0.45, 0.5 and 0.55 um | 8 | | | | 0.122, 0.131 and 0.125 |
+| 3 | pull-downs 0.5 um | 45 | 0.909 to 1.068 | 0.933 to 1.159 | -0.63 to +0.41 | 0.159 (fs, 3.3 V, -40 C); cold corners now low |
+| 4 | as 3, one change at a time: up dummy halved, down dummy halved, down dummy 1.5 times, `dn` pull-ups 4 um, pull-downs 0.55 um, reset pull-up L 0.6 or 1.0 um | 13 | | | | 0.146, 0.135, 0.173, 0.203, 0.177, 0.192, 0.139 |
+| 5 | as 3, down dummy halved and `predrive_up` pull-down 0.75 um; the same with reset L 1.0 um; the same with the down dummy removed | 13 | | | | 0.118, 0.114, 0.115 |
+| 6 | as 3, down dummy removed, `predrive_up` pull-down 0.75 um, pull-downs 0.55 um | 45 | 0.930 to 1.101 | 0.899 to 1.094 | -0.31 to +0.61 | 0.101 (ff, 3.6 V, 125 C) |
+| 7 | as 6 with the down dummy halved and reset L 1.0 um | 45 | 0.961 to 1.095 | 0.898 to 1.092 | -0.26 to +0.53 | 0.102 (sf, 3.6 V, 125 C) |
+| 8 | as 7 with pull-downs 0.6 um | 45 | 0.943 to 1.071 | 0.914 to 1.095 | -0.36 to +0.46 | 0.095 (fs, 3.3 V, -40 C) |
+| 8 | the same, `make characterise` at commit e43966f | 45 | 0.947 to 1.068 | 0.909 to 1.100 | -0.27 to +0.46 | 0.100 (ff, 3.3 V, -40 C) |
+
+The down dummy XWDX sets how Q(0) moves with temperature: a smaller dummy raises the
+cold corners and lowers the hot ones. The `predrive_up` pull-down widens the up pulse
+at every corner, and the longer reset pull-up lengthens both pulses, which moved Q(0)
+little. What remains is a rise of Q(0) with temperature, up to 0.5 fC from -40 to
+125 C, which none of these changes removed.
+
+## Accuracy of the transfer bench
+
+The dead-zone charges are 5 fC, so each picosecond of error in an edge counts 0.1 fC.
+The bench was run at fs, 3.0 V, -40 C and at sf, 3.3 V, 27 C with other settings, and
+each result was compared with a reference at `reltol=1e-5`, `chgtol=1e-17`,
+`abstol=1e-14`, `vntol=1e-7` and a 2 ps maximum step. The runs used the bench's deck
+with only its options and `tran` line changed, signoff's model header and the bench's
+post script, in scratch folders.
+
+On the design of commit d1ef8a5:
+
+| Settings | fs 3.0 V -40 C: lead / lag / Q(0) fC | sf 3.3 V 27 C: lead / lag / Q(0) fC | CPU s |
+|---|---|---|---|
+| reltol 1e-3, 50 ps (the old bench) | 0.933 / 1.305 / -0.28 | 1.184 / 0.838 / -0.56 | 41, 38 |
+| reltol 1e-4, 50 ps (the bench now) | 0.949 / 1.114 / -0.35 | 1.058 / 0.971 / +0.37 | 52, 61 |
+| chgtol 1e-16, 50 ps | 0.961 / 1.118 / -0.47 | 1.053 / 0.998 / +0.22 | 64, 62 |
+| gear integration, 50 ps | 1.062 / 1.133 / -0.59 | 1.117 / 0.941 / +0.58 | 59, 57 |
+| 10 ps maximum step | 0.949 / 1.109 / -0.36 | 1.071 / 0.966 / +0.33 | 209, 195 |
+| reltol 1e-4, chgtol 1e-16, 10 ps | 0.949 / 1.110 / -0.36 | 1.075 / 0.964 / +0.34 | 258, 260 |
+| reference | 0.948 / 1.111 / -0.36 | 1.074 / 0.964 / +0.34 | 1198, 1148 |
+
+On the design of commit e43966f:
+
+| Settings | fs 3.0 V -40 C: lead / lag / Q(0) fC | sf 3.3 V 27 C: lead / lag / Q(0) fC | CPU s |
+|---|---|---|---|
+| reltol 1e-3, 50 ps (the old bench) | 1.067 / 1.141 / +0.05 | 1.130 / 0.810 / -0.29 | 52, 44 |
+| reltol 1e-4, 50 ps (the bench now) | 0.996 / 1.082 / -0.24 | 1.045 / 0.986 / +0.15 | 57, 56 |
+| reltol 1e-4, chgtol 1e-16, 10 ps | 0.979 / 1.075 / -0.21 | 1.048 / 0.993 / +0.19 | 237, 235 |
+| reference | 0.979 / 1.074 / -0.21 | 1.047 / 0.993 / +0.19 | 1196, 1172 |
+
+The old bench was off by up to 0.19 in a ratio and 0.9 fC in Q(0), so the lag ratio of
+1.305 that failed the specification at fs, 3.0 V, -40 C was mostly the bench's own
+error. At `reltol=1e-4` the bench is within 0.018 of the reference in every ratio and
+within 0.04 fC in Q(0) at both corners and on both designs, inside the 0.03 and 0.2 fC
+that the bench must hold. It costs 10 to 25 % more CPU time than the old bench. `chgtol`
+alone missed the 0.03 at sf (0.034 in the lag ratio), and gear integration missed both
+bounds (0.11 in the lead ratio and 0.24 fC in Q(0)).
+
+On the design of commit d1ef8a5, a run at `reltol=1e-4` with a 20 ps maximum step
+stopped at 970 ns at fs, 3.0 V, -40 C with "timestep too small", and ngspice named
+`vout#branch`, the current of the ideal source that holds `out` at 1.65 V, at a `ref`
+edge. The run at sf, 3.3 V, 27 C went through. With 1 ohm in series with that
+source the run went through too, and gave 0.955 / 1.111 / -0.36 fC, next to the
+reference. It still stopped with the dummy switches XWUX and XWDX removed, so the
+trouble lies in the Newton iteration on the current of an ideal source across a clock
+edge, not in a pump node. The bench keeps the ideal source, because its 50 ps step has
+not stopped at any of the 45 corners, and neither did the 10 ps and 2 ps runs above.
+
+ngspice writes some time points twice at a breakpoint, or less than 1 fs apart, when
+the step collapses there. The reduction refuses a waveform whose time does not
+increase, so the 2 ps reference and the 20 ps run with 1 ohm were reduced from copies
+with the second row of each equal pair dropped. The transfer bench now writes 12
+digits (`set numdgt=12`), so that steps below 1 fs stay distinct, but a point written
+twice still stops its run. No run of the 50 ps bench has written one.
+
+## Operating points
+
+The first full-PVT run (`make characterise` at commit d1ef8a5) noted that one operating
+point of `static` converged only through ngspice's transient fallback. It was mismatch
+sample 15 at tt, 3.0 V, -40 C, in both the UP and the DN run: dynamic gmin, true gmin and
+source stepping all failed. In that sample the clamp level `vcl` sat at 1.57 V, and in
+samples 1, 4 and 22 at 2.75, 2.73 and 1.64 V, against 0.09 to 0.28 V at every corner
+without mismatch. `vcl` was the drain of a 2 uA PMOS source feeding a stack of three
+small NMOS devices with a saturated current of about 3 uA. Wherever mismatch let the
+source outrun the stack, the node rose towards the rail. In a
+scratch copy of sample 15 the operating point converged at once when `vcl` was set by a
+resistor, or when the source was halved, while nodesets on `vcl` or on the PFD states did
+not help.
+
+The circuit now sets `vcl` with 75 kohm of rppd (XRCL) under the same 2 uA, which is a
+node with a defined impedance at every corner and sample. `vcl` lies at 0.19 to 0.22 V
+over the 45 corners, and no operating point of `make characterise` at commit e43966f
+needed the transient fallback. The start-up floor is 60.5 uA at its worst (ff, 3.0 V,
+-40 C), against 62.2 uA with the old clamp.
+
+The PFD flip-flops have two stable states, and the operating point may also land on the
+symmetric point between them (both states at 1.2 to 1.5 V), which resolves in the first
+nanoseconds. `static` and `transfer` clear the PFD with a common edge on `ref` and `fb`
+before they measure. `charge` had no such edge, and at sf, 3.6 V, -40 C its second copy
+left the operating point with DN set, paired every `fb` edge with the following `ref`
+edge, and sank current for 18 ns of every 20 ns, so `charge_cross_check` read 894 %
+in that run. The bench now clears both copies with a common pulse at 1 ns, and the
+figure is 0.53 % or less at all 45 corners (commit e43966f). This start state is the
+bench's choice. In a loop the other state reads as a phase error of -18 ns instead of
++2 ns, which lies inside the PFD's range of one period. No loop was simulated.
+
 ## Review cases at schematic level
 
-| Case | Condition | Result | Command |
+| Case | Condition | Result | Run |
 |---|---|---|---|
-| R1, offset charge | Q(0) at the five process corners at 3.0 and 3.6 V | within +/-0.91 fC, see below | `signoff sim signoff/cp_pfd.toml transfer --schematic --samples 0 --at vdd=3.0,3.6` |
-| R2, supply current | ff, -40 C, 3.6 V | 319.8 uA against 350 | `signoff run signoff/cp_pfd.toml` |
-| R3, start-up | least Iup from 0 to 0.4 V | 61.9 uA (ss) or more | `signoff run signoff/cp_pfd.toml` |
-| R4, replica accuracy | V(rep) - V(out) at 2.9 V and vdd = 3.0 V | -3.28 mV at ss 125 C, -0.50 mV at ff -40 C, see below | `signoff sim signoff/cp_pfd.toml static --schematic --samples 0 --at vdd=3.0` |
-| R5, held state | UP and DN levels in `static` | every held flag within 0.01 V of its rail, every idle one below 2.3 mV | `signoff run signoff/cp_pfd.toml` |
+| R1, offset charge | Q(0) at all 45 corners | -0.27 to +0.46 fC, see below | `make characterise`, commit e43966f |
+| R2, supply current | worst of the 45 corners | 319.4 uA at ff, 3.6 V, -40 C against 350 | `make characterise`, commit e43966f |
+| R3, start-up | least Iup from 0 to 0.4 V | 60.5 uA (ff, 3.0 V, -40 C) or more | `make characterise`, commit e43966f |
+| R4, replica accuracy | V(rep) - V(out) at 2.9 V and vdd = 3.0 V | -3.00 mV (ss, 125 C) to -0.60 mV (ff, -40 C) | `make characterise`, commit e43966f |
+| R5, held state | UP and DN levels in `static` | every held flag within 5 mV of its rail, every idle one below 2.5 mV | `make characterise`, commit e43966f |
 
-Offset charge Q(0) in fC and the dead-zone ratios, with each corner's temperature and the
-supply forced to 3.0 and 3.6 V (`signoff sim signoff/cp_pfd.toml transfer --schematic
---samples 0 --at vdd=3.0,3.6`, commit 38c0d58):
+Offset charge Q(0) in fC at every corner (`make characterise`, commit e43966f):
 
-| Process, temperature | Q(0) at 3.0 V | Q(0) at 3.6 V | dz lead / lag at 3.0 V | dz lead / lag at 3.6 V |
-|---|---|---|---|---|
-| tt, 27 C | +0.50 | +0.87 | 1.056 / 1.057 | 1.122 / 1.115 |
-| ss, 125 C | +0.23 | +0.79 | 0.991 / 0.995 | 1.035 / 0.887 |
-| ff, -40 C | -0.50 | +0.44 | 0.974 / 1.300 | 0.991 / 1.020 |
-| sf, -40 C | +0.02 | +0.04 | 1.040 / 1.109 | 1.098 / 1.121 |
-| fs, 125 C | +0.14 | +0.91 | 1.027 / 0.957 | 1.018 / 0.958 |
+| Process | 3.0 V -40 C | 3.0 V 27 C | 3.0 V 125 C | 3.3 V -40 C | 3.3 V 27 C | 3.3 V 125 C | 3.6 V -40 C | 3.6 V 27 C | 3.6 V 125 C |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -0.04 | +0.02 | +0.09 | -0.12 | +0.06 | +0.22 | -0.04 | +0.12 | +0.31 |
+| ss | +0.00 | +0.04 | -0.04 | -0.03 | +0.12 | +0.14 | -0.02 | +0.19 | +0.34 |
+| ff | -0.03 | +0.15 | +0.30 | -0.17 | +0.11 | +0.32 | -0.03 | +0.15 | +0.46 |
+| sf | +0.13 | +0.17 | +0.19 | +0.06 | +0.15 | +0.31 | +0.00 | +0.26 | +0.41 |
+| fs | -0.24 | -0.00 | +0.02 | -0.27 | -0.04 | +0.15 | -0.13 | +0.02 | +0.26 |
 
-Every Q(0) lies inside +/-1 fC. Note that ff at 3.0 V, which is not a CI corner, puts the
-lag ratio at 1.2999, on the edge of its window, so the full PVT run must be watched there.
-
-V(rep) - V(out) at 2.9 V with the supply forced to 3.0 V (`signoff sim
-signoff/cp_pfd.toml static --schematic --samples 0 --at vdd=3.0`, commit 38c0d58), in mV:
--1.23 at tt, -3.28 at ss 125 C, -0.50 at ff -40 C, -0.66 at sf and -2.56 at fs. These
-include the lag behind the ramp, and the mismatch row holds at every one of these runs
-(1.29 % at ss, 0.72 % or less elsewhere).
+From -40 to 125 C, Q(0) rises by 0.35 to 0.49 fC at 3.6 V, by 0.17 to 0.49 fC at
+3.3 V and by 0.33 fC or less at 3.0 V.
 
 ## Source-side switching
 
@@ -191,7 +345,8 @@ too, so steering is the frozen topology.
 |---|---|---|
 | First pump | W/L 64 up device, replica amplifier with a 180 kHz loop at ss, 2.9 V | met every static row in an ideal DC sweep, but in the transient `static` bench at ss Iup fell from 100 to 83 uA between 2.75 and 2.9 V (mismatch 19.2 %), and at sf to 7.4 % |
 | Faster loop | up pair x4 wider, NMOS tail of the amplifier x10, shorter cascodes, zero resistor XRZ, XCV on `vgp` | loop bandwidth at ss, 2.9 V from 158 kHz to 3.2 MHz, ramp lag from 32 to 3.3 mV, static rows met at all corners, but `dz_lag_ratio` 1.74 to 1.80 at ff |
-| Make before break | `dn`/`dnb` cross high, dummy switches, dump buffer tails doubled, longer reset | every row met at the five corners (table above) |
+| Make before break | `dn`/`dnb` cross high, dummy switches, dump buffer tails doubled, longer reset | every row met at the five corners |
+| Dead-zone margin | `dn`/`dnb` pull-downs 0.6 um, `predrive_up` pull-down 0.75 um, reset pull-up L 1.0 um, down dummy halved; clamp level from a resistor | dead-zone ratios 0.909 to 1.100 and Q(0) within 0.5 fC at all 45 corners (see Dead-zone margin) |
 
 The ff dead-zone miss came from the NMOS steering pair: with `dn` and `dnb` crossing at
 mid-supply both switches were briefly off, the sink's drain node discharged, and the
@@ -200,34 +355,40 @@ Making the PMOS pair overlap as well did not improve the ratios.
 
 ## Open points
 
-- The mismatch stretch rows miss at tt (8.6 % against 6 %) and at ss_3v0_125 (10.3 %),
+- The mismatch stretch rows miss at every corner sampled: 8.6 % at tt, 3.3 V, 27 C,
+  11.4 % at tt, 3.0 V, -40 C and 10.0 % at ss, 3.0 V, 125 C as mean plus 3 sigma,
   after three recorded attempts (see Where the mismatch comes from).
 - The replica amplifier has 52 to 66 dB of gain, short of the 70 dB target of the
   architecture's headroom table, and its systematic offset is 1.2 to 1.5 mV at the
   3.6 V corners against the 1 mV target of review case R4. Both figures come from
   open-loop probes of the amplifier in scratch decks during the loop work, which are not
-  committed. The static rows hold anyway,
-  because the wide up device keeps `vgp` at 1.7 V or more at 2.9 V.
-- The start-up floor at ss is 61.9 uA, with 12 uA of margin, and it is read while the
-  replica loop still settles from the UP edge.
-- With a 50 ps time step, small netlist changes moved single window charges by 0.5 to
-  1.5 fC in the dead-zone work, so `q_zero_fc` (0.91 fC at fs) must be checked again
-  after extraction. A run of `transfer` with a 20 ps maximum step stopped with
-  "timestep too small" at every corner, so the bench keeps 50 ps.
+  committed. The static rows hold anyway, because the wide up device keeps `vgp` at
+  1.7 V or more at 2.9 V.
+- The start-up floor is 60.5 uA at ff, 3.0 V, -40 C, with 10.5 uA of margin, and it is
+  read while the replica loop still settles from the UP edge.
+- Q(0) rises by up to 0.5 fC from -40 to 125 C, and none of the attempts removed that
+  slope. The dead-zone ratios keep 0.05 of margin to 0.85 to 1.15 on the schematic.
+- The transfer reduction refuses a waveform in which ngspice wrote one time point twice.
+  That happened at 2 ps and 20 ps steps, never at the bench's 50 ps, but an extracted
+  netlist could trigger it.
 - The compensation and hold capacitors take about 1080 um2 of cap_cmim, which the area
   budget of the architecture does not list separately.
 
 ## Simulation cost
 
-User CPU seconds per corner, each corner run alone on the final netlist (`signoff sim`
-with `--corner`; `static` and `transfer` during the dead-zone work, `charge` under
-`/usr/bin/time` with `-j 1` at commit 38c0d58).
+User CPU seconds per corner, one ngspice run per corner through a scratch copy of the
+signoff deck, on the netlist of commit e43966f, while four such runs shared 8 cores.
 
 | Testbench | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| `static` (UP and DN runs) | 22.4 | 19.7 | 22.5 | 21.5 | 17.8 |
-| `transfer` | 51.9 | 47.1 | 40.6 | 39.4 | 46.2 |
-| `charge` (two copies of the block) | 28.7 | 29.0 | 29.9 | 23.5 | 19.3 |
+| `static` (UP and DN runs) | 18.6 | 19.9 | 19.4 | 20.5 | 17.3 |
+| `transfer` | 68.1 | 71.7 | 76.2 | 76.8 | 77.2 |
+| `charge` (two copies of the block) | 33.3 | 31.2 | 37.0 | 33.6 | 33.7 |
 
-A whole `signoff run signoff/cp_pfd.toml` with the 40 mismatch samples took 3 minutes of
-wall time and 20 minutes of CPU time on 8 cores.
+The two `transfer` rows at 3.0 V and -40 C add 139 CPU seconds to every CI run (70.8 s
+on ff and 67.9 s on fs, measured the same way). On the same machine at the same load,
+`transfer` at `reltol=1e-4` took 10 to 25 % more CPU time than at the default (see
+Accuracy of the transfer bench). `.ci/run` on a clean clone at commit 75dc631 took 46 CPU minutes and 8 minutes 45 seconds
+of wall time on 8 cores shared with other runs. `make characterise` took 122 CPU minutes
+and 21 minutes of wall time at commit e43966f, against 113 CPU minutes at commit
+d1ef8a5.
