@@ -80,7 +80,8 @@ XM_dn_nb2 predrive_dn passed_dn vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
 * steering switch being turned on conducts before the other turns off. A pair
 * crossing at mid-supply leaves both off and the sink drain discharges each edge.
 * The pull-down width sets how the offset charge moves with supply. At 0.4 um the
-* down pulse narrowed at 3.6 V and the offset charge rose by about 0.7 fC.
+* down pulse narrowed at 3.6 V and the offset charge rose by up to 0.7 fC from
+* 3.0 to 3.6 V.
 XM_dn_po dn predrive_dn vdd vdd sg13_hv_pmos w=5u l=0.4u ng=1 m=1
 XM_dn_no dn predrive_dn vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
 XM_dn_pob dnb predrive_dnb vdd vdd sg13_hv_pmos w=5u l=0.4u ng=1 m=1

@@ -15,7 +15,7 @@ XWD out dn ndn vss sg13_hv_nmos w=1.2u l=0.45u ng=1 m=4
 XWDD dump dnb ndn vss sg13_hv_nmos w=1.2u l=0.45u ng=1 m=4
 * Cancel part of the channel charge of XWD at out with a dummy on dnb
 * A quarter-size dummy leaves the offset charge flatter over temperature than a
-* half-size one, which over-cancels at the hot corners.
+* half-size one.
 XWDX out dnb out vss sg13_hv_nmos w=1.2u l=0.45u ng=1 m=1
 
 * Source and steer the up current
@@ -49,8 +49,8 @@ XB11 vcn vbp vdd vdd sg13_hv_pmos w=2u l=2u ng=1 m=1
 XB12 vcn vcn vss vss sg13_hv_nmos w=1u l=2u ng=1 m=1
 
 * Set the clamp level
-* About 2 uA into 75 kohm puts vcl near 0.15 V. A current source feeding a small
-* stack at its knee gave the same level, but under mismatch the source could outrun
+* About 2.6 uA into 75 kohm puts vcl near 0.2 V. A current source feeding a small
+* stack at its knee gave a similar level, but under mismatch the source could outrun
 * the stack and vcl rose to 1.6 to 2.8 V.
 XB7 vcl vbp vdd vdd sg13_hv_pmos w=2u l=2u ng=1 m=1
 XRCL vcl vss vss rppd w=0.5u l=146u b=0

@@ -55,7 +55,7 @@ before their fix was adopted.
      - ``static`` ramps ``out`` from 0 V and prints ``iup_floor_ua`` in every run
        of ``signoff run signoff/cp_pfd.toml``: 60.5 uA or more at all 45 corners
        on the schematic (``make characterise``, commit e43966f). The clamp level
-       ``vcl`` is set by 2 uA into 75 kohm of rppd and lies at 0.19 to 0.22 V
+       ``vcl`` is set by about 2.6 uA into 75 kohm of rppd and lies at 0.19 to 0.22 V
        rather than 0.45 V, and it still holds the row. The loop start-up from 0 V
        and after ``ref`` stops for 2 us is not built yet (no loop bench).
    * - R4

@@ -44,7 +44,7 @@ The pump (cells/pump.spice) steers its currents instead of switching them off.
 | Up steering | XWU (to `out`, gate `upb`), XWUD (to the dump node, gate `up`), 6/0.4 ng 2 x4 each; dummy XWUX x2 | |
 | Replica, 1:4 | XPR x4, XWUR x1, XWDR x1, XCDR x5, XSDR x5 | switches held on |
 | Replica amplifier | complementary folded cascode, inputs XAN1/2 and XAP1/2 of 25/4 (100 um2 each) | drives the up gate `vgp` |
-| Clamp | XAK1/XAK2 with reference `vcl`, set by 2 uA from XB7 into XRCL (rppd, 75 kohm) | the out-side input takes the larger of Vout and `vcl` (0.19 to 0.22 V) |
+| Clamp | XAK1/XAK2 with reference `vcl`, set by about 2.6 uA from XB7 into XRCL (rppd, 75 kohm) | the out-side input takes the larger of Vout and `vcl` (0.19 to 0.22 V) |
 | Compensation | XCC 26 x 26 um cap_cmim with XRZ (rppd, about 10 kohm); XCV 20 x 20 um from `vgp` to `vdd` | XCV holds the up gate at each steering edge |
 | Dump buffer | NMOS and PMOS five-transistor amplifiers in parallel, tails of about 16 uA each; XKN/XKP decoupling | holds the dump node at V(out) |
 | Bias | five branches of about 2 uA from `iref` | cascode, fold and clamp levels |
@@ -262,15 +262,15 @@ point of `static` converged only through ngspice's transient fallback. It was mi
 sample 15 at tt, 3.0 V, -40 C, in both the UP and the DN run: dynamic gmin, true gmin and
 source stepping all failed. In that sample the clamp level `vcl` sat at 1.57 V, and in
 samples 1, 4 and 22 at 2.75, 2.73 and 1.64 V, against 0.09 to 0.28 V at every corner
-without mismatch. `vcl` was the drain of a 2 uA PMOS source feeding a stack of three
+without mismatch. `vcl` was the drain of a PMOS source of about 2.6 uA feeding a stack of three
 small NMOS devices with a saturated current of about 3 uA. Wherever mismatch let the
 source outrun the stack, the node rose towards the rail. In a
 scratch copy of sample 15 the operating point converged at once when `vcl` was set by a
 resistor, or when the source was halved, while nodesets on `vcl` or on the PFD states did
 not help.
 
-The circuit now sets `vcl` with 75 kohm of rppd (XRCL) under the same 2 uA, which is a
-node with a defined impedance at every corner and sample. `vcl` lies at 0.19 to 0.22 V
+The circuit now sets `vcl` with 75 kohm of rppd (XRCL) under the same source, which
+gives the node a defined impedance at every corner and sample. `vcl` lies at 0.19 to 0.22 V
 over the 45 corners, and no operating point of `make characterise` at commit e43966f
 needed the transient fallback. The start-up floor is 60.5 uA at its worst (ff, 3.0 V,
 -40 C), against 62.2 uA with the old clamp.
