@@ -151,17 +151,17 @@ meets the stretch rows and every binding row:
 | 2 | as 1, up pair with four times the area, larger amplifier load mirror | ss -9.7 to +4.6 % | static mismatch -3.2 % at ss |
 | 3 | sinks at L = 2 um, up pair 12/0.75, up switches doubled, faster amplifier | tt -3.4 to +5.0 %, ss -4.9 to +5.7 % | supply up to 393 uA, dead-zone ratios 0.55 to 1.68, Q(0) to -2.5 fC, start-up 45.5 uA at ff |
 
-At tt, 3.0 V, -40 C, the first typical corner of `make characterise`, mean plus 3 sigma
-reaches 11.4 % at commit e43966f against 8.6 % at tt, 3.3 V, 27 C. In the run at commit
-d1ef8a5 (11.6 %) samples 1, 4, 15 and 22 had their clamp level at 1.6 to 2.8 V (see
-Operating points). The resistive clamp removed that and left the spread almost as it
-was, so the clamp did not set it.
-
 Attempt 3 shows that the spread can be brought inside +/-6 %. Its misses come from the
 extra bias current that the longer reference device forces through the L = 1 um bias
 devices and, most likely, from the doubled up switches. The next attempt keeps the
 larger pairs and amplifier load, returns the switches to their size, and moves the
 iref-gated bias devices to L = 2 um.
+
+At tt, 3.0 V, -40 C, the first typical corner of `make characterise`, mean plus 3 sigma
+reaches 11.4 % at commit e43966f against 8.6 % at tt, 3.3 V, 27 C. In the run at commit
+d1ef8a5 (11.6 %) samples 1, 4, 15 and 22 had their clamp level at 1.6 to 2.8 V (see
+Operating points). The resistive clamp removed that and left the spread almost as it
+was, so the clamp did not set it.
 
 ## Dead-zone margin
 
