@@ -394,7 +394,7 @@ signoff deck, on the netlist of commit e43966f, while four such runs shared 8 co
 The two `transfer` rows at 3.0 V and -40 C add 139 CPU seconds to every CI run (70.8 s
 on ff and 67.9 s on fs, measured the same way). On the same machine at the same load,
 `transfer` at `reltol=1e-4` took 10 to 25 % more CPU time than at the default (see
-Accuracy of the transfer bench). `.ci/run` on a clean clone at commit 75dc631 took 46 CPU minutes and 8 minutes 45 seconds
-of wall time on 8 cores shared with other runs. `make characterise` took 122 CPU minutes
+Accuracy of the transfer bench). `.ci/run` on a clean clone at commit 32a4736 took 43 CPU minutes and 7 minutes of wall
+time on 8 otherwise idle cores. `make characterise` took 122 CPU minutes
 and 21 minutes of wall time at commit e43966f, against 113 CPU minutes at commit
 d1ef8a5.
