@@ -21,7 +21,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LEFS := $(CELLS:%=views/lef/%.lef)
 SYMBOLS := $(CELLS:%=views/symbols/%.sym)
 
-.PHONY: all cells views test unit configs characterise clean
+.PHONY: all cells views test unit check-layout configs characterise clean
 .DELETE_ON_ERROR:
 
 all: cells views
@@ -69,11 +69,16 @@ benches/transfer_edges.inc: benches/transfer_edges.tcl
 unit:
 	$(TCLSH) tests/all.tcl
 
+# Layout checker on every case of tests/cases
+check-layout: cells
+	$(TCLSH) tcl/check_layout.tcl build $(CASES)
+
 configs:
 	@for config in $(CONFIGS); do echo "$$config"; done
 
 test: cells
 	$(TCLSH) tests/all.tcl
+	$(TCLSH) tcl/check_layout.tcl build $(CASES)
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending

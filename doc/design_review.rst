@@ -108,10 +108,16 @@ before their fix was adopted.
      - The checker reads the case dict and requires the rings it asks for. Each
        device must be enclosed by a ring of its own kind. Every primitive has a
        ``body`` port.
-     - Not built yet, because the layout checker does not exist. When built,
-       ``make check-layout`` must fail on the ring-removed patch and pass a
-       ``ring none`` case and a cap_cmim case. Every primitive already has a
-       ``body`` port, and the mirror cases draw the ring that their dict asks for.
+     - Built for the mirror and the guard ring. The checker reads the dict and
+       fails a dict that asks for a ring when the layout has no closed ring of
+       that kind, and it requires each device to sit inside a ring of its own
+       kind tied to ``body``. The fault ``guard_ring_removed`` of
+       ``signoff/primitives.toml`` removes the ring of ``mirror_n_1to4`` in a copy,
+       and ``make check-layout`` fails it in every CI run. The unit tests in
+       tests/check.test pass a ``ring none`` dict on a layout without a ring, and
+       fail a ring with a gap of one tap, a ring tied to another net, a ring of
+       the other kind and a device outside the ring. No cap_cmim case exists
+       yet, so the cap_cmim part of this case is still open.
    * - R8
      - Inputs below the kit minimum (cap_cmim 1 um, rppd 0.35 um), per-finger
        widths off the grid, and misspelt keys. Magic's generator clamps without

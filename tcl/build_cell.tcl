@@ -18,49 +18,11 @@ proc run_build {} {
     lassign [lubra::case::read $case_path] generator case
     set case [lubra::validate $generator $case]
     set name [dict get $case name]
-    set device [dict get $case device]
-    set fingers [dict get $case fingers]
-    set finger_width [expr {[dict get $case w] / double($fingers)}]
-    puts "build: $name ($generator, $device, pattern [dict get $case pattern])"
 
-    # Generate the unit device
+    # Draw the cell and label its ports
     drc off
     units internal
-    box values 0 0 0 0
-    set unit [lubra::gencell $device [list w [format %.3f $finger_width] l [dict get $case l] \
-        nf $fingers m 1 guard 0 topc 1 botc 0 full_metal 1 conn_gates 1 viasrc 0 viadrn 0 viagate 0]]
-
-    # Read the unit's shapes from a scratch copy
-    set scratch [file normalize [file join /tmp lubra-[pid]]]
-    file mkdir $scratch
-    load $unit
-    save [file join $scratch $unit]
-    set geometry [lubra::mirror::unit_geometry [file join $scratch $unit.mag] $device]
-    addpath $scratch
-
-    # Draw, ring and flatten
-    set draft ${name}_draft
-    load $draft -silent
-    units internal
-    set frame [lubra::mirror::draw $case $unit $geometry]
-    set body_port [lubra::mirror::ring $case $frame]
-    select top cell
-    flatten -nolabels $name
-    load $name
-    units internal
-    file delete -force $scratch
-
-    # Label ports on metal
-    set index 1
-    foreach net {iin iout vcas} {
-        box values {*}[dict get $frame ports $net]
-        label $net c metal2
-        port make $index
-        incr index
-    }
-    box values {*}$body_port
-    label body c metal2
-    port make $index
+    set ports [[dict get $::lubra::generators $generator build] $case]
     select top cell
     puts "build: $name is [format %.2f [expr {([lindex [box values] 2] - [lindex [box values] 0]) * 0.005}]] x [format %.2f [expr {([lindex [box values] 3] - [lindex [box values] 1]) * 0.005}]] um"
 
@@ -74,7 +36,7 @@ proc run_build {} {
     cd $here
     gds write [file join $build gds $name.gds]
     lef write [file join $build lef $name.lef]
-    lubra::symbol::write [file join $build symbols $name.sym] $name {iin iout vcas body}
+    lubra::symbol::write [file join $build symbols $name.sym] $name $ports
 
     # Extract with resistance and capacitance
     cd [file join $build rc]

@@ -5,14 +5,14 @@ namespace eval lubra::mirror {
     variable track_width 60
     variable track_pitch 120
     variable margin 120
-    variable ring_width 72
-    variable contact_size 32
-    variable ring_metal 56
     variable via_size 40
 
+    # Largest distance in um from diffusion to its ring's tap
+    variable latchup_reach 20
+
     variable layers {
-        sg13_hv_nmos {diff hvndiff contact hvndiffc gate hvnmos tap hvpsd tapcontact hvpsc}
-        sg13_hv_pmos {diff hvpdiff contact hvpdiffc gate hvpmos tap hvnsd tapcontact hvnsc}
+        sg13_hv_nmos {diff hvndiff contact hvndiffc gate hvnmos}
+        sg13_hv_pmos {diff hvpdiff contact hvpdiffc gate hvpmos}
     }
 }
 
@@ -144,6 +144,7 @@ proc lubra::mirror::draw {case unit geometry} {
     set tracks [dict create]
     set y 0
     set placed {}
+    set diffusion {}
     foreach entry $layout {
         lassign $entry kind letters
         set nets [expr {$kind eq "mirror" ? {body na nb} : {body na nb iin iout}}]
@@ -167,6 +168,7 @@ proc lubra::mirror::draw {case unit geometry} {
             set ox [expr {$first_unit + $column * $pitch}]
             box values [expr {$ox + $fx1}] [expr {$oy + $fy1}] [expr {$ox + $fx1}] [expr {$oy + $fy1}]
             getcell $unit
+            lappend diffusion [list [expr {$ox + $dx1}] [expr {$oy + $dy1}] [expr {$ox + $dx2}] [expr {$oy + $dy2}]]
             lassign [unit_nets $kind $letter] source drain gate
             set k 0
             foreach contact $contacts {
@@ -240,7 +242,7 @@ proc lubra::mirror::draw {case unit geometry} {
 
     set body_levels [lsort -integer [dict get $tracks body]]
     return [dict create left [expr {-$margin - $track_width}] right [expr {$right + $track_width}] \
-        bottom [expr {-$margin}] top [expr {$y}] body $body_levels ports $ports]
+        bottom [expr {-$margin}] top [expr {$y}] body $body_levels ports $ports diffusion $diffusion]
 }
 
 proc lubra::mirror::extend {varName net x} {
@@ -255,14 +257,9 @@ proc lubra::mirror::extend {varName net x} {
 
 # Draw body straps, the guard ring and the well around the units
 proc lubra::mirror::ring {case frame} {
-    variable layers
-    variable ring_width
-    variable contact_size
-    variable ring_metal
     variable track_width
     variable via_size
 
-    set names [dict get $layers [dict get $case device]]
     set half [expr {$track_width / 2}]
     set left [expr {[dict get $frame left] + $half}]
     set right [expr {[dict get $frame right] - $half}]
@@ -280,50 +277,111 @@ proc lubra::mirror::ring {case frame} {
         }
     }
 
-    if {[dict get $case ring] eq "none"} {
+    set kind [dict get $case ring]
+    if {$kind eq "none"} {
+        if {[dict get $case device] eq "sg13_hv_pmos"} {
+            # Keep the well of a ringless PMOS mirror where the ring's would be
+            set grow [expr {$lubra::ring::tap_width / 2 + $lubra::ring::well_margin}]
+            paint_rect nwell [expr {$left - $grow}] [expr {$bottom - $grow}] [expr {$right + $grow}] [expr {$top + $grow}]
+        }
         return $port
     }
 
-    # Draw four sides of tap, contact and metal
-    set sides [list \
-        [list $left $bottom $left $top] [list $right $bottom $right $top] \
-        [list $left $bottom $right $bottom] [list $left $top $right $top]]
-    foreach side $sides {
-        lassign $side x1 y1 x2 y2
-        foreach {layer width} [list [dict get $names tap] $ring_width metal1 $ring_metal] {
-            set h [expr {$width / 2}]
-            paint_rect $layer [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]
-        }
-        contacts $case [dict get $names tapcontact] $x1 $y1 $x2 $y2
-    }
+    set pitch [expr {[dict exists $case tap_pitch] ? [dict get $case tap_pitch] : ""}]
+    lubra::ring::draw $kind $left $bottom $right $top $pitch
 
     # Stitch the body straps down to the ring
     foreach x [list $left $right] {
         paint_rect via1 [expr {$x - $via_size / 2}] [expr {$bottom}] [expr {$x + $via_size / 2}] [expr {$top}]
     }
-
-    if {[dict get $case device] eq "sg13_hv_pmos"} {
-        # Well covers units and ring
-        set grow [expr {$ring_width / 2 + 124}]
-        paint_rect nwell [expr {$left - $grow}] [expr {$bottom - $grow}] [expr {$right + $grow}] [expr {$top + $grow}]
-    }
     return $port
 }
 
-# Place tap contacts along one side, densest or at most tap_pitch apart
-proc lubra::mirror::contacts {case layer x1 y1 x2 y2} {
-    variable contact_size
-    set h [expr {$contact_size / 2}]
-    if {![dict exists $case tap_pitch]} {
-        paint_rect $layer [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]
+# Refuse a ring too far from the diffusion of the units (LU.a, LU.b)
+proc lubra::mirror::reach {case frame} {
+    variable latchup_reach
+    variable track_width
+    if {[dict get $case ring] eq "none"} {
         return
     }
-    set length [expr {max($x2 - $x1, $y2 - $y1)}]
-    set pitch [expr {int(floor([dict get $case tap_pitch] / 0.005 + 1e-6))}]
-    set count [expr {int(ceil(double($length) / $pitch))}]
-    for {set i 0} {$i <= $count} {incr i} {
-        set cx [expr {$x1 + ($x2 - $x1) * $i / $count}]
-        set cy [expr {$y1 + ($y2 - $y1) * $i / $count}]
-        paint_rect $layer [expr {$cx - $h}] [expr {$cy - $h}] [expr {$cx + $h}] [expr {$cy + $h}]
+
+    # Measure to the inner edge of the ring's tap
+    set inset [expr {$track_width / 2 + $lubra::ring::tap_width / 2}]
+    set left [expr {[dict get $frame left] + $inset}]
+    set right [expr {[dict get $frame right] - $inset}]
+    set bottom [expr {[dict get $frame bottom] - $track_width / 2 + $lubra::ring::tap_width / 2}]
+    set top [expr {[dict get $frame top] + $track_width / 2 - $lubra::ring::tap_width / 2}]
+    set centre_x [expr {($left + $right) / 2.0}]
+    set centre_y [expr {($bottom + $top) / 2.0}]
+
+    # PMOS needs every point within reach of the ntap (LU.a), NMOS some point of each unit (LU.b)
+    set pmos [expr {[dict get $case device] eq "sg13_hv_pmos"}]
+    set worst 0
+    foreach box [dict get $frame diffusion] {
+        lassign $box x1 y1 x2 y2
+        if {$pmos} {
+            set x [expr {min(max($centre_x, $x1), $x2)}]
+            set y [expr {min(max($centre_y, $y1), $y2)}]
+            set distance [expr {min(min($x - $left, $right - $x), min($y - $bottom, $top - $y))}]
+        } else {
+            set distance [expr {min(min($x1 - $left, $right - $x2), min($y1 - $bottom, $top - $y2))}]
+        }
+        set worst [expr {max($worst, $distance * 0.005)}]
     }
+    if {$worst > $latchup_reach} {
+        lubra::Refuse [format "pattern %s with w %s and fingers %s puts diffusion %.3f um from the %s ring, beyond the %g um of %s" \
+            [dict get $case pattern] [dict get $case w] [dict get $case fingers] $worst [dict get $case ring] $latchup_reach \
+            [expr {$pmos ? "LU.a" : "LU.b"}]]
+    }
+}
+
+# Draw a whole mirror case as cell NAME and label its ports
+proc lubra::mirror::build {case} {
+    set name [dict get $case name]
+    set device [dict get $case device]
+    set fingers [dict get $case fingers]
+    set finger_width [expr {[dict get $case w] / double($fingers)}]
+    puts "build: $name (cascode_mirror, $device, pattern [dict get $case pattern])"
+
+    # Generate the unit device
+    box values 0 0 0 0
+    set unit [lubra::gencell $device [list w [format %.3f $finger_width] l [dict get $case l] \
+        nf $fingers m 1 guard 0 topc 1 botc 0 full_metal 1 conn_gates 1 viasrc 0 viadrn 0 viagate 0]]
+
+    # Read the unit's shapes from a scratch copy
+    set scratch [file normalize [file join /tmp lubra-[pid]]]
+    file mkdir $scratch
+    try {
+        load $unit
+        save [file join $scratch $unit]
+        set geometry [unit_geometry [file join $scratch $unit.mag] $device]
+        addpath $scratch
+
+        # Draw, ring and flatten
+        set draft ${name}_draft
+        load $draft -silent
+        units internal
+        set frame [draw $case $unit $geometry]
+        reach $case $frame
+        set body_port [ring $case $frame]
+        select top cell
+        flatten -nolabels $name
+        load $name
+        units internal
+    } finally {
+        file delete -force $scratch
+    }
+
+    # Label ports on metal
+    set index 1
+    foreach net {iin iout vcas} {
+        box values {*}[dict get $frame ports $net]
+        label $net c metal2
+        port make $index
+        incr index
+    }
+    box values {*}$body_port
+    label body c metal2
+    port make $index
+    return {iin iout vcas body}
 }

@@ -8,21 +8,29 @@ proc run {case_path build} {
     # Read and check the case
     lassign [lubra::case::read $case_path] generator case
     set case [lubra::validate $generator $case]
-    if {$generator ne "cascode_mirror"} {
-        error "lubra: generator $generator has no schematic yet"
-    }
     set name [dict get $case name]
-    set rows [lubra::pattern::rows [dict get $case pattern]]
-    set count_a [lubra::pattern::count $rows A]
-    set count_b [lubra::pattern::count $rows B]
-    puts "netlist: $name ([dict get $case device], A $count_a, B $count_b)"
-
-    # Write the wrapper
     set directory [file join $build xschem]
     file mkdir $directory
     set schematic [file join $directory $name.sch]
-    lubra::schematic::wrapper $schematic $name [dict get $case device] \
-        [dict get $case w] [dict get $case l] [dict get $case fingers] $count_a $count_b
+
+    # Write the wrapper
+    switch -- $generator {
+        cascode_mirror {
+            set rows [lubra::pattern::rows [dict get $case pattern]]
+            set count_a [lubra::pattern::count $rows A]
+            set count_b [lubra::pattern::count $rows B]
+            puts "netlist: $name ([dict get $case device], A $count_a, B $count_b)"
+            lubra::schematic::wrapper $schematic $name [dict get $case device] \
+                [dict get $case w] [dict get $case l] [dict get $case fingers] $count_a $count_b
+        }
+        guard_ring {
+            puts "netlist: $name ([dict get $case ring] guard ring)"
+            lubra::schematic::ring_wrapper $schematic $name [dict get $case ring]
+        }
+        default {
+            error "lubra: generator $generator has no schematic yet"
+        }
+    }
     puts "netlist: wrote $schematic"
 
     # Export it

@@ -66,6 +66,34 @@ proc ::lubra::schematic::wrapper {path cell device w l fingers count_a count_b} 
     return $path
 }
 
+# Write a one-instance wrapper of the guard ring of one kind
+proc ::lubra::schematic::ring_wrapper {path cell kind} {
+    set symbols {ptap guard_ring_p ntap guard_ring_n}
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $cell]} {
+        Refuse "cell name [Show $cell] is not a plain name"
+    }
+    if {![dict exists $symbols $kind]} {
+        Refuse "ring [Show $kind] has no guard ring schematic"
+    }
+    set symbol [dict get $symbols $kind]
+    if {$cell in [dict values $symbols]} {
+        Refuse "cell name $cell is the name of a guard ring schematic"
+    }
+
+    # Place the ring and its body pin
+    set lines [list \
+        "v {xschem version=3.4.7 file_version=1.2}" \
+        "G {}" "K {}" "V {}" "S {}" "E {}" \
+        "N 0 60 0 140 {lab=body}" \
+        "C {$symbol.sym} 0 0 0 0 {name=x1}" \
+        "C {devices/iopin.sym} 0 140 1 0 {name=p1 lab=body sim_pinnumber=1}"]
+    set channel [open $path w]
+    fconfigure $channel -translation lf
+    puts -nonewline $channel [join $lines \n]\n
+    close $channel
+    return $path
+}
+
 # Find the PDK root, as the Makefile does
 proc ::lubra::schematic::Root {} {
     global env

@@ -12,16 +12,44 @@ namespace eval ::lubra {
     # Ring kind of each device
     variable tap {sg13_hv_nmos ptap sg13_hv_pmos ntap cap_cmim ptap rppd ptap}
 
-    # Devices and pattern letters of each generator
+    # What each generator declares: its builder and keys, the devices and pattern
+    # letters it takes, and for the layout checker its ports, the port that marks
+    # each letter on a diffusion terminal, the letters matched by centroid, the
+    # devices that share a centroid (tiers by gate net, or all), and whether its
+    # rows end in dummy units
     variable generators {
-        cascode_mirror {devices {sg13_hv_nmos sg13_hv_pmos} letters {A B}}
+        cascode_mirror {
+            build lubra::mirror::build
+            keys {name device w l fingers pattern dummies ring tap_pitch}
+            required {name device w l pattern}
+            devices {sg13_hv_nmos sg13_hv_pmos}
+            letters {A B}
+            ports {iin iout vcas body}
+            marks {iin A iout B}
+            matched {A B}
+            tiers gate
+            rows 1
+        }
+        guard_ring {
+            build lubra::ring::build
+            keys {name ring inner_w inner_h tap_pitch}
+            required {name ring inner_w inner_h}
+            ports {body}
+            marks {}
+            matched {}
+            tiers all
+            rows 0
+        }
     }
 
-    variable keys {name device w l fingers pattern dummies ring tap_pitch}
-    variable required {name device w l pattern}
+    # Smallest inner side of a stand-alone ring in um
+    variable ring_inner_minimum 0.6
 
     # Densest contact pitch in um, a 0.16 um cut plus 0.18 um space
     variable densest_tap_pitch 0.34
+
+    # Widest contact pitch in um, so that no tap diffusion lies more than 6 um from a contact (LU.d1)
+    variable widest_tap_pitch 12
 }
 
 proc ::lubra::IsNumber {value} {
@@ -32,9 +60,8 @@ proc ::lubra::validate {generator parameters} {
     variable minimum
     variable tap
     variable generators
-    variable keys
-    variable required
     variable densest_tap_pitch
+    variable widest_tap_pitch
 
     if {![dict exists $generators $generator]} {
         Refuse "generator [Show $generator] is not known"
@@ -44,6 +71,8 @@ proc ::lubra::validate {generator parameters} {
     }
 
     # Check keys
+    set keys [dict get $generators $generator keys]
+    set required [dict get $generators $generator required]
     set seen {}
     foreach {key value} $parameters {
         if {$key ni $keys} {
@@ -64,6 +93,35 @@ proc ::lubra::validate {generator parameters} {
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
         Refuse "name [Show $name] is not a letter followed by letters, digits or _"
     }
+
+    if {$generator eq "guard_ring"} {
+        set result [ValidateRing $parameters]
+    } else {
+        set result [ValidateUnits $generator $parameters]
+    }
+
+    # Check the tap pitch
+    if {[dict exists $result tap_pitch]} {
+        set pitch [dict get $result tap_pitch]
+        if {![IsNumber $pitch] || $pitch <= 0} {
+            Refuse "tap_pitch [Show $pitch] is not a positive number"
+        }
+        if {$pitch * 1000.0 < $densest_tap_pitch * 1000.0 - 1e-6} {
+            Refuse "tap_pitch $pitch is below the densest contact pitch of $densest_tap_pitch um"
+        }
+        if {$pitch * 1000.0 > $widest_tap_pitch * 1000.0 + 1e-6} {
+            Refuse "tap_pitch $pitch is above $widest_tap_pitch um, which leaves tap diffusion more than 6 um from a contact (LU.d1)"
+        }
+    }
+
+    return $result
+}
+
+# Check the device, sizes, ring and pattern of a generator of unit devices
+proc ::lubra::ValidateUnits {generator parameters} {
+    variable minimum
+    variable tap
+    variable generators
 
     # Check the device
     set device [dict get $parameters device]
@@ -92,6 +150,9 @@ proc ::lubra::validate {generator parameters} {
     if {![regexp {^(0|[1-9][0-9]*)$} $dummies]} {
         Refuse "dummies [Show $dummies] is not a non-negative integer"
     }
+    if {$dummies == 0} {
+        Refuse "dummies 0 leaves the rows without the dummy unit that must end each of them"
+    }
 
     # Check sizes against the kit minimum and the 5 nm grid
     foreach key {w l} {
@@ -117,17 +178,6 @@ proc ::lubra::validate {generator parameters} {
         }
     }
 
-    # Check the tap pitch
-    if {[dict exists $result tap_pitch]} {
-        set pitch [dict get $result tap_pitch]
-        if {![IsNumber $pitch] || $pitch <= 0} {
-            Refuse "tap_pitch [Show $pitch] is not a positive number"
-        }
-        if {$pitch * 1000.0 < $densest_tap_pitch * 1000.0 - 1e-6} {
-            Refuse "tap_pitch $pitch is below the densest contact pitch of $densest_tap_pitch um"
-        }
-    }
-
     # Check the ring
     set ring [dict get $result ring]
     if {$ring ni {ptap ntap none}} {
@@ -150,6 +200,44 @@ proc ::lubra::validate {generator parameters} {
     foreach letter $letters {
         if {[pattern::count $rows $letter] == 0} {
             Refuse "pattern $pattern has no $letter unit, which $generator needs"
+        }
+    }
+
+    # Require matched letters to share a centroid
+    set matched [dict get $generators $generator matched]
+    lassign [pattern::centroid $rows [lindex $matched 0]] x0 y0
+    foreach letter [lrange $matched 1 end] {
+        lassign [pattern::centroid $rows $letter] x y
+        if {abs($x - $x0) > 1e-9 || abs($y - $y0) > 1e-9} {
+            Refuse "pattern $pattern puts the centroid of $letter [format %g [expr {$x - $x0}]] columns and [format %g [expr {$y - $y0}]] rows away from that of [lindex $matched 0]"
+        }
+    }
+    return $result
+}
+
+# Check the kind and inner size of a guard ring
+proc ::lubra::ValidateRing {parameters} {
+    variable ring_inner_minimum
+
+    set result $parameters
+    set ring [dict get $result ring]
+    if {$ring eq "none"} {
+        Refuse "ring none asks guard_ring for no ring, which takes ptap or ntap"
+    }
+    if {$ring ni {ptap ntap}} {
+        Refuse "ring [Show $ring] is not one of ptap ntap"
+    }
+    foreach key {inner_w inner_h} {
+        set value [dict get $result $key]
+        if {![IsNumber $value]} {
+            Refuse "$key [Show $value] is not a number"
+        }
+        set size [expr {$value * 1000.0}]
+        if {$size < $ring_inner_minimum * 1000.0 - 1e-6} {
+            Refuse "$key $value is below the guard_ring minimum of $ring_inner_minimum um"
+        }
+        if {abs($size / 5.0 - round($size / 5.0)) > 1e-6} {
+            Refuse "$key $value is off the 5 nm grid"
         }
     }
     return $result

@@ -35,6 +35,10 @@ set refusals {
     unequal_rows   {lubra: pattern ABBA/BAB has rows of unequal length}
     missing_key    {lubra: missing key l, no value given}
     gencell_clamp  {lubra: magic::gencell clamped sg13_hv_nmos: Warning: Fingers may need to be reduced to prevent tap distance violation}
+    ring_none      {lubra: ring none asks guard_ring for no ring, which takes ptap or ntap}
+    ring_below_minimum {lubra: inner_h 0.55 is below the guard_ring minimum of 0.6 um}
+    ring_device_key {lubra: unknown key device with value sg13_hv_nmos}
+    ring_too_far   {lubra: pattern ABBA/BAAB with w 48 and fingers 8 puts diffusion 20.100 um from the ntap ring, beyond the 20 um of LU.a}
 }
 
 # Each refusal is one line and leaves no file
@@ -49,19 +53,25 @@ test build-refused-missing-case {a missing case file is refused} {
 } 1
 
 # A good case writes every view
-test build-accepts-good-case {a good case writes mag, GDS, LEF, symbol and RC netlist} {
-    global root rc env
+proc build_views {name} {
+    global root rc env here
     set out [file join [temporaryDirectory] build-good]
     file delete -force $out
-    set env(LUBRA_CASE) [file join $here cases mirror_n_abba.tcl]
+    set env(LUBRA_CASE) [file join $here cases $name.tcl]
     set env(LUBRA_BUILD) $out
     set code [catch {exec magic -dnull -noconsole -rcfile $rc [file join $root tcl build_cell.tcl] </dev/null 2>@1} output]
     array unset env LUBRA_*
-    set found [lmap view {mag/mirror_n_abba.mag gds/mirror_n_abba.gds lef/mirror_n_abba.lef rc/mirror_n_abba.spice symbols/mirror_n_abba.sym} {
+    set found [lmap view [list mag/$name.mag gds/$name.gds lef/$name.lef rc/$name.spice rc/$name.ext symbols/$name.sym] {
         file exists [file join $out $view]
     }]
     file delete -force $out
     list $code $found
-} {0 {1 1 1 1 1}}
+}
+test build-accepts-good-case {a good case writes mag, GDS, LEF, RC netlist, extraction and symbol} {
+    build_views mirror_n_abba
+} {0 {1 1 1 1 1 1}}
+test build-accepts-ring {a guard ring case writes every view too} {
+    build_views ring_ntap
+} {0 {1 1 1 1 1 1}}
 
 cleanupTests

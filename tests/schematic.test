@@ -230,5 +230,38 @@ test schematic-7.3 {driver refuses a missing case file} {
     list $code [string match "lubra: *" $message]
 } {1 1}
 
+# Guard ring wrapper
+test schematic-8.1 {ring wrapper places the ring of its kind with a body pin} {
+    set lines [file_lines [lubra::schematic::ring_wrapper [file join $directory r_p.sch] r_p ptap]]
+    list [lsearch -inline -glob $lines "C \{guard_ring_*"] [lsearch -inline -glob $lines "*lab=body sim*"]
+} {{C {guard_ring_p.sym} 0 0 0 0 {name=x1}} {C {devices/iopin.sym} 0 140 1 0 {name=p1 lab=body sim_pinnumber=1}}}
+set cases {
+    8.2 {r_x none} {lubra: ring none has no guard ring schematic}
+    8.3 {r_x PTAP} {lubra: ring PTAP has no guard ring schematic}
+    8.4 {{r x} ptap} {lubra: cell name "r x" is not a plain name}
+    8.5 {guard_ring_n ntap} {lubra: cell name guard_ring_n is the name of a guard ring schematic}
+}
+foreach {number arguments expected} $cases {
+    test schematic-$number "ring wrapper refuses $arguments" {
+        set path [file join $directory refused_ring.sch]
+        file delete $path
+        list [refusal {lubra::schematic::ring_wrapper $path {*}$arguments}] [file exists $path]
+    } [list [list {LUBRA REFUSED} $expected] 0]
+}
+foreach {number kind tap} {8.6 ptap ptap1 8.7 ntap ntap1} {
+    test schematic-$number "$kind ring export ties body through the kit's $tap" {
+        set schematic [lubra::schematic::ring_wrapper [file join $directory r_$kind.sch] r_$kind $kind]
+        set netlist [lubra::schematic::export $schematic [file join $directory r_$kind.spice] r_$kind]
+        set lines [file_lines $netlist]
+        list [lindex $lines 1] [regexp -inline "XR1 body \\S+ $tap " [join $lines \n]]
+    } [list ".subckt r_$kind body" [list "XR1 body [expr {$kind eq "ptap" ? "sub" : "well"}] $tap "]]
+}
+test schematic-8.8 {driver writes the netlist of a ring case} {
+    set case [write_file ring_t.tcl "guard_ring {\n    name ring_t\n    ring ntap\n    inner_w 3\n    inner_h 2\n}\n"]
+    set build [file join $directory build]
+    exec [info nameofexecutable] [file join $root tcl netlist_cell.tcl] $case $build
+    lindex [file_lines [file join $build netlist ring_t.spice]] 1
+} {.subckt ring_t body}
+
 removeDirectory schematic_files
 cleanupTests

@@ -41,8 +41,11 @@ test validate-1.3 {PMOS ring defaults to ntap} {
     dict get [check device sg13_hv_pmos] ring
 } ntap
 test validate-1.4 {given values are kept} {
-    check dummies 0 ring none tap_pitch 0.5
-} {name mirror_n_abba device sg13_hv_nmos w 10 l 2 fingers 2 pattern ABBA dummies 0 ring none tap_pitch 0.5}
+    check dummies 2 ring none tap_pitch 0.5
+} {name mirror_n_abba device sg13_hv_nmos w 10 l 2 fingers 2 pattern ABBA dummies 2 ring none tap_pitch 0.5}
+test validate-1.6 {patterns whose centroids coincide} {
+    lmap pattern {AB/BA BBABB BABAB AABB/BBAA ABBAABBA ABAB/BABA} {dict get [check pattern $pattern] pattern}
+} {AB/BA BBABB BABAB AABB/BBAA ABBAABBA ABAB/BABA}
 test validate-1.5 {two-row pattern with unequal counts} {
     dict get [check pattern ABBB/BBBA] pattern
 } ABBB/BBBA
@@ -123,9 +126,12 @@ foreach {number key value expected} $cases {
         refusal cascode_mirror [dict merge $base [list $key $value]] $key $value
     } [list {LUBRA REFUSED} $expected]
 }
-test validate-5.10 {accept dummies 0 and fingers 1} {
-    dict get [check dummies 0 fingers 1 w 5] dummies
-} 0
+test validate-5.10 {accept dummies 1 and fingers 1} {
+    dict get [check dummies 1 fingers 1 w 5] dummies
+} 1
+test validate-5.11 {refuse dummies 0, which leaves rows without a dummy end} {
+    refusal cascode_mirror [dict merge $base {dummies 0}] dummies 0
+} {{LUBRA REFUSED} {lubra: dummies 0 leaves the rows without the dummy unit that must end each of them}}
 
 # Sizes
 set cases {
@@ -176,15 +182,16 @@ set cases {
     7.3 dense {lubra: tap_pitch dense is not a positive number}
     7.4 {} {lubra: tap_pitch "" is not a positive number}
     7.5 0.335 {lubra: tap_pitch 0.335 is below the densest contact pitch of 0.34 um}
+    7.7 12.005 {lubra: tap_pitch 12.005 is above 12 um, which leaves tap diffusion more than 6 um from a contact (LU.d1)}
 }
 foreach {number value expected} $cases {
     test validate-$number "refuse tap_pitch [lubra::Show $value]" {
         refusal cascode_mirror [dict merge $base [list tap_pitch $value]] tap_pitch $value
     } [list {LUBRA REFUSED} $expected]
 }
-test validate-7.6 {accept tap_pitch 0.34} {
-    dict get [check tap_pitch 0.34] tap_pitch
-} 0.34
+test validate-7.6 {accept tap_pitch 0.34 and 12} {
+    list [dict get [check tap_pitch 0.34] tap_pitch] [dict get [check tap_pitch 12] tap_pitch]
+} {0.34 12}
 
 # Ring
 set cases {
@@ -221,11 +228,49 @@ set cases {
     9.13 A1BA {lubra: pattern A1BA has a character other than A to Z in row A1BA}
     9.14 "AB\nBA" {lubra: pattern "AB\nBA" has a character other than A to Z in row "AB\nBA"}
     9.15 ABBA, {lubra: pattern ABBA, has a character other than A to Z in row ABBA,}
+    9.16 AB {lubra: pattern AB puts the centroid of B 1 columns and 0 rows away from that of A}
+    9.17 AAB {lubra: pattern AAB puts the centroid of B 1.5 columns and 0 rows away from that of A}
+    9.18 AA/BB {lubra: pattern AA/BB puts the centroid of B 0 columns and 1 rows away from that of A}
+    9.19 ABAB {lubra: pattern ABAB puts the centroid of B 1 columns and 0 rows away from that of A}
 }
 foreach {number value expected} $cases {
     test validate-$number "refuse pattern [lubra::Show $value]" {
         refusal cascode_mirror [dict merge $base [list pattern $value]] pattern $value
     } [list {LUBRA REFUSED} $expected]
+}
+
+# Guard ring
+set ring {name ring_t ring ptap inner_w 0.6 inner_h 12}
+test validate-11.1 {accept a ring at the smallest inner size} {
+    lubra::validate guard_ring $ring
+} {name ring_t ring ptap inner_w 0.6 inner_h 12}
+test validate-11.2 {accept an ntap ring with a tap pitch} {
+    lubra::validate guard_ring [dict merge $ring {ring ntap tap_pitch 0.34}]
+} {name ring_t ring ntap inner_w 0.6 inner_h 12 tap_pitch 0.34}
+set cases {
+    11.3 {ring none} ring none {lubra: ring none asks guard_ring for no ring, which takes ptap or ntap}
+    11.4 {ring xtap} ring xtap {lubra: ring xtap is not one of ptap ntap}
+    11.5 {inner_w 0.595} inner_w 0.595 {lubra: inner_w 0.595 is below the guard_ring minimum of 0.6 um}
+    11.6 {inner_h 0.5} inner_h 0.5 {lubra: inner_h 0.5 is below the guard_ring minimum of 0.6 um}
+    11.7 {inner_h 12.0025} inner_h 12.0025 {lubra: inner_h 12.0025 is off the 5 nm grid}
+    11.8 {inner_w wide} inner_w wide {lubra: inner_w wide is not a number}
+    11.9 {inner_w -1} inner_w -1 {lubra: inner_w -1 is below the guard_ring minimum of 0.6 um}
+    11.10 {tap_pitch 0.3} tap_pitch 0.3 {lubra: tap_pitch 0.3 is below the densest contact pitch of 0.34 um}
+    11.11 {tap_pitch 0} tap_pitch 0 {lubra: tap_pitch 0 is not a positive number}
+    11.12 {device sg13_hv_nmos} device sg13_hv_nmos {lubra: unknown key device with value sg13_hv_nmos}
+    11.13 {pattern ABBA} pattern ABBA {lubra: unknown key pattern with value ABBA}
+    11.14 {inner_W 2} inner_W 2 {lubra: unknown key inner_W with value 2}
+}
+foreach {number change key value expected} $cases {
+    test validate-$number "refuse ring $change" {
+        refusal guard_ring [dict merge $ring $change] $key $value
+    } [list {LUBRA REFUSED} $expected]
+}
+set number 20
+foreach key {name ring inner_w inner_h} {
+    test validate-11.[incr number] "refuse a ring without $key" {
+        refusal guard_ring [dict remove $ring $key] $key
+    } [list {LUBRA REFUSED} "lubra: missing key $key, no value given"]
 }
 
 # Purity

@@ -14,7 +14,8 @@ You need two commands in a fresh clone.
 | Command | What it does |
 |---|---|
 | `make` | Builds every cell of tests/cases: Magic layout (build/mag, one cell per file), GDS (build/gds), RC-extracted netlist (build/rc), schematic netlist (build/netlist), and copies the LEF and symbol into views/. It also exports the charge pump's schematic netlist |
-| `make test` | Builds the cells, runs the Tcl unit tests (`tclsh tests/all.tcl`) and `signoff run` on `signoff/primitives.toml` and `signoff/cp_pfd.toml`, then prints signoff/pending. `.ci/run` calls exactly this |
+| `make test` | Builds the cells, runs the Tcl unit tests (`tclsh tests/all.tcl`), the layout checker on every case and `signoff run` on `signoff/primitives.toml` and `signoff/cp_pfd.toml`, then prints signoff/pending. `.ci/run` calls exactly this |
+| `make check-layout` | Builds the cells and runs the layout checker on every case of tests/cases |
 
 `make characterise` runs the charge pump at all 45 corners of the full-PVT limits. It
 is never part of `make test`.
@@ -45,18 +46,28 @@ cascode_mirror {
 | `w`, `l` | Width of one unit over all its fingers, and length, in um | required |
 | `fingers` | Fingers of one unit | 1 |
 | `pattern` | One letter a unit, rows separated by `/` (`ABBA`, `ABBA/BAAB`) | required |
-| `dummies` | Dummy units at each row end | 1 |
+| `dummies` | Dummy units at each row end, at least 1 | 1 |
 | `ring` | `ptap`, `ntap` or `none` | `ptap` for NMOS, `ntap` for PMOS |
-| `tap_pitch` | Largest distance in um between ring contacts | densest legal |
+| `tap_pitch` | Largest distance in um between ring contacts, 0.34 to 12 | densest legal |
 
 A dict is refused before anything is drawn, with one line that names the key and value,
 and no file is written. The generator refuses an unknown key, an unknown device, a size
 below the kit minimum (L 0.45 um for NMOS, 0.40 um for PMOS, 0.30 um of width per
-finger), a width per finger or a length off the 5 nm grid, non-positive `fingers` or
-`tap_pitch`, a pattern letter with no role, rows of unequal length, a missing key, and
-any message that the kit's `magic::gencell` code prints while it checks or draws a unit
-(the kit clamps a bad value and goes on drawing, so such a message is treated as a
-refusal).
+finger), a width per finger or a length off the 5 nm grid, non-positive `fingers`,
+`dummies` of 0, a `tap_pitch` below 0.34 um or above 12 um (beyond 12 um the tap
+diffusion between two contacts lies more than 6 um from both, which fails LU.d1), a
+pattern letter with no role, a pattern whose A and B centroids do not coincide (`AB`,
+`AAB`), rows of unequal length, a missing key, and any message that the kit's
+`magic::gencell` code prints while it checks or draws a unit (the kit clamps a bad value
+and goes on drawing, so such a message is treated as a refusal).
+
+One refusal comes after the units are drawn in memory, because it needs their size, but
+still before any file is written. The ring of a mirror must lie within 20 um of its
+diffusion: of every point of it for PMOS (LU.a), of some point of each unit for NMOS
+(LU.b). Two probes of PMOS mirrors with pattern `ABBA/BAAB`, L 1 um and 8 fingers agree
+with the kit's DRC deck: at W 44 um the farthest diffusion lies 19.10 um from the ring
+and DRC passes, at W 48 um it lies 20.10 um away, LU.a fails and the generator refuses
+the dict.
 
 ## Cascoded current mirror
 
@@ -79,6 +90,84 @@ and `MB`. For each case the build writes a one-instance wrapper and exports it
 hierarchically with the top level as a subcircuit. The flat export is not used, because
 it drops the `.subckt` line. A netlist without its `.subckt CELL` line is refused.
 
+## Guard ring
+
+The generator `guard_ring` draws a closed ring of ptap or ntap around a clear opening,
+for a block to ring a whole well region. Its only port is `body`, labelled on the ring's
+Metal1 in the middle of the lower side. The mirror draws its own ring with the same
+code.
+
+```tcl
+guard_ring {
+    name      ring_ptap
+    ring      ptap
+    inner_w   12
+    inner_h   8
+    tap_pitch 2.0
+}
+```
+
+| Key | Meaning | Default |
+|---|---|---|
+| `name` | Cell name | required |
+| `ring` | `ptap` or `ntap` | required |
+| `inner_w`, `inner_h` | Clear opening inside the ring's tap, in um, at least 0.6 um, on the 5 nm grid | required |
+| `tap_pitch` | Largest distance in um between contacts, 0.34 to 12 | densest legal |
+
+The ring is 0.36 um of thick-oxide tap diffusion (`hvpsd` or `hvnsd`) under 0.28 um of
+Metal1, joined by one row of 0.16 um contacts. Without `tap_pitch` each side carries one
+contact strip, which Magic cuts at the densest legal pitch. With `tap_pitch` the contacts
+are spread evenly from corner to corner; where even spacing would put two cuts closer
+than 0.34 um, that side falls back to the strip, whose cuts also lie within any legal
+`tap_pitch`. An ntap ring sits in an n-well that covers the opening and reaches 0.62 um
+beyond the ring. The smallest opening, 0.6 um, passed the kit's DRC deck for both kinds
+in a probe at 0.6 by 0.6 um, where the enclosed areas of Activ and pSD are least. A
+square ptap opening of 0.5 um fails the enclosed-area rule of pSD (pSD.l), and one of
+0.3 um fails that of Activ (Act.e).
+
+The schematics cells/guard_ring_p.sch and cells/guard_ring_n.sch tie `body` through the
+kit's `ptap1` or `ntap1`, which LVS reads as a wire. The dict is refused for an unknown
+key (a mirror key such as `device` included), `ring none` or another kind, an opening
+below 0.6 um or off the grid, a missing key, and a `tap_pitch` outside 0.34 to 12 um.
+
+## Layout checker
+
+Extraction sees neither a missing guard ring nor a moved unit, so `make check-layout`
+holds three rules on every case of tests/cases. It reads the case dict, Magic's
+extraction build/rc/CELL.ext (device positions, sizes and terminal nets, port boxes) and
+the flattened build/mag/CELL.mag (shapes and labels), and prints one line per rule and a
+verdict per cell:
+
+```
+check-layout mirror_n_abba: centroid: PASS largest offset 0.0000 um in x and 0.0000 um in y (A and B, tier of gate iin), within 0.005 um
+check-layout mirror_n_abba: dummies: PASS 2 rows, each ends in 1 dummy unit(s) of 4 device(s) tied to body
+check-layout mirror_n_abba: ring: PASS 1 closed ptap ring(s) tied to body, enclosing 48 devices
+check-layout mirror_n_abba: PASS in 0.21 s
+```
+
+| Rule | What it reads | Fails when |
+|---|---|---|
+| Centroid | Each device's gate shape in the .mag, found at the point that the .ext gives, and its letter from its terminal nets | The area-weighted centroids of two matched letters differ by more than one grid (0.005 um) in x or y, among devices that share a gate net (the mirror's devices and its cascodes are held apart) |
+| Dummies | Devices grouped into rows by the height of their gates, and the dict's `dummies` and `fingers` | The first or last `dummies` units of a row hold a device with a gate, source or drain off `body` |
+| Ring | Tap shapes of each kind in the .mag, joined where they touch; the nets they reach through contacts, vias and metal, named by the labels | The dict asks for a ring and no closed loop of tap of that kind exists, a closed ring reaches a label other than `body` or none, or a device is not inside a closed ring of its own kind (ptap for NMOS and passives, ntap for PMOS) tied to `body`. A `ring none` dict passes |
+
+A device's letter comes from the port on its source or drain (`iin` is A, `iout` is B
+for the mirror) and passes to the devices that share an inner net with it. A device with
+every terminal on `body` is a dummy. Any input that cannot be read is an error and fails
+the cell, never a pass: a missing or garbled dict, .ext or .mag, a line that the reader
+does not know, a subcell, a kit or layer type that the checker does not know, a device
+with no gate shape at its point, a port not labelled where the extraction found it, a
+label on no shape of its layer, a device that belongs to no letter, a letter of the
+pattern missing from the layout or one that the pattern lacks, and a count of devices
+unlike the pattern times `fingers`. A new generator declares its ports, the ports that
+mark its letters, its matched letters, how its devices form tiers and whether its rows
+end in dummies, in `::lubra::generators` (tcl/validate.tcl).
+
+On the eight cases of tests/cases the checker took 1.6 to 2.9 CPU seconds in three
+runs on the build machine, at most 1 s a cell (`mirror_n_centroid`, 2951 shapes). Its unit tests in tests/check.test draw small layouts in Tcl and move one unit by
+one grid and by 1.25 grids in x and in y, cut one tap's length out of the ring, tie the
+ring to another net, and end a row with a unit that is not a dummy.
+
 ## Mirror characterisation
 
 The testbench benches/mirror.sp biases every mirror case for 100 uA of output
@@ -93,13 +182,24 @@ runs it at the five corners of the specification on the RC-extracted netlists.
 
 ## Known limitations
 
-The cases in tests/cases run from the kit minimum (`mirror_n_min`, `mirror_p_min`) to
-the 100 uA current sources of the charge pump, and all are DRC and LVS clean. The case
-in tests/cases/misses (`odd_n`) is drawn cleanly but has `ring none`, so it has no
-substrate tie of its own. Built in a scratch copy of the project and run through
-`signoff run signoff/primitives.toml --only drc,lvs`, it fails the latch-up rule
+The mirror cases in tests/cases run from the kit minimum (`mirror_n_min`,
+`mirror_p_min`) to the 100 uA current sources of the charge pump, and all are DRC and
+LVS clean. The case in tests/cases/misses (`odd_n`) is drawn cleanly but has `ring none`,
+so it has no substrate tie of its own. Built in a scratch copy of the project and run
+through `signoff run signoff/primitives.toml --only drc,lvs`, it fails the latch-up rule
 (LU.b) and LVS on its own. Such a cell is meant to sit inside a ring of the block above
-it.
+it. A PMOS mirror with `ring none` keeps its n-well, and fails LU.a and LVS (untied
+well) in the same way.
+
+The planted fault `guard_ring_removed` draws `mirror_n_1to4` without its ring. That
+layout also fails DRC on its own (LU.b, 14 markers) and LVS (the substrate is untied),
+both seen in a scratch copy with the patch applied. The checker's ring rule fails it
+without either, and the fault entry holds the checker to that.
+
+The guard ring cells `ring_ptap` and `ring_ntap` are DRC clean, but `signoff` fails their
+LVS with "the schematic holds no device": a ring holds no device, and the LVS reads the
+kit's `ptap1` and `ntap1` as wires. Both stay in signoff/pending with a reason that
+starts with `tool:`, and the checker's ring rule with its port check stands in.
 
 ## Charge pump and PFD
 
@@ -133,6 +233,14 @@ signoff/pending, which `make test` prints at the end.
 | `signoff/primitives.toml` | every case in tests/cases | `make test`, so every CI run |
 | `signoff/cp_pfd.toml` | `cp_pfd`, schematic only until the layout exists, at the five corners of the specification | `make test`, so every CI run |
 | `signoff/cp_pfd_pvt.toml` | `cp_pfd` at all 45 corners of the full-PVT limits | `make characterise`, never CI |
+
+signoff/primitives.toml plants three faults, each in a copy of the project. A metal
+spacing error (`metal_spacing_cut`) must fail DRC. A ring removed from `mirror_n_1to4`
+(`guard_ring_removed`) and one A unit of `mirror_n_centroid` moved 0.1 um to the right
+(`centroid_unit_moved`) must each make `make check-layout` print the failing line named
+in the entry. The moved unit leaves DRC and LVS clean, so only the checker sees it. The
+LVS of the two guard ring cells is open in signoff/pending (see Known limitations), so
+this configuration ends in `SIGNOFF OPEN`.
 
 Both charge pump configurations take the cell, the benches and the project's own
 stretch rows from signoff/cp_pfd.common.toml. signoff/cp_pfd.toml adds the planted
