@@ -70,10 +70,7 @@ proc ::lubra::check::ReadMag {path} {
             }
             continue
         }
-        if {![string is list $line]} {
-            Refuse "layout $shown has a garbled line $number: [Show $line]"
-        }
-        set words $line
+        set words [Words $line layout $shown $number]
         switch -- [lindex $words 0] {
             tech {
                 set tech [lindex $words 1]
@@ -130,6 +127,14 @@ proc ::lubra::check::ReadMag {path} {
     dict create tech $tech unit [expr {[dict get $lambda $tech] * $scale}] rects $rects labels $labels
 }
 
+# Split one line of a file into words, or refuse a broken list
+proc ::lubra::check::Words {line what shown number} {
+    if {![string is list $line]} {
+        Refuse "$what $shown has a garbled line $number: [Show $line]"
+    }
+    return $line
+}
+
 proc ::lubra::check::Integers {values} {
     foreach value $values {
         if {![string is integer -strict $value]} {
@@ -153,10 +158,7 @@ proc ::lubra::check::ReadExt {path} {
         if {[string trim $line] eq ""} {
             continue
         }
-        if {![string is list $line]} {
-            Refuse "extraction $shown has a garbled line $number: [Show $line]"
-        }
-        set words $line
+        set words [Words $line extraction $shown $number]
         switch -- [lindex $words 0] {
             tech {
                 set tech [lindex $words 1]

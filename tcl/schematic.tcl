@@ -14,16 +14,7 @@ proc ::lubra::schematic::wrapper {path cell device w l fingers count_a count_b} 
     variable ports
 
     # Check the arguments
-    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $cell]} {
-        Refuse "cell name [Show $cell] is not a plain name"
-    }
-    if {![dict exists $symbols $device]} {
-        Refuse "device [Show $device] has no cascode mirror schematic"
-    }
-    set symbol [dict get $symbols $device]
-    if {$cell in [dict values $symbols]} {
-        Refuse "cell name $cell is the name of a mirror schematic"
-    }
+    set symbol [Symbol $cell $symbols device $device "cascode mirror"]
     foreach {key value} [list W $w L $l] {
         if {![regexp {^([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value] || $value <= 0} {
             Refuse "$key [Show $value] is not a positive number"
@@ -66,19 +57,23 @@ proc ::lubra::schematic::wrapper {path cell device w l fingers count_a count_b} 
     return $path
 }
 
-# Write a one-instance wrapper of the guard ring of one kind
-proc ::lubra::schematic::ring_wrapper {path cell kind} {
-    set symbols {ptap guard_ring_p ntap guard_ring_n}
+# Check a wrapper's cell name and pick the symbol for its device or ring
+proc ::lubra::schematic::Symbol {cell symbols key value kind} {
     if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $cell]} {
         Refuse "cell name [Show $cell] is not a plain name"
     }
-    if {![dict exists $symbols $kind]} {
-        Refuse "ring [Show $kind] has no guard ring schematic"
+    if {![dict exists $symbols $value]} {
+        Refuse "$key [Show $value] has no $kind schematic"
     }
-    set symbol [dict get $symbols $kind]
     if {$cell in [dict values $symbols]} {
-        Refuse "cell name $cell is the name of a guard ring schematic"
+        Refuse "cell name $cell is the name of a $kind schematic"
     }
+    dict get $symbols $value
+}
+
+# Write a one-instance wrapper of the guard ring of one kind
+proc ::lubra::schematic::ring_wrapper {path cell kind} {
+    set symbol [Symbol $cell {ptap guard_ring_p ntap guard_ring_n} ring $kind "guard ring"]
 
     # Place the ring and its body pin
     set lines [list \

@@ -114,7 +114,7 @@ set cases {
     4.12 {w_bad sg13_hv_nmos 10 2 2 1 -4}         {MB -4 is not a positive integer}
     4.13 {w_bad sg13_hv_nmos 10 2 2 01 4}         {MA 01 is not a positive integer}
     4.14 {{w bad} sg13_hv_nmos 10 2 2 1 4}        {cell name "w bad" is not a plain name}
-    4.15 {cascode_mirror_p sg13_hv_nmos 10 2 2 1 4} {cell name cascode_mirror_p is the name of a mirror schematic}
+    4.15 {cascode_mirror_p sg13_hv_nmos 10 2 2 1 4} {cell name cascode_mirror_p is the name of a cascode mirror schematic}
 }
 foreach {number arguments message} $cases {
     test schematic-$number "wrapper refuses [lrange $arguments 0 end]" {
