@@ -164,9 +164,10 @@ mark its letters, its matched letters, how its devices form tiers and whether it
 end in dummies, in `::lubra::generators` (tcl/validate.tcl).
 
 On the eight cases of tests/cases the checker took 1.6 to 3.0 CPU seconds in four
-runs on the build machine, at most 1 s a cell (`mirror_n_centroid`, 2951 shapes). Its unit tests in tests/check.test draw small layouts in Tcl and move one unit by
-one grid and by 1.25 grids in x and in y, cut one tap's length out of the ring, tie the
-ring to another net, and end a row with a unit that is not a dummy.
+runs on the build machine, at most 1 s a cell (`mirror_n_centroid`, 2951 shapes). Its
+unit tests in tests/check.test draw small layouts in Tcl and move one unit by one grid
+and by 1.25 grids in x and in y, cut one tap's length out of the ring, tie the ring to
+another net, and end a row with a unit that is not a dummy.
 
 ## Mirror characterisation
 
