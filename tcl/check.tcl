@@ -28,8 +28,8 @@ namespace eval ::lubra::check {
         nsubdiffcont {ntap m1} hvnsubdiffcont {ntap m1} ntapdiffcont {ntap m1} hvntapdiffcont {ntap m1}
     }
 
-    # Planes joined where their shapes touch, as Magic joins butting taps
-    variable joins {ptap ndiff ntap pdiff}
+    # Planes joined where their shapes touch, as Magic joins butting taps, by shared group
+    variable joins {ptap ptap_ndiff ndiff ptap_ndiff ntap ntap_pdiff pdiff ntap_pdiff}
 
     # Types that carry no net of their own
     variable inert {nwell pwell dnwell pblock checkpaint}
@@ -297,12 +297,7 @@ proc ::lubra::check::Connect {mag} {
         lassign $shape layer rect planes
         lassign $rect x1 y1 x2 y2
         foreach plane $planes {
-            set key $plane
-            if {[dict exists $joins $plane]} {
-                set key [list $plane [dict get $joins $plane]]
-            } elseif {$plane in [dict values $joins]} {
-                set key [list [lindex [dict keys $joins] [lsearch [dict values $joins] $plane]] $plane]
-            }
+            set key [expr {[dict exists $joins $plane] ? [dict get $joins $plane] : $plane}]
             for {set bx [expr {$x1 / $bin}]} {$bx <= $x2 / $bin} {incr bx} {
                 for {set by [expr {$y1 / $bin}]} {$by <= $y2 / $bin} {incr by} {
                     lappend bins([list $key $bx $by]) $id
@@ -692,7 +687,7 @@ proc ::lubra::check::Dummies {case placed letters} {
 
     # Gather devices into rows of overlapping height
     set order [lsort -real -index 1 [lmap device $placed letter $letters {
-        list $letter [dict get $device low] [dict get $device high] [dict get $device cx] [Where $device] [dict get $device nets]
+        list $letter [dict get $device low] [dict get $device high] [dict get $device cx] [Where $device]
     }]]
     set rows {}
     set row {}
@@ -721,7 +716,7 @@ proc ::lubra::check::Dummies {case placed letters} {
         }
         foreach side {start end} span [list [lrange $row 0 $ends-1] [lrange $row end-[expr {$ends - 1}] end]] {
             foreach entry $span {
-                lassign $entry letter - - - where nets
+                lassign $entry letter - - - where
                 if {$letter ne "D"} {
                     lappend failures "the row at y $y um ${side}s with $where of letter $letter, not a dummy tied to body"
                     break

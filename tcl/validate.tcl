@@ -170,12 +170,7 @@ proc ::lubra::ValidateUnits {generator parameters} {
         } else {
             set text "l $value is"
         }
-        if {$size < $least * 1000.0 - 1e-6} {
-            Refuse "$text below the $device minimum of $least um"
-        }
-        if {abs($size / 5.0 - round($size / 5.0)) > 1e-6} {
-            Refuse "$text off the 5 nm grid"
-        }
+        CheckSize $size $least $text "the $device minimum"
     }
 
     # Check the ring
@@ -232,13 +227,17 @@ proc ::lubra::ValidateRing {parameters} {
         if {![IsNumber $value]} {
             Refuse "$key [Show $value] is not a number"
         }
-        set size [expr {$value * 1000.0}]
-        if {$size < $ring_inner_minimum * 1000.0 - 1e-6} {
-            Refuse "$key $value is below the guard_ring minimum of $ring_inner_minimum um"
-        }
-        if {abs($size / 5.0 - round($size / 5.0)) > 1e-6} {
-            Refuse "$key $value is off the 5 nm grid"
-        }
+        CheckSize [expr {$value * 1000.0}] $ring_inner_minimum "$key $value is" "the guard_ring minimum"
     }
     return $result
+}
+
+# Refuse a size in nm below its least value in um or off the 5 nm grid
+proc ::lubra::CheckSize {size least text bound} {
+    if {$size < $least * 1000.0 - 1e-6} {
+        Refuse "$text below $bound of $least um"
+    }
+    if {abs($size / 5.0 - round($size / 5.0)) > 1e-6} {
+        Refuse "$text off the 5 nm grid"
+    }
 }
