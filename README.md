@@ -248,8 +248,8 @@ stretch rows from signoff/cp_pfd.common.toml. signoff/cp_pfd.toml adds the plant
 fault and two rows that run `transfer` at 3.0 V and -40 C on the ff and fs processes,
 where the lag ratio reached 1.30 before the dead-zone work. They are stretch rows until
 the block has a layout, and two `[[goal]]` entries hold their schematic figures to 0.7
-to 1.3, so a miss fails every CI run. `make characterise` took 21 minutes on 8 cores
-and 122 CPU minutes at commit e43966f.
+to 1.3, so a miss fails every CI run. `make characterise` took 13 minutes 47 s on 8
+idle cores and 107 CPU minutes at commit 35bd466.
 
 The limits files under signoff/ and spec/ are copies of the locked specification and
 are never edited here.

@@ -394,7 +394,10 @@ signoff deck, on the netlist of commit e43966f, while four such runs shared 8 co
 The two `transfer` rows at 3.0 V and -40 C add 139 CPU seconds to every CI run (70.8 s
 on ff and 67.9 s on fs, measured the same way). On the same machine at the same load,
 `transfer` at `reltol=1e-4` took 10 to 25 % more CPU time than at the default (see
-Accuracy of the transfer bench). `.ci/run` on a clean clone at commit 32a4736 took 43 CPU minutes and 7 minutes of wall
-time on 8 otherwise idle cores. `make characterise` took 122 CPU minutes
-and 21 minutes of wall time at commit e43966f, against 113 CPU minutes at commit
-d1ef8a5.
+Accuracy of the transfer bench). `.ci/run` on a clean clone at commit 32a4736 took 43
+CPU minutes and 7 minutes of wall time on 8 otherwise idle cores, and 38 CPU minutes and
+6 minutes 15 s at commit 35bd466. `make characterise` took 122 CPU minutes and 21 minutes
+of wall time at commit e43966f, against 113 CPU minutes at commit d1ef8a5. At commit
+35bd466, whose cells and benches differ from e43966f only in comments, it took 107 CPU
+minutes and 13 minutes 47 s on 8 otherwise idle cores, and gave the same worst figure,
+corner and Q(0) range for every row as the table in Results over the 45 corners.
