@@ -83,8 +83,8 @@ test: cells
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# Full-PVT run of the block, never part of make test
-characterise: cells
+# Full-PVT run of the block, never part of make test; it needs the block netlist only
+characterise: $(BLOCK_NETLIST) benches/transfer_edges.inc
 	signoff run signoff/cp_pfd_pvt.toml
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending

@@ -143,9 +143,10 @@ before their fix was adopted.
        from the first timed extracted run.
      - Partly. On the schematic at commit e43966f, each corner's ``static`` (UP and
        DN runs) took 17 to 21 s of CPU, ``transfer`` 68 to 77 s and ``charge`` 31
-       to 37 s (the charge pump study, section Simulation cost). ``.ci/run`` took
-       46 CPU minutes and ``make characterise`` 122. The extracted run that the
-       budget must be rebuilt from is not built yet. ``.ci/run`` prints the
+       to 37 s (the charge pump study, section Simulation cost). ``.ci/run`` on a
+       clean clone took 35 CPU minutes at commit e7ec53e, and ``make characterise``
+       107 CPU minutes at commit 35bd466, both on 8 cores. The extracted run that
+       the budget must be rebuilt from is not built yet. ``.ci/run`` prints the
        configurations it runs.
    * - R10
      - rppd cells exported from Magic fail DRC on CntB.h1 with ``bar 1``, and their
