@@ -323,11 +323,14 @@ proc ::lubra::check::Connect {mag} {
 
     # Hang each label on the shapes of its type that it touches
     set nets [dict create]
+    set ports [dict create]
+    set groups [dict create]
     foreach label [dict get $mag labels] {
         set layer [dict get $label layer]
         set box [dict get $label box]
+        set text [dict get $label text]
         if {![dict exists $residues $layer] || [dict get $residues $layer] eq ""} {
-            Refuse "label [Show [dict get $label text]] is on [Show $layer], which carries no net"
+            Refuse "label [Show $text] is on [Show $layer], which carries no net"
         }
         set planes [dict get $residues $layer]
         set found 0
@@ -342,19 +345,120 @@ proc ::lubra::check::Connect {mag} {
             lassign $rect x1 y1 x2 y2
             lassign $box lx1 ly1 lx2 ly2
             if {$common && $lx1 <= $x2 && $lx2 >= $x1 && $ly1 <= $y2 && $ly2 >= $y1} {
-                dict lappend nets [Find parent $k] [dict get $label text]
+                set root [Find parent $k]
+                dict lappend nets $root $text
+                if {[dict get $label port]} {
+                    dict lappend ports $root $text
+                }
+                dict lappend groups $text $root
                 set found 1
             }
         }
         if {!$found} {
-            Refuse "label [Show [dict get $label text]] on $layer at [join $box { }] lies on no $layer"
+            Refuse "label [Show $text] on $layer at [join $box { }] lies on no $layer"
         }
     }
     set roots {}
     for {set k 0} {$k < [llength $shapes]} {incr k} {
         lappend roots [Find parent $k]
     }
-    dict create shapes $shapes roots $roots nets $nets
+    dict for {text list} $groups {
+        dict set groups $text [lsort -unique -integer $list]
+    }
+    set wells [expr {[dict exists $mag rects nwell] ? [dict get $mag rects nwell] : {}}]
+    dict create shapes $shapes roots $roots nets $nets ports $ports groups $groups wells [Wells $wells]
+}
+
+# Join n-well shapes into wells
+proc ::lubra::check::Wells {rects} {
+    set count [llength $rects]
+    for {set k 0} {$k < $count} {incr k} {
+        set parent($k) $k
+    }
+    for {set a 0} {$a < $count} {incr a} {
+        for {set b [expr {$a + 1}]} {$b < $count} {incr b} {
+            if {[Touch [lindex $rects $a] [lindex $rects $b]]} {
+                Union parent $a $b
+            }
+        }
+    }
+    set wells {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend wells [list [lindex $rects $k] [Find parent $k]]
+    }
+    return $wells
+}
+
+# Tell whether a rect lies wholly under the union of other rects
+proc ::lubra::check::Covered {rect others} {
+    lassign $rect x1 y1 x2 y2
+    set clipped {}
+    set xs [list $x1 $x2]
+    set ys [list $y1 $y2]
+    foreach other $others {
+        lassign $other ox1 oy1 ox2 oy2
+        set cx1 [expr {max($x1, $ox1)}]
+        set cy1 [expr {max($y1, $oy1)}]
+        set cx2 [expr {min($x2, $ox2)}]
+        set cy2 [expr {min($y2, $oy2)}]
+        if {$cx1 < $cx2 && $cy1 < $cy2} {
+            lappend clipped [list $cx1 $cy1 $cx2 $cy2]
+            lappend xs $cx1 $cx2
+            lappend ys $cy1 $cy2
+        }
+    }
+    set xs [lsort -integer -unique $xs]
+    set ys [lsort -integer -unique $ys]
+
+    # Require every cell of the compressed grid under some clipped rect
+    for {set i 0} {$i < [llength $xs] - 1} {incr i} {
+        set mx [expr {([lindex $xs $i] + [lindex $xs $i+1]) / 2.0}]
+        for {set j 0} {$j < [llength $ys] - 1} {incr j} {
+            set my [expr {([lindex $ys $j] + [lindex $ys $j+1]) / 2.0}]
+            set under 0
+            foreach other $clipped {
+                lassign $other cx1 cy1 cx2 cy2
+                if {$mx > $cx1 && $mx < $cx2 && $my > $cy1 && $my < $cy2} {
+                    set under 1
+                    break
+                }
+            }
+            if {!$under} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+# List the wells that overlap any of the rects
+proc ::lubra::check::WellsUnder {wells rects} {
+    set found {}
+    foreach well $wells {
+        lassign $well shape id
+        lassign $shape wx1 wy1 wx2 wy2
+        foreach rect $rects {
+            lassign $rect x1 y1 x2 y2
+            if {max($x1, $wx1) < min($x2, $wx2) && max($y1, $wy1) < min($y2, $wy2)} {
+                lappend found $id
+                break
+            }
+        }
+    }
+    lsort -unique -integer $found
+}
+
+# List the wells that hold a point in layout units
+proc ::lubra::check::WellsAt {wells x y} {
+    set found {}
+    foreach well $wells {
+        lassign $well shape id
+        lassign $shape x1 y1 x2 y2
+        if {$x >= $x1 && $x <= $x2 && $y >= $y1 && $y <= $y2} {
+            lappend found $id
+        }
+    }
+    lsort -unique -integer $found
 }
 
 # Group tap shapes of one kind into pieces and find which are closed loops
@@ -385,7 +489,18 @@ proc ::lubra::check::Rings {connection} {
             set rects [lmap k $members {lindex $shapes $k 1}]
             set net_root [lindex [dict get $connection roots] [lindex $members 0]]
             set names [expr {[dict exists $connection nets $net_root] ? [lsort -unique [dict get $connection nets $net_root]] : {}}]
-            lappend rings [dict create kind $kind rects $rects nets $names inside [Inside $rects]]
+            set ports [expr {[dict exists $connection ports $net_root] ? [lsort -unique [dict get $connection ports $net_root]] : {}}]
+            set wells [dict get $connection wells]
+            set covered 1
+            foreach rect $rects {
+                if {![Covered $rect [lmap well $wells {lindex $well 0}]]} {
+                    set covered 0
+                    break
+                }
+            }
+            set body_groups [expr {[dict exists $connection groups body] ? [llength [dict get $connection groups body]] : 0}]
+            lappend rings [dict create kind $kind rects $rects nets $names ports $ports inside [Inside $rects] \
+                covered $covered wells [WellsUnder $wells $rects] body_groups $body_groups]
         }
         array unset parent
     }
@@ -513,7 +628,9 @@ proc ::lubra::check::Place {mag ext} {
         }
         dict set device cx [expr {$sx / $area * $unit}]
         dict set device cy [expr {$sy / $area * $unit}]
+        dict set device left [expr {[lindex $box 0] * $unit}]
         dict set device low [expr {[lindex $box 1] * $unit}]
+        dict set device right [expr {[lindex $box 2] * $unit}]
         dict set device high [expr {[lindex $box 3] * $unit}]
         dict set device area [expr {$area * $unit * $unit}]
         dict set device mx [expr {$sx / $area}]
@@ -527,15 +644,24 @@ proc ::lubra::check::Um {value unit} {
     format %.4f [expr {$value * $unit}]
 }
 
-# Name each device by the letter of its unit, or D for a dummy tied to body
+# Tell whether gate, source and drain of a device are all on body
+proc ::lubra::check::Tied {device} {
+    set all [concat [dict get $device gate] [dict get $device nets]]
+    set all [lsearch -all -inline -not -exact $all ""]
+    expr {[lsort -unique $all] eq "body"}
+}
+
+# Name each device by the letter of its unit, or D for a device that conducts into no letter
 proc ::lubra::check::Letters {placed ports marks} {
     # Mark dummies and units that reach a marking port
     set letters {}
     foreach device $placed {
         set nets [dict get $device nets]
-        set all [concat [dict get $device gate] $nets]
-        set all [lsearch -all -inline -not -exact $all ""]
-        if {[lsort -unique $all] eq "body"} {
+
+        # Count a device as a dummy when its gate on body holds it off or its source
+        # and drain on body carry nothing, so the dummies rule reports a miswired one
+        set diffusion [lsort -unique [lsearch -all -inline -not -exact $nets ""]]
+        if {[dict get $device gate] eq "body" || $diffusion eq "body"} {
             lappend letters D
             continue
         }
@@ -598,8 +724,9 @@ proc ::lubra::check::Where {device} {
 }
 
 # Rule: the centroids of matched letters coincide in each tier
-proc ::lubra::check::Centroid {case declaration placed letters} {
+proc ::lubra::check::Centroid {case declaration placed} {
     variable grid_um
+    set letters [Letters $placed [dict get $declaration ports] [dict get $declaration marks]]
     set pattern [lubra::pattern::rows [dict get $case pattern]]
     set wanted [lsort -unique [concat {*}$pattern]]
     set per_unit [expr {[dict exists $case fingers] ? [dict get $case fingers] : 1}]
@@ -680,45 +807,125 @@ proc ::lubra::check::Centroid {case declaration placed letters} {
     list pass [format "largest offset %.4f um in x and %.4f um in y (%s, tier of gate %s), within %.3f um" $dx $dy $pair $tier $grid_um]
 }
 
-# Rule: every row starts and ends with dummy units tied to body
-proc ::lubra::check::Dummies {case placed letters} {
+# Rule: every row starts and ends with dummy units tied to body, of the row's unit size and at its pitch
+proc ::lubra::check::Dummies {case placed} {
+    variable grid_um
     set per_unit [expr {[dict exists $case fingers] ? [dict get $case fingers] : 1}]
-    set ends [expr {[dict get $case dummies] * $per_unit}]
+    set dummies [dict get $case dummies]
+    set ends [expr {$dummies * $per_unit}]
+    set limit [expr {$grid_um + 1e-9}]
 
     # Gather devices into rows of overlapping height
-    set order [lsort -real -index 1 [lmap device $placed letter $letters {
-        list $letter [dict get $device low] [dict get $device high] [dict get $device cx] [Where $device]
-    }]]
+    set order [lsort -real -index 0 [lmap device $placed {list [dict get $device low] $device}]]
     set rows {}
     set row {}
     set top ""
     foreach entry $order {
-        lassign $entry letter low high
+        lassign $entry low device
         if {$top ne "" && $low >= $top} {
             lappend rows $row
             set row {}
             set top ""
         }
-        lappend row $entry
-        set top [expr {$top eq "" ? $high : max($top, $high)}]
+        lappend row $device
+        set top [expr {$top eq "" ? [dict get $device high] : max($top, [dict get $device high])}]
     }
     if {[llength $row] > 0} {
         lappend rows $row
     }
 
+    # Require tied dummies at both ends of each row, and split the row into units
     set failures {}
+    set whole {}
     foreach row $rows {
-        set row [lsort -real -index 3 $row]
-        set y [format %.4f [lindex $row 0 1]]
-        if {[llength $row] < 2 * $ends} {
-            lappend failures "the row at y $y um has [llength $row] devices, fewer than the $ends dummy devices at each end"
+        set row [lmap entry [lsort -real -index 0 [lmap device $row {list [dict get $device left] $device}]] {lindex $entry 1}]
+        set y [format %.4f [dict get [lindex $row 0] low]]
+        set count [llength $row]
+        if {$count < 2 * $ends} {
+            lappend failures "the row at y $y um has $count devices, fewer than the [expr {2 * $ends}] dummy devices of its two ends"
+            continue
+        }
+        if {$count % $per_unit != 0} {
+            lappend failures "the row at y $y um has $count devices, which do not make whole units of $per_unit device(s)"
             continue
         }
         foreach side {start end} span [list [lrange $row 0 $ends-1] [lrange $row end-[expr {$ends - 1}] end]] {
-            foreach entry $span {
-                lassign $entry letter - - - where
-                if {$letter ne "D"} {
-                    lappend failures "the row at y $y um ${side}s with $where of letter $letter, not a dummy tied to body"
+            foreach device $span {
+                if {![Tied $device]} {
+                    lappend failures "the row at y $y um ${side}s with [Where $device] on nets [join [concat [dict get $device gate] [dict get $device nets]] {, }], not a dummy tied to body"
+                    break
+                }
+            }
+        }
+        set units {}
+        for {set k 0} {$k < $count} {incr k $per_unit} {
+            lappend units [lrange $row $k [expr {$k + $per_unit - 1}]]
+        }
+        lappend whole [list $y $units]
+    }
+
+    # Pool unit spacings by unit size, inner units apart from all
+    set inner_pool [dict create]
+    set all_pool [dict create]
+    foreach entry $whole {
+        lassign $entry y units
+        set size [UnitSize [lindex $units [expr {[llength $units] > 2 * $dummies ? $dummies : 0}]]]
+        set last [expr {[llength $units] - $dummies - 1}]
+        for {set k 0} {$k < [llength $units] - 1} {incr k} {
+            set spacing [expr {[UnitLeft [lindex $units $k+1]] - [UnitLeft [lindex $units $k]]}]
+            dict lappend all_pool $size $spacing
+            if {$k >= $dummies && $k + 1 <= $last} {
+                dict lappend inner_pool $size $spacing
+            }
+        }
+    }
+
+    # Hold each end unit to the row's pitch, line and unit size
+    foreach entry $whole {
+        lassign $entry y units
+        set count [llength $units]
+        set size [UnitSize [lindex $units [expr {$count > 2 * $dummies ? $dummies : 0}]]]
+        set inner [expr {$count > 2 * $dummies ? [lrange $units $dummies end-$dummies] : {}}]
+        set spacings {}
+        for {set k 0} {$k < [llength $inner] - 1} {incr k} {
+            lappend spacings [expr {[UnitLeft [lindex $inner $k+1]] - [UnitLeft [lindex $inner $k]]}]
+        }
+        if {[llength $spacings] > 0} {
+            set pitch [LowerMedian $spacings]
+        } elseif {[dict exists $inner_pool $size]} {
+            set pitch [LowerMedian [dict get $inner_pool $size]]
+        } else {
+            set pitch [LowerMedian [dict get $all_pool $size]]
+        }
+
+        # Anchor the row's pitch on its inner units, or on all where it has none
+        set anchors {}
+        set first [expr {[llength $inner] > 0 ? $dummies : 0}]
+        set last [expr {[llength $inner] > 0 ? $count - $dummies - 1 : $count - 1}]
+        for {set k $first} {$k <= $last} {incr k} {
+            lappend anchors [expr {[UnitLeft [lindex $units $k]] - $k * $pitch}]
+        }
+        set anchor [LowerMedian $anchors]
+
+        foreach k [concat [Range 0 $dummies] [Range [expr {$count - $dummies}] $count]] {
+            set side [expr {$k < $dummies ? "start" : "end"}]
+            set unit [lindex $units $k]
+            set left [UnitLeft $unit]
+            set off [expr {$left - $anchor - $k * $pitch}]
+            if {abs($off) > $limit} {
+                lappend failures [format "the row at y %s um %ss with a dummy unit at x %.4f um, %.4f um off the row's unit pitch of %.4f um" \
+                    $y $side $left $off $pitch]
+                continue
+            }
+            set reference [lindex $units [expr {[llength $inner] == 0 ? 0 : ($k < $dummies ? $dummies : $count - $dummies - 1)}]]
+            set reference_left [UnitLeft $reference]
+            foreach device $unit other $reference {
+                set place [expr {([dict get $device left] - $left) - ([dict get $other left] - $reference_left)}]
+                set width [expr {([dict get $device right] - [dict get $device left]) - ([dict get $other right] - [dict get $other left])}]
+                set low [expr {[dict get $device low] - [dict get $other low]}]
+                set high [expr {[dict get $device high] - [dict get $other high]}]
+                if {max(abs($place), abs($width), abs($low), abs($high)) > $limit} {
+                    lappend failures "the row at y $y um ${side}s with a dummy unit whose gate [Where $device] differs from the row's units by more than one grid in size or place"
                     break
                 }
             }
@@ -727,10 +934,36 @@ proc ::lubra::check::Dummies {case placed letters} {
     if {[llength $failures] > 0} {
         return [list fail [join $failures "; "]]
     }
-    list pass "[llength $rows] rows, each ends in [dict get $case dummies] dummy unit(s) of $per_unit device(s) tied to body"
+    list pass "[llength $rows] rows, each ends in $dummies dummy unit(s) of $per_unit device(s) tied to body, at the row's pitch and unit size"
 }
 
-# Rule: the rings asked for are closed, of their kind, tied to body and around their devices
+# Left edge in um of a unit's first gate
+proc ::lubra::check::UnitLeft {unit} {
+    dict get [lindex $unit 0] left
+}
+
+# Size of a unit in grids: its devices' gate widths and heights
+proc ::lubra::check::UnitSize {unit} {
+    variable grid_um
+    lmap device $unit {
+        list [expr {round(([dict get $device right] - [dict get $device left]) / $grid_um)}] \
+            [expr {round(([dict get $device high] - [dict get $device low]) / $grid_um)}]
+    }
+}
+
+proc ::lubra::check::LowerMedian {values} {
+    lindex [lsort -real $values] [expr {([llength $values] - 1) / 2}]
+}
+
+proc ::lubra::check::Range {from to} {
+    set values {}
+    for {set k $from} {$k < $to} {incr k} {
+        lappend values $k
+    }
+    return $values
+}
+
+# Rule: the rings asked for are closed, of their kind, tied to body, in their well and around their devices
 proc ::lubra::check::Ring {case placed connection} {
     variable devices
     set kind [dict get $case ring]
@@ -756,33 +989,107 @@ proc ::lubra::check::Ring {case placed connection} {
 
     set failures {}
     foreach ring $closed {
-        set nets [dict get $ring nets]
-        if {$nets ne "body"} {
-            set shown [expr {$nets eq "" ? "no port" : [join $nets { and }]}]
-            lappend failures "a closed $kind ring is tied to $shown, not body"
-        }
+        lappend failures {*}[RingFaults $ring]
     }
+
+    # Require each device inside a sound ring of its kind, PMOS in that ring's well
+    set wells [dict get $connection wells]
+    set strays [dict create]
     set count 0
     foreach device $placed {
         set need [dict get $devices [dict get $device type] kind]
-        set found 0
+        set mx [dict get $device mx]
+        set my [dict get $device my]
+        set around {}
         foreach ring $rings {
-            if {[dict get $ring kind] eq $need && [dict get $ring nets] eq "body"
-                && [Encloses [dict get $ring inside] [dict get $device mx] [dict get $device my]]} {
-                set found 1
-                break
+            if {[dict get $ring kind] eq $need && [dict get $ring inside enclosed] > 0
+                && [llength [RingFaults $ring]] == 0 && [Encloses [dict get $ring inside] $mx $my]} {
+                lappend around $ring
             }
         }
-        if {!$found} {
-            lappend failures "device [Where $device] is not enclosed by a closed $need ring tied to body"
+        set own [WellsAt $wells $mx $my]
+        if {[llength $around] == 0} {
+            dict lappend strays "is not enclosed by a closed $need ring tied to body" [Where $device]
+            continue
+        }
+        if {$need eq "ntap"} {
+            set joined 0
+            foreach ring $around {
+                foreach well $own {
+                    if {$well in [dict get $ring wells]} {
+                        set joined 1
+                    }
+                }
+            }
+            if {!$joined} {
+                dict lappend strays "does not sit in the n-well of the ntap ring around it" [Where $device]
+                continue
+            }
+        } elseif {[llength $own] > 0} {
+            dict lappend strays "lies in an n-well, away from the substrate that its ptap ring ties" [Where $device]
+            continue
+        }
+        incr count
+    }
+
+    # Name the first device of each fault and count the rest
+    dict for {fault names} $strays {
+        set more [expr {[llength $names] - 1}]
+        if {$more == 0} {
+            lappend failures "device [lindex $names 0] $fault"
         } else {
-            incr count
+            lappend failures "device [lindex $names 0] and $more more [string map {"is not" "are not" "does not sit" "do not sit" "lies in" "lie in"} $fault]"
         }
     }
     if {[llength $failures] > 0} {
         return [list fail [join $failures "; "]]
     }
     list pass "[llength $closed] closed $kind ring(s) tied to body, enclosing $count devices"
+}
+
+# List what keeps one closed ring from tying body: its nets and its well
+proc ::lubra::check::RingFaults {ring} {
+    set kind [dict get $ring kind]
+    set names [dict get $ring nets]
+    set ports [dict get $ring ports]
+    set faults {}
+
+    # Only a drawn path to the body port ties a ring, since the extraction joins equal labels by name
+    if {"body" ni $ports} {
+        if {"body" in $names} {
+            lappend faults "a closed $kind ring carries a body label that is not the port, and no drawn shape joins it to the body port"
+        } else {
+            set shown [expr {$names eq "" ? "no port" : [join $names { and }]}]
+            lappend faults "a closed $kind ring is tied to $shown, not body"
+        }
+    } elseif {$names ne "body"} {
+        lappend faults "a closed $kind ring is tied to [join $names { and }], not body"
+    } elseif {[dict get $ring body_groups] > 1} {
+        lappend faults "a closed $kind ring reaches a body port, but body lies on [dict get $ring body_groups] groups of shapes that no drawn shape joins"
+    }
+
+    # An ntap ring ties the n-well it sits in, and a ptap ring the substrate outside every n-well
+    if {$kind eq "ntap" && ![dict get $ring covered]} {
+        lappend faults "a closed ntap ring is not wholly inside an n-well"
+    }
+    if {$kind eq "ptap" && [llength [dict get $ring wells]] > 0} {
+        lappend faults "a closed ptap ring lies partly in an n-well"
+    }
+    return $faults
+}
+
+# Rule: each label lies on one group of joined shapes
+proc ::lubra::check::Nets {connection} {
+    set failures {}
+    dict for {text roots} [dict get $connection groups] {
+        if {[llength $roots] > 1} {
+            lappend failures "label [Show $text] lies on [llength $roots] groups of shapes that no drawn shape joins, which the extraction merges by name"
+        }
+    }
+    if {[llength $failures] > 0} {
+        return [list fail [join $failures "; "]]
+    }
+    list pass "[dict size [dict get $connection groups]] label name(s), each on one group of joined shapes"
 }
 
 # Check one case against its layout and extraction
@@ -827,16 +1134,24 @@ proc ::lubra::check::run {case_path ext_path mag_path} {
     }
 
     set placed [Place $mag $ext]
-    set letters [Letters $placed $ports [dict get $declaration marks]]
     set connection [Connect $mag]
 
-    set results {}
+    # Run each rule, and keep a refusal inside one rule as that rule's error
+    set rules {}
     if {[dict get $declaration matched] ne ""} {
-        lappend results [list centroid {*}[Centroid $case $declaration $placed $letters]]
+        lappend rules centroid [list Centroid $case $declaration $placed]
     }
     if {[dict get $declaration rows]} {
-        lappend results [list dummies {*}[Dummies $case $placed $letters]]
+        lappend rules dummies [list Dummies $case $placed]
     }
-    lappend results [list ring {*}[Ring $case $placed $connection]]
+    lappend rules ring [list Ring $case $placed $connection] nets [list Nets $connection]
+    set results {}
+    foreach {rule command} $rules {
+        try {
+            lappend results [list $rule {*}[{*}$command]]
+        } trap {LUBRA REFUSED} message {
+            lappend results [list $rule error $message]
+        }
+    }
     return $results
 }

@@ -125,6 +125,12 @@ test measure-2.21 {a sample written just above 2.9 V, inside the 1 uV slack, sti
 test measure-2.22 {a sample 2 uV above 2.9 V is outside the window} {
     rounded [mismatch {1.65 2.900002} {100.0 102.1} {100.0 100.0} 100]
 } {mismatch_pct 0.0000 signed_pct 0.0000}
+test measure-2.23 {a sample written just below 0.4 V, inside the 1 uV slack, still counts} {
+    rounded [mismatch {0.3999995 1.65} {102.1 100.0} {100.0 100.0} 100]
+} {mismatch_pct 2.1000 signed_pct 2.1000}
+test measure-2.24 {a sample 2 uV below 0.4 V is outside the window} {
+    rounded [mismatch {0.399998 1.65} {102.1 100.0} {100.0 100.0} 100]
+} {mismatch_pct 0.0000 signed_pct 0.0000}
 test measure-2.10 {a narrower window given by the caller} {
     rounded [mismatch $vout [flat $points 100.0 0 105.0 30 101.0] $idn 100 1.0 2.0]
 } {mismatch_pct 1.0000 signed_pct 1.0000}

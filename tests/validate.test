@@ -232,6 +232,12 @@ set cases {
     9.17 AAB {lubra: pattern AAB puts the centroid of B 1.5 columns and 0 rows away from that of A}
     9.18 AA/BB {lubra: pattern AA/BB puts the centroid of B 0 columns and 1 rows away from that of A}
     9.19 ABAB {lubra: pattern ABAB puts the centroid of B 1 columns and 0 rows away from that of A}
+    9.20 ABB {lubra: pattern ABB puts the centroid of B 1.5 columns and 0 rows away from that of A}
+    9.21 BBA {lubra: pattern BBA puts the centroid of B -1.5 columns and 0 rows away from that of A}
+    9.22 A/B/B {lubra: pattern A/B/B puts the centroid of B 0 columns and 1.5 rows away from that of A}
+    9.23 B/B/A {lubra: pattern B/B/A puts the centroid of B 0 columns and -1.5 rows away from that of A}
+    9.24 BB/AA {lubra: pattern BB/AA puts the centroid of B 0 columns and -1 rows away from that of A}
+    9.25 BA/BB {lubra: pattern BA/BB puts the centroid of B -0.666667 columns and 0.666667 rows away from that of A}
 }
 foreach {number value expected} $cases {
     test validate-$number "refuse pattern [lubra::Show $value]" {
