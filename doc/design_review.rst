@@ -240,3 +240,49 @@ primitives and the extracted run, and join this table with the issues that build
        section Accuracy of the transfer bench). ``signoff/cp_pfd.toml`` runs the two
        extra ``transfer`` corners in every CI run, and two goals hold them to 0.7 to
        1.3. The keep-away rule and its shields are not built yet (no layout).
+
+Review of the layout checker
+----------------------------
+
+Layout faults kept outside the project were planted in the mirror generator and run
+through ``make check-layout``, DRC and LVS at commit 4248c87. The checker caught 8 of
+12 with the right rule. The four classes that got through are one case below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - C1
+     - Four classes passed the checker or stopped it with an input error. A ring
+       cut from the body straps but carrying a plain ``body`` label passed, because
+       Magic's extraction merges nodes of equal name (LVS caught it). An ntap ring
+       drawn without its n-well passed (DRC caught it with NW.e1 and LU.a). An end
+       dummy with its gate on a signal net stopped the checker with "belongs to no
+       letter". An end dummy moved 2 um to the right passed.
+     - high
+     - The ring rule takes a ring as tied only when drawn shapes join it to the
+       shape that carries the ``body`` port. It requires an ntap ring wholly inside
+       n-well and each enclosed PMOS device in a well that the ring lies in, and a
+       ptap ring and its NMOS devices clear of n-well. A new nets rule fails a
+       label name that lies on two groups of shapes that nothing drawn joins. A
+       device with its gate, or its source and drain, on ``body`` counts as a dummy
+       for the centroid, so the dummies rule reports a miswired end dummy, and a
+       refusal inside one rule no longer hides the other rules. The dummies rule
+       requires each end unit within one grid of its place on the row's pitch, and
+       of the size of the row's units. The README, section Layout checker, gives
+       the rules.
+     - Unit tests in tests/check.test (check-3.5 to 3.33, 4.9 to 4.19, 4.30,
+       4.31) on synthetic layouts, with each clean case passing beside them. The
+       faults ``ring_label_tie``, ``ntap_well_removed``, ``dummy_gate_signal`` and
+       ``dummy_moved`` of ``signoff/primitives.toml`` plant one of each class in
+       the real generator, and ``make check-layout`` must fail each with its rule
+       in every CI run. Run alone through ``signoff run signoff/primitives.toml
+       --only drc,lvs`` in scratch copies of commit f0c2c87, ``ring_label_tie`` and
+       ``dummy_gate_signal`` fail LVS only, ``ntap_well_removed`` fails DRC only
+       (NW.e1, LU.a, LU.b, NBL.e), and ``dummy_moved`` is clean in both, so only
+       the checker sees it.

@@ -132,42 +132,64 @@ below 0.6 um or off the grid, a missing key, and a `tap_pitch` outside 0.34 to 1
 
 ## Layout checker
 
-Extraction sees neither a missing guard ring nor a moved unit, so `make check-layout`
-holds three rules on every case of tests/cases. It reads the case dict, Magic's
+Extraction sees neither a missing guard ring nor a moved unit, and it joins shapes that
+carry equal labels whether or not any drawn shape joins them. `make check-layout`
+therefore holds four rules on every case of tests/cases. It reads the case dict, Magic's
 extraction build/rc/CELL.ext (device positions, sizes and terminal nets, port boxes) and
-the flattened build/mag/CELL.mag (shapes and labels), and prints one line per rule and a
-verdict per cell:
+the flattened build/mag/CELL.mag (shapes, wells and labels), and prints one line per
+rule and a verdict per cell:
 
 ```
 check-layout mirror_n_abba: centroid: PASS largest offset 0.0000 um in x and 0.0000 um in y (A and B, tier of gate iin), within 0.005 um
-check-layout mirror_n_abba: dummies: PASS 2 rows, each ends in 1 dummy unit(s) of 4 device(s) tied to body
+check-layout mirror_n_abba: dummies: PASS 2 rows, each ends in 1 dummy unit(s) of 4 device(s) tied to body, at the row's pitch and unit size
 check-layout mirror_n_abba: ring: PASS 1 closed ptap ring(s) tied to body, enclosing 48 devices
-check-layout mirror_n_abba: PASS in 0.21 s
+check-layout mirror_n_abba: nets: PASS 4 label name(s), each on one group of joined shapes
+check-layout mirror_n_abba: PASS in 0.40 s
 ```
 
 | Rule | What it reads | Fails when |
 |---|---|---|
 | Centroid | Each device's gate shape in the .mag, found at the point that the .ext gives, and its letter from its terminal nets | The area-weighted centroids of two matched letters differ by more than one grid (0.005 um) in x or y, among devices that share a gate net (the mirror's devices and its cascodes are held apart) |
-| Dummies | Devices grouped into rows by the height of their gates, and the dict's `dummies` and `fingers` | The first or last `dummies` units of a row hold a device with a gate, source or drain off `body` |
-| Ring | Tap shapes of each kind in the .mag, joined where they touch; the nets they reach through contacts, vias and metal, named by the labels | The dict asks for a ring and no closed loop of tap of that kind exists, a closed ring reaches a label other than `body` or none, or a device is not inside a closed ring of its own kind (ptap for NMOS and passives, ntap for PMOS) tied to `body`. A `ring none` dict passes |
+| Dummies | Devices grouped into rows by the height of their gates, split into units of `fingers` devices from left to right, and the dict's `dummies` | The first or last `dummies` units of a row hold a device with a gate, source or drain off `body`, or an end unit is not where the row's pitch puts it, or differs from the row's units in size |
+| Ring | Tap and n-well shapes in the .mag, joined where they touch; the nets that the taps reach through contacts, vias and metal, named by the labels and ports | The dict asks for a ring and no closed loop of tap of that kind exists, a closed ring has no drawn path to the `body` port or reaches another label, an ntap ring does not lie wholly inside n-well or a ptap ring overlaps n-well, or a device is not inside a sound ring of its own kind (ptap for NMOS and passives, ntap for PMOS). A PMOS device must also sit in a well that the ntap ring around it lies in, and an NMOS device outside every n-well. A `ring none` dict passes |
+| Nets | Every label, and the groups of shapes joined by drawn material | One label name lies on two or more groups that no drawn shape joins |
+
+A ring is tied to `body` only when drawn shapes join it to the shape that carries the
+port `body`. A plain `body` label on the ring does not tie it, because Magic's extraction
+merges nodes of equal name and the .ext would show the ring on `body` with no wire to it.
+
+An end dummy must give the end unit the same neighbour that the units inside the row
+have. The row's pitch is the lower median of the spacings between its inner units, taken
+from the rows of the same unit size where a row has only one inner unit. The row's units
+are anchored on the lower median of their offsets from that pitch, so a moved inner unit
+is left to the centroid rule. Each end unit must sit within one grid of its place on that
+pitch, with every gate of the same width, height and offset in the unit as the nearest
+inner unit's, within one grid.
 
 A device's letter comes from the port on its source or drain (`iin` is A, `iout` is B
 for the mirror) and passes to the devices that share an inner net with it. A device with
-every terminal on `body` is a dummy. Any input that cannot be read is an error and fails
-the cell, never a pass: a missing or garbled dict, .ext or .mag, a line that the reader
-does not know, a subcell, a kit or layer type that the checker does not know, a device
-with no gate shape at its point, a port not labelled where the extraction found it, a
-label on no shape of its layer, a device that belongs to no letter, a letter of the
-pattern missing from the layout or one that the pattern lacks, and a count of devices
-unlike the pattern times `fingers`. A new generator declares its ports, the ports that
-mark its letters, its matched letters, how its devices form tiers and whether its rows
-end in dummies, in `::lubra::generators` (tcl/validate.tcl).
+its gate on `body`, or with its source and drain on `body`, conducts into no letter and
+counts as a dummy for the centroid, so a miswired end dummy is reported by the dummies
+rule. Any input that cannot be read is an error and fails the cell, never a pass: a
+missing or garbled dict, .ext or .mag, a line that the reader does not know, a subcell, a
+kit or layer type that the checker does not know, a device with no gate shape at its
+point, a port not labelled where the extraction found it, and a label on no shape of its
+layer. The centroid rule fails with an error of its own for a device that belongs to no
+letter, a letter of the pattern missing from the layout or one that the pattern lacks,
+and a count of devices unlike the pattern times `fingers`, while the other rules still
+report. A new generator declares its ports, the ports that mark its letters, its matched
+letters, how its devices form tiers and whether its rows end in dummies, in
+`::lubra::generators` (tcl/validate.tcl).
 
-On the eight cases of tests/cases the checker took 1.6 to 3.0 CPU seconds in four
-runs on the build machine, at most 1 s a cell (`mirror_n_centroid`, 2951 shapes). Its
-unit tests in tests/check.test draw small layouts in Tcl and move one unit by one grid
-and by 1.25 grids in x and in y, cut one tap's length out of the ring, tie the ring to
-another net, and end a row with a unit that is not a dummy.
+On the eight cases of tests/cases, `make check-layout` took 1.9 to 2.1 CPU seconds in
+four runs on the build machine at commit f0c2c87, against 1.8 to 2.2 at commit 4248c87
+before the nets rule and the well and pitch checks, and at most 0.6 s a cell
+(`mirror_n_centroid`, 2951 shapes). Its unit tests in tests/check.test draw small
+layouts in Tcl. They move one unit or one end dummy by one grid and just past it in x and
+in y, in both directions, grow one dummy gate, cut one tap's length out of the ring, tie
+the ring to another net or only by a plain label, take away or split the n-well of an
+ntap ring, wire an end dummy's gate or drain to a signal, and end a row with a unit that
+is not a dummy.
 
 ## Mirror characterisation
 
@@ -235,13 +257,26 @@ signoff/pending, which `make test` prints at the end.
 | `signoff/cp_pfd.toml` | `cp_pfd`, schematic only until the layout exists, at the five corners of the specification | `make test`, so every CI run |
 | `signoff/cp_pfd_pvt.toml` | `cp_pfd` at all 45 corners of the full-PVT limits | `make characterise`, never CI |
 
-signoff/primitives.toml plants three faults, each in a copy of the project. A metal
-spacing error (`metal_spacing_cut`) must fail DRC. A ring removed from `mirror_n_1to4`
-(`guard_ring_removed`) and one A unit of `mirror_n_centroid` moved 0.1 um to the right
-(`centroid_unit_moved`) must each make `make check-layout` print the failing line named
-in the entry. The moved unit leaves DRC and LVS clean, so only the checker sees it. The
-LVS of the two guard ring cells is open in signoff/pending (see Known limitations), so
-this configuration ends in `SIGNOFF OPEN`.
+signoff/primitives.toml plants seven faults, each in a copy of the project. A metal
+spacing error must fail DRC, and each of the others must make `make check-layout` print
+the failing line named in its entry.
+
+| Fault | What the patch draws | Caught by |
+|---|---|---|
+| `metal_spacing_cut` | A metal spacing error | DRC |
+| `guard_ring_removed` | `mirror_n_1to4` without its ring | ring rule |
+| `centroid_unit_moved` | One A unit of `mirror_n_centroid` 0.1 um to the right | centroid rule |
+| `ring_label_tie` | `mirror_n_min` with its ring unstitched from the body straps and a plain `body` label on the ring | ring rule (and nets rule) |
+| `ntap_well_removed` | `mirror_p_abba` with its ntap ring drawn without the n-well | ring rule |
+| `dummy_gate_signal` | The right end dummy of `mirror_n_abba`'s mirror row with its gate on `iin` | dummies rule |
+| `dummy_moved` | The right end dummy of `mirror_p_min`'s lower mirror row 2 um to the right, inside a ring widened to match | dummies rule |
+
+Each of the four checker faults after `centroid_unit_moved` was also run alone through
+`signoff run signoff/primitives.toml --only drc,lvs` in a scratch copy of commit f0c2c87
+with its patch applied. `ring_label_tie` and `dummy_gate_signal` fail LVS only,
+`ntap_well_removed` fails DRC only (NW.e1, LU.a, LU.b, NBL.e), and `dummy_moved` and
+`centroid_unit_moved` are clean in both, so only the checker sees them. The LVS of the two guard ring cells is open in signoff/pending (see Known
+limitations), so this configuration ends in `SIGNOFF OPEN`.
 
 Both charge pump configurations take the cell, the benches and the project's own
 stretch rows from signoff/cp_pfd.common.toml. signoff/cp_pfd.toml adds the planted
