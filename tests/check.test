@@ -30,7 +30,7 @@ proc case_file {args} {
 # Draw a synthetic cell: rows of letters under their gate net, a ring around them
 # and a pad for each port. Letters: A and B units, D a dummy tied to body, X a unit
 # of no letter, G a dummy whose gate is on the row's gate net, K a dummy whose
-# drain is on iout. Options: shift {ROW UNIT DX DY} moves one unit, resize {ROW
+# drain is on iout. Options: shift {ROW UNIT DX DY ...} moves units, resize {ROW
 # UNIT FINGER DW DH} grows one gate, fingers draws each unit as that many gates,
 # gap cuts the ring, ring gives its kind or none, ring_ports the pads that metal
 # joins to the ring, ring_labels plain labels and ring_port_labels port labels on
@@ -54,10 +54,11 @@ proc fixture {rows args} {
         foreach letter [split $letters ""] {
             set ux [expr {$origin + $i * $unit_pitch}]
             set uy [expr {$origin + $k * $row_pitch}]
-            set shift [dict get $options shift]
-            if {$shift ne "" && [lindex $shift 0] == $k && [lindex $shift 1] == $i} {
-                incr ux [lindex $shift 2]
-                incr uy [lindex $shift 3]
+            foreach {row_index unit_index dx dy} [dict get $options shift] {
+                if {$row_index == $k && $unit_index == $i} {
+                    incr ux $dx
+                    incr uy $dy
+                }
             }
             if {[dict get $options far] eq [list $k $i]} {
                 set ux [expr {$ux + 100000}]
@@ -346,6 +347,16 @@ test check-3.31 {rows of one unit take their pitch from each other} {
     list [check [case_file pattern A/B/B/A] [fixture $rows]] \
         [status [case_file pattern A/B/B/A] [fixture $rows shift {0 2 3 0}] dummies]
 } [list $passing fail]
+# Listed miss: with one inner unit in every row, no row shows the pitch, so dummies
+# moved out by the same amount at every row end pass
+test check-3.34 {end dummies all moved out alike, in rows of one unit, fail} -constraints missNoInnerPitch -body {
+    set rows {{vcas DAD} {vcas DBD} {vcas DBD} {vcas DAD}}
+    set moves {}
+    foreach row {0 1 2 3} {
+        lappend moves $row 0 -200 0 $row 2 200 0
+    }
+    status [case_file pattern A/B/B/A] [fixture $rows shift $moves] dummies
+} -result fail
 test check-3.32 {a row of exactly twice the dummies, and no unit, passes} {
     status [case_file] [fixture {{vcas DABBAD} {iin DABBAD} {body DD}}] dummies
 } pass

@@ -219,6 +219,11 @@ layout also fails DRC on its own (LU.b, 14 markers) and LVS (the substrate is un
 both seen in a scratch copy with the patch applied. The checker's ring rule fails it
 without either, and the fault entry holds the checker to that.
 
+The dummies rule needs a row with two inner units of the same size to learn the pitch.
+In a cell whose rows each hold one inner unit (pattern `A/B/B/A`), end dummies moved out
+by the same amount at every row end pass. The unit test check-3.34 holds this case and is
+skipped as a listed miss.
+
 The guard ring cells `ring_ptap` and `ring_ntap` are DRC clean, but `signoff` fails their
 LVS with "the schematic holds no device": a ring holds no device, and the LVS reads the
 kit's `ptap1` and `ntap1` as wires. Both stay in signoff/pending with a reason that
