@@ -276,7 +276,7 @@ through ``make check-layout``, DRC and LVS at commit 4248c87. The checker caught
        requires each end unit within one grid of its place on the row's pitch, and
        of the size of the row's units. The README, section Layout checker, gives
        the rules.
-     - Unit tests in tests/check.test (check-3.5 to 3.33, 4.9 to 4.19, 4.30,
+     - Unit tests in tests/check.test (check-3.5 to 3.35, 4.9 to 4.20, 4.30,
        4.31) on synthetic layouts, with each clean case passing beside them. The
        faults ``ring_label_tie``, ``ntap_well_removed``, ``dummy_gate_signal`` and
        ``dummy_moved`` of ``signoff/primitives.toml`` plant one of each class in

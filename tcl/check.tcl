@@ -371,6 +371,11 @@ proc ::lubra::check::Connect {mag} {
 
 # Join n-well shapes into wells
 proc ::lubra::check::Wells {rects} {
+    lmap rect $rects root [Pieces $rects] {list $rect $root}
+}
+
+# Give each rect the root of the piece of touching rects that it belongs to
+proc ::lubra::check::Pieces {rects} {
     set count [llength $rects]
     for {set k 0} {$k < $count} {incr k} {
         set parent($k) $k
@@ -382,11 +387,11 @@ proc ::lubra::check::Wells {rects} {
             }
         }
     }
-    set wells {}
+    set roots {}
     for {set k 0} {$k < $count} {incr k} {
-        lappend wells [list [lindex $rects $k] [Find parent $k]]
+        lappend roots [Find parent $k]
     }
-    return $wells
+    return $roots
 }
 
 # Tell whether a rect lies wholly under the union of other rects
@@ -465,44 +470,38 @@ proc ::lubra::check::WellsAt {wells x y} {
 proc ::lubra::check::Rings {connection} {
     variable taps
     set shapes [dict get $connection shapes]
+    set wells [dict get $connection wells]
+    set well_rects [lmap well $wells {lindex $well 0}]
+    set body_groups [expr {[dict exists $connection groups body] ? [llength [dict get $connection groups body]] : 0}]
     set rings {}
     foreach kind $taps {
         set ids {}
         for {set k 0} {$k < [llength $shapes]} {incr k} {
             if {$kind in [lindex $shapes $k 2]} {
                 lappend ids $k
-                set parent($k) $k
-            }
-        }
-        foreach a $ids {
-            foreach b $ids {
-                if {$a < $b && [Touch [lindex $shapes $a 1] [lindex $shapes $b 1]]} {
-                    Union parent $a $b
-                }
             }
         }
         set pieces [dict create]
-        foreach k $ids {
-            dict lappend pieces [Find parent $k] $k
+        foreach k $ids root [Pieces [lmap k $ids {lindex $shapes $k 1}]] {
+            dict lappend pieces $root $k
         }
         dict for {root members} $pieces {
             set rects [lmap k $members {lindex $shapes $k 1}]
             set net_root [lindex [dict get $connection roots] [lindex $members 0]]
             set names [expr {[dict exists $connection nets $net_root] ? [lsort -unique [dict get $connection nets $net_root]] : {}}]
             set ports [expr {[dict exists $connection ports $net_root] ? [lsort -unique [dict get $connection ports $net_root]] : {}}]
-            set wells [dict get $connection wells]
             set covered 1
             foreach rect $rects {
-                if {![Covered $rect [lmap well $wells {lindex $well 0}]]} {
+                if {![Covered $rect $well_rects]} {
                     set covered 0
                     break
                 }
             }
-            set body_groups [expr {[dict exists $connection groups body] ? [llength [dict get $connection groups body]] : 0}]
-            lappend rings [dict create kind $kind rects $rects nets $names ports $ports inside [Inside $rects] \
+            set ring [dict create kind $kind rects $rects nets $names ports $ports inside [Inside $rects] \
                 covered $covered wells [WellsUnder $wells $rects] body_groups $body_groups]
+            dict set ring faults [RingFaults $ring]
+            lappend rings $ring
         }
-        array unset parent
     }
     return $rings
 }
@@ -864,32 +863,31 @@ proc ::lubra::check::Dummies {case placed} {
         lappend whole [list $y $units]
     }
 
-    # Pool unit spacings by unit size, inner units apart from all
+    # Measure each row's unit spacings, and pool them by unit size, inner units apart from all
+    set measured {}
     set inner_pool [dict create]
     set all_pool [dict create]
     foreach entry $whole {
         lassign $entry y units
-        set size [UnitSize [lindex $units [expr {[llength $units] > 2 * $dummies ? $dummies : 0}]]]
-        set last [expr {[llength $units] - $dummies - 1}]
-        for {set k 0} {$k < [llength $units] - 1} {incr k} {
+        set count [llength $units]
+        set inner [expr {$count > 2 * $dummies}]
+        set size [UnitSize [lindex $units [expr {$inner ? $dummies : 0}]]]
+        set spacings {}
+        for {set k 0} {$k < $count - 1} {incr k} {
             set spacing [expr {[UnitLeft [lindex $units $k+1]] - [UnitLeft [lindex $units $k]]}]
             dict lappend all_pool $size $spacing
-            if {$k >= $dummies && $k + 1 <= $last} {
+            if {$k >= $dummies && $k + 1 < $count - $dummies} {
                 dict lappend inner_pool $size $spacing
+                lappend spacings $spacing
             }
         }
+        lappend measured [list $y $units $inner $size $spacings]
     }
 
     # Hold each end unit to the row's pitch, line and unit size
-    foreach entry $whole {
-        lassign $entry y units
+    foreach entry $measured {
+        lassign $entry y units inner size spacings
         set count [llength $units]
-        set size [UnitSize [lindex $units [expr {$count > 2 * $dummies ? $dummies : 0}]]]
-        set inner [expr {$count > 2 * $dummies ? [lrange $units $dummies end-$dummies] : {}}]
-        set spacings {}
-        for {set k 0} {$k < [llength $inner] - 1} {incr k} {
-            lappend spacings [expr {[UnitLeft [lindex $inner $k+1]] - [UnitLeft [lindex $inner $k]]}]
-        }
         if {[llength $spacings] > 0} {
             set pitch [LowerMedian $spacings]
         } elseif {[dict exists $inner_pool $size]} {
@@ -900,14 +898,17 @@ proc ::lubra::check::Dummies {case placed} {
 
         # Anchor the row's pitch on its inner units, or on all where it has none
         set anchors {}
-        set first [expr {[llength $inner] > 0 ? $dummies : 0}]
-        set last [expr {[llength $inner] > 0 ? $count - $dummies - 1 : $count - 1}]
+        set first [expr {$inner ? $dummies : 0}]
+        set last [expr {$inner ? $count - $dummies - 1 : $count - 1}]
         for {set k $first} {$k <= $last} {incr k} {
             lappend anchors [expr {[UnitLeft [lindex $units $k]] - $k * $pitch}]
         }
         set anchor [LowerMedian $anchors]
 
-        foreach k [concat [Range 0 $dummies] [Range [expr {$count - $dummies}] $count]] {
+        for {set k 0} {$k < $count} {incr k} {
+            if {$k >= $dummies && $k < $count - $dummies} {
+                continue
+            }
             set side [expr {$k < $dummies ? "start" : "end"}]
             set unit [lindex $units $k]
             set left [UnitLeft $unit]
@@ -917,7 +918,7 @@ proc ::lubra::check::Dummies {case placed} {
                     $y $side $left $off $pitch]
                 continue
             }
-            set reference [lindex $units [expr {[llength $inner] == 0 ? 0 : ($k < $dummies ? $dummies : $count - $dummies - 1)}]]
+            set reference [lindex $units [expr {!$inner ? 0 : ($k < $dummies ? $dummies : $count - $dummies - 1)}]]
             set reference_left [UnitLeft $reference]
             foreach device $unit other $reference {
                 set place [expr {([dict get $device left] - $left) - ([dict get $other left] - $reference_left)}]
@@ -955,14 +956,6 @@ proc ::lubra::check::LowerMedian {values} {
     lindex [lsort -real $values] [expr {([llength $values] - 1) / 2}]
 }
 
-proc ::lubra::check::Range {from to} {
-    set values {}
-    for {set k $from} {$k < $to} {incr k} {
-        lappend values $k
-    }
-    return $values
-}
-
 # Rule: the rings asked for are closed, of their kind, tied to body, in their well and around their devices
 proc ::lubra::check::Ring {case placed connection} {
     variable devices
@@ -989,7 +982,7 @@ proc ::lubra::check::Ring {case placed connection} {
 
     set failures {}
     foreach ring $closed {
-        lappend failures {*}[RingFaults $ring]
+        lappend failures {*}[dict get $ring faults]
     }
 
     # Require each device inside a sound ring of its kind, PMOS in that ring's well
@@ -1003,7 +996,7 @@ proc ::lubra::check::Ring {case placed connection} {
         set around {}
         foreach ring $rings {
             if {[dict get $ring kind] eq $need && [dict get $ring inside enclosed] > 0
-                && [llength [RingFaults $ring]] == 0 && [Encloses [dict get $ring inside] $mx $my]} {
+                && [llength [dict get $ring faults]] == 0 && [Encloses [dict get $ring inside] $mx $my]} {
                 lappend around $ring
             }
         }

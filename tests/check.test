@@ -342,6 +342,9 @@ test check-3.29 {of two dummies a row end, the inner one off pitch fails} {
 test check-3.30 {a unit moved inside the row fails the centroid, and the dummies still pass} {
     lrange [check [case_file] [fixture $good shift {0 1 20 0}]] 0 1
 } {{centroid fail} {dummies pass}}
+test check-3.35 {the last inner unit moved fails the centroid, and the dummies still pass} {
+    lrange [check [case_file] [fixture $good shift {1 4 20 0}]] 0 1
+} {{centroid fail} {dummies pass}}
 test check-3.31 {rows of one unit take their pitch from each other} {
     set rows {{vcas DAD} {vcas DBD} {vcas DBD} {vcas DAD}}
     list [check [case_file pattern A/B/B/A] [fixture $rows]] \

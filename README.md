@@ -159,8 +159,9 @@ port `body`. A plain `body` label on the ring does not tie it, because Magic's e
 merges nodes of equal name and the .ext would show the ring on `body` with no wire to it.
 
 An end dummy must give the end unit the same neighbour that the units inside the row
-have. The row's pitch is the lower median of the spacings between its inner units, taken
-from the rows of the same unit size where a row has only one inner unit. The row's units
+have. The row's pitch is the lower median of the spacings between its inner units. A row
+with only one inner unit takes it from the inner spacings of the rows of the same unit
+size, or from all their spacings, dummies included, where no such row has two. The row's units
 are anchored on the lower median of their offsets from that pitch, so a moved inner unit
 is left to the centroid rule. Each end unit must sit within one grid of its place on that
 pitch, with every gate of the same width, height and offset in the unit as the nearest
