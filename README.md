@@ -161,11 +161,11 @@ merges nodes of equal name and the .ext would show the ring on `body` with no wi
 An end dummy must give the end unit the same neighbour that the units inside the row
 have. The row's pitch is the lower median of the spacings between its inner units. A row
 with only one inner unit takes it from the inner spacings of the rows of the same unit
-size, or from all their spacings, dummies included, where no such row has two. The row's units
-are anchored on the lower median of their offsets from that pitch, so a moved inner unit
-is left to the centroid rule. Each end unit must sit within one grid of its place on that
-pitch, with every gate of the same width, height and offset in the unit as the nearest
-inner unit's, within one grid.
+size, or from all their spacings, dummies included, where no such row has two. The row's
+units are anchored on the lower median of their offsets from that pitch, so a moved
+inner unit is left to the centroid rule. Each end unit must sit within one grid of its
+place on that pitch, with every gate of the same width, height and offset in the unit as
+the nearest inner unit's, within one grid.
 
 A device's letter comes from the port on its source or drain (`iin` is A, `iout` is B
 for the mirror) and passes to the devices that share an inner net with it. A device with
@@ -281,8 +281,9 @@ Each of the four checker faults after `centroid_unit_moved` was also run alone t
 `signoff run signoff/primitives.toml --only drc,lvs` in a scratch copy of commit f0c2c87
 with its patch applied. `ring_label_tie` and `dummy_gate_signal` fail LVS only,
 `ntap_well_removed` fails DRC only (NW.e1, LU.a, LU.b, NBL.e), and `dummy_moved` and
-`centroid_unit_moved` are clean in both, so only the checker sees them. The LVS of the two guard ring cells is open in signoff/pending (see Known
-limitations), so this configuration ends in `SIGNOFF OPEN`.
+`centroid_unit_moved` are clean in both, so only the checker sees them. The LVS of the
+two guard ring cells is open in signoff/pending (see Known limitations), so this
+configuration ends in `SIGNOFF OPEN`.
 
 Both charge pump configurations take the cell, the benches and the project's own
 stretch rows from signoff/cp_pfd.common.toml. signoff/cp_pfd.toml adds the planted
