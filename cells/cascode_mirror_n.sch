@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {W and L in um. W is the width of one unit over its NF fingers.
+WC, LC and NFC size both cascodes in the same way.
 MA and MB count the reference and output units.} 0 -400 0 0 0.3 0.3 {}
 N 180 -100 180 -30 {lab=na}
 N 420 -100 420 -30 {lab=nb}
@@ -35,9 +36,9 @@ N 40 80 180 80 {lab=body}
 N 180 80 420 80 {lab=body}
 N 420 80 560 80 {lab=body}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 -130 0 1 {name=MCA
-l='L*1u'
-w='W*1u'
-ng='NF'
+l='LC*1u'
+w='WC*1u'
+ng='NFC'
 m='MA'
 model=sg13_hv_nmos
 spiceprefix=X
@@ -51,9 +52,9 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 -130 0 0 {name=MCB
-l='L*1u'
-w='W*1u'
-ng='NF'
+l='LC*1u'
+w='WC*1u'
+ng='NFC'
 m='MB'
 model=sg13_hv_nmos
 spiceprefix=X

@@ -6,8 +6,8 @@ v {xschem version=3.4.7 file_version=1.2
 }
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname W=@W L=@L NF=@NF MA=@MA MB=@MB"
-template="name=x1 W='10' L='2' NF='2' MA='2' MB='2'"
+format="@name @pinlist @symname W=@W L=@L NF=@NF WC=@WC LC=@LC NFC=@NFC MA=@MA MB=@MB"
+template="name=x1 W='10' L='2' NF='2' WC='10' LC='2' NFC='2' MA='2' MB='2'"
 }
 V {}
 S {}
@@ -28,4 +28,5 @@ T {vcas} -55 12.5 0 0 0.2 0.2 {}
 T {iout} 55 -47.5 0 1 0.2 0.2 {}
 T {body} 0 35 0 0 0.2 0.2 {hcenter=true}
 T {W=@W L=@L NF=@NF} 65 -10 0 0 0.2 0.2 {layer=13}
-T {MA=@MA MB=@MB} 65 10 0 0 0.2 0.2 {layer=13}
+T {WC=@WC LC=@LC NFC=@NFC} 65 10 0 0 0.2 0.2 {layer=13}
+T {MA=@MA MB=@MB} 65 30 0 0 0.2 0.2 {layer=13}

@@ -213,8 +213,9 @@ Review of the block-layout plan
 -------------------------------
 
 A reading of the block-layout plan, by calculation only, added the cases below. Only
-the case that the schematic work covers is listed here. The others concern the layout
-primitives and the extracted run, and join this table with the issues that build them.
+the cases that the schematic work and the layout primitives built so far cover are
+listed here. The others concern the extracted run, and join this table with the issues
+that build them.
 
 .. list-table::
    :header-rows: 1
@@ -240,6 +241,36 @@ primitives and the extracted run, and join this table with the issues that build
        section Accuracy of the transfer bench). ``signoff/cp_pfd.toml`` runs the two
        extra ``transfer`` corners in every CI run, and two goals hold them to 0.7 to
        1.3. The keep-away rule and its shields are not built yet (no layout).
+   * - B1
+     - The pair had one source port, but the amplifier's folded cascodes XAC1 and
+       XAC2 (sources ``fa1``, ``fa2``), XAC3 and XAC4 (``fb1``, ``fb2``) and the
+       clamp pair XAK1 and XAK2 (``pc1``, ``pc2``) need two. With one source the
+       fold nodes of both input pairs would be shorted, and LVS of the pump would
+       fail on merged nets.
+     - high
+     - The generator ``pair`` takes ``sources common`` (ports ``da db ga gb s
+       body``) or ``sources split`` (``da db ga gb sa sb body``). Every unit is
+       drawn on its own diffusion, so unlike neighbours never share one.
+     - ``pair_p_fold`` (sized like XAC1 and XAC2) and ``pair_n_min``, both split,
+       pass DRC, LVS and extraction in ``signoff run signoff/primitives.toml`` and
+       the centroid rule of ``make check-layout``. The fault ``pair_source_swapped``
+       wires one A unit of ``pair_p_fold`` to ``sb``, and the checker must report
+       it.
+   * - B2
+     - The mirror dict had one ``l``, but the pump's sinks are 10/1 um under
+       10/0.5 um cascodes, so a 27-unit sink group would be drawn at the wrong
+       length in one of its two rows.
+     - high
+     - The mirror takes ``cascode_w``, ``cascode_l`` and ``cascode_fingers``, by
+       default those of the mirror devices, in layout and schematic alike, and
+       outputs ``C`` and ``D`` (ports ``iout2``, ``iout3``).
+     - ``mirror_n_sink`` (2, 20 and 5 units, 10/1 under 10/0.5 um) and
+       ``mirror_p_three`` (one cascode finger under two) pass DRC, LVS with device
+       sizes and extraction in ``signoff run signoff/primitives.toml``, and the
+       mirror bench at its five corners. The fault ``cascode_size_ignored`` draws
+       the cascodes at the mirror's size and must fail LVS. The block's
+       down-cascode fault still patches cells/pump.spice, because the pump has no
+       layout yet.
 
 Review of the layout checker
 ----------------------------

@@ -650,7 +650,7 @@ proc ::lubra::check::Tied {device} {
     expr {[lsort -unique $all] eq "body"}
 }
 
-# Name each device by the letter of its unit, or D for a device that conducts into no letter
+# Name each device by the letter of its unit, or dummy for a device that conducts into no letter
 proc ::lubra::check::Letters {placed ports marks} {
     # Mark dummies and units that reach a marking port
     set letters {}
@@ -661,7 +661,7 @@ proc ::lubra::check::Letters {placed ports marks} {
         # and drain on body carry nothing, so the dummies rule reports a miswired one
         set diffusion [lsort -unique [lsearch -all -inline -not -exact $nets ""]]
         if {[dict get $device gate] eq "body" || $diffusion eq "body"} {
-            lappend letters D
+            lappend letters dummy
             continue
         }
         set found {}
@@ -683,7 +683,7 @@ proc ::lubra::check::Letters {placed ports marks} {
         set changed 0
         set owner [dict create]
         foreach device $placed letter $letters {
-            if {$letter in {"" D}} {
+            if {$letter in {"" dummy}} {
                 continue
             }
             foreach net [dict get $device nets] {
@@ -728,12 +728,11 @@ proc ::lubra::check::Centroid {case declaration placed} {
     set letters [Letters $placed [dict get $declaration ports] [dict get $declaration marks]]
     set pattern [lubra::pattern::rows [dict get $case pattern]]
     set wanted [lsort -unique [concat {*}$pattern]]
-    set per_unit [expr {[dict exists $case fingers] ? [dict get $case fingers] : 1}]
 
     # Sort devices into tiers
     set tiers [dict create]
     foreach device $placed letter $letters {
-        if {$letter eq "D"} {
+        if {$letter eq "dummy"} {
             continue
         }
         if {$letter ni $wanted} {
@@ -756,6 +755,7 @@ proc ::lubra::check::Centroid {case declaration placed} {
                 Refuse "the layout has no device of letter $letter in the tier of gate [Show $tier]"
             }
         }
+        set per_unit [Fingers $case $declaration [list $tier]]
         foreach letter $wanted {
             set count [llength [dict get $sums $letter]]
             set asked [expr {[lubra::pattern::count $pattern $letter] * $per_unit}]
@@ -807,11 +807,9 @@ proc ::lubra::check::Centroid {case declaration placed} {
 }
 
 # Rule: every row starts and ends with dummy units tied to body, of the row's unit size and at its pitch
-proc ::lubra::check::Dummies {case placed} {
+proc ::lubra::check::Dummies {case declaration placed} {
     variable grid_um
-    set per_unit [expr {[dict exists $case fingers] ? [dict get $case fingers] : 1}]
     set dummies [dict get $case dummies]
-    set ends [expr {$dummies * $per_unit}]
     set limit [expr {$grid_um + 1e-9}]
 
     # Gather devices into rows of overlapping height
@@ -836,10 +834,14 @@ proc ::lubra::check::Dummies {case placed} {
     # Require tied dummies at both ends of each row, and split the row into units
     set failures {}
     set whole {}
+    set sizes {}
     foreach row $rows {
         set row [lmap entry [lsort -real -index 0 [lmap device $row {list [dict get $device left] $device}]] {lindex $entry 1}]
         set y [format %.4f [dict get [lindex $row 0] low]]
         set count [llength $row]
+        set per_unit [Fingers $case $declaration [lmap device $row {dict get $device gate}]]
+        set ends [expr {$dummies * $per_unit}]
+        lappend sizes $per_unit
         if {$count < 2 * $ends} {
             lappend failures "the row at y $y um has $count devices, fewer than the [expr {2 * $ends}] dummy devices of its two ends"
             continue
@@ -935,7 +937,19 @@ proc ::lubra::check::Dummies {case placed} {
     if {[llength $failures] > 0} {
         return [list fail [join $failures "; "]]
     }
-    list pass "[llength $rows] rows, each ends in $dummies dummy unit(s) of $per_unit device(s) tied to body, at the row's pitch and unit size"
+    list pass "[llength $rows] rows, each ends in $dummies dummy unit(s) of [join [lsort -integer -unique $sizes] { or }] device(s) tied to body, at the row's pitch and unit size"
+}
+
+# Devices of one unit on any of the given gate nets: the key that the generator names for the net, or fingers
+proc ::lubra::check::Fingers {case declaration gates} {
+    set key fingers
+    dict for {net name} [dict get $declaration fingers] {
+        if {$net in $gates} {
+            set key $name
+            break
+        }
+    }
+    expr {[dict exists $case $key] ? [dict get $case $key] : 1}
 }
 
 # Left edge in um of a unit's first gate
@@ -1090,7 +1104,7 @@ proc ::lubra::check::run {case_path ext_path mag_path} {
     lassign [lubra::case::read $case_path] generator parameters
     set case [lubra::validate $generator $parameters]
     set declaration [dict get $::lubra::generators $generator]
-    foreach key {ports marks matched tiers rows} {
+    foreach key {ports marks matched tiers fingers rows} {
         if {![dict exists $declaration $key]} {
             Refuse "generator $generator declares no $key to the checker"
         }
@@ -1101,10 +1115,11 @@ proc ::lubra::check::run {case_path ext_path mag_path} {
         Refuse "layout is of kit [dict get $mag tech] and extraction of kit [dict get $ext tech]"
     }
 
-    # Require the declared ports, labelled where the extraction found them
-    set ports [dict get $declaration ports]
+    # Require the case's ports, labelled where the extraction found them
+    set ports [lubra::Ports $generator $case]
+    dict set declaration ports $ports
     if {[lsort [dict keys [dict get $ext ports]]] ne [lsort $ports]} {
-        Refuse "extraction has ports [lsort [dict keys [dict get $ext ports]]], and $generator declares [lsort $ports]"
+        Refuse "extraction has ports [lsort [dict keys [dict get $ext ports]]], and the case asks for [lsort $ports]"
     }
     set factor [expr {[dict get $ext unit] / [dict get $mag unit]}]
     dict for {port box} [dict get $ext ports] {
@@ -1135,7 +1150,7 @@ proc ::lubra::check::run {case_path ext_path mag_path} {
         lappend rules centroid [list Centroid $case $declaration $placed]
     }
     if {[dict get $declaration rows]} {
-        lappend rules dummies [list Dummies $case $placed]
+        lappend rules dummies [list Dummies $case $declaration $placed]
     }
     lappend rules ring [list Ring $case $placed $connection] nets [list Nets $connection]
     set results {}

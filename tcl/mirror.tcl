@@ -91,43 +91,22 @@ proc lubra::mirror::paint_rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Nets of one unit: source, drain and gate
-proc lubra::mirror::unit_nets {kind letter} {
-    if {$letter eq "D"} {
-        return {body body body}
-    }
-    if {$kind eq "mirror"} {
-        return [expr {$letter eq "A" ? {body na iin} : {body nb iin}}]
-    }
-    return [expr {$letter eq "A" ? {na iin vcas} : {nb iout vcas}}]
-}
-
-# Draw the mirror into the edit cell
-proc lubra::mirror::draw {case unit geometry} {
+# Draw rows of units into the edit cell. Each row gives its unit kind, its letters
+# with dummies, the nets of its tracks below and of its gate tracks above, and the
+# source, drain and gate of each letter.
+proc lubra::mirror::draw {layout units straps} {
     variable track_width
     variable track_pitch
     variable margin
     variable via_size
 
-    set rows [lubra::pattern::rows [dict get $case pattern]]
-    set dummies [dict get $case dummies]
-
-    # Build the row list, mirror rows first
-    set layout {}
-    foreach kind {mirror cascode} {
-        foreach row $rows {
-            set letters [concat [lrepeat $dummies D] $row [lrepeat $dummies D]]
-            lappend layout [list $kind $letters]
-        }
+    # Centre every kind of unit on one column pitch
+    set widest 0
+    dict for {kind entry} $units {
+        lassign [dict get $entry geometry diff] dx1 dy1 dx2 dy2
+        set widest [expr {max($widest, $dx2 - $dx1)}]
     }
-
-    lassign [dict get $geometry box] ux1 uy1 ux2 uy2
-    lassign [dict get $geometry diff] dx1 dy1 dx2 dy2
-    lassign [dict get $geometry full] fx1 fy1 fx2 fy2
-    set contacts [dict get $geometry contacts]
-    set gates [dict get $geometry gates]
-    set pitch [expr {$dx2 - $dx1 + $margin}]
-    set straps {na nb iin iout vcas}
+    set pitch [expr {$widest + $margin}]
 
     # Place straps left of the units
     set strap_x [dict create]
@@ -136,22 +115,26 @@ proc lubra::mirror::draw {case unit geometry} {
         dict set strap_x $net [expr {$index * $track_pitch}]
         incr index
     }
-    set first_unit [expr {$index * $track_pitch + $margin - $dx1}]
-    set columns [llength [lindex $layout 0 1]]
-    set last_x [expr {$first_unit + ($columns - 1) * $pitch}]
-    set right [expr {$last_x + $dx2 + $margin}]
+    set left_edge [expr {$index * $track_pitch + $margin}]
+    set columns [llength [dict get [lindex $layout 0] letters]]
+    set right [expr {$left_edge + ($columns - 1) * $pitch + $widest + $margin}]
 
     set tracks [dict create]
     set y 0
-    set placed {}
     set diffusion {}
-    foreach entry $layout {
-        lassign $entry kind letters
-        set nets [expr {$kind eq "mirror" ? {body na nb} : {body na nb iin iout}}]
+    foreach row $layout {
+        set unit [dict get $units [dict get $row kind] unit]
+        set geometry [dict get $units [dict get $row kind] geometry]
+        lassign [dict get $geometry box] ux1 uy1 ux2 uy2
+        lassign [dict get $geometry diff] dx1 dy1 dx2 dy2
+        lassign [dict get $geometry full] fx1 fy1 fx2 fy2
+        set contacts [dict get $geometry contacts]
+        set gates [dict get $geometry gates]
+        set first_unit [expr {$left_edge + ($widest - ($dx2 - $dx1)) / 2 - $dx1}]
 
         # Place source and drain tracks below the row
         set track_y [dict create]
-        foreach net $nets {
+        foreach net [dict get $row below] {
             dict set track_y $net $y
             incr y $track_pitch
         }
@@ -159,17 +142,28 @@ proc lubra::mirror::draw {case unit geometry} {
         # Land source and drain vias below the unit, clear of the gate poly
         set pad [expr {$uy1 - $margin / 2 - $via_size}]
         set oy [expr {$top_track + $margin - $pad + 10}]
-        set gate_y [expr {$oy + $uy2 + $margin}]
+
+        # Place gate tracks above the row
+        set gate_y [dict create]
+        set level [expr {$oy + $uy2 + $margin}]
+        foreach net [dict get $row gates] {
+            dict set gate_y $net $level
+            incr level $track_pitch
+        }
 
         # Place units and their stubs
         set extent [dict create]
         set column 0
-        foreach letter $letters {
+        foreach letter [dict get $row letters] {
             set ox [expr {$first_unit + $column * $pitch}]
             box values [expr {$ox + $fx1}] [expr {$oy + $fy1}] [expr {$ox + $fx1}] [expr {$oy + $fy1}]
             getcell $unit
             lappend diffusion [list [expr {$ox + $dx1}] [expr {$oy + $dy1}] [expr {$ox + $dx2}] [expr {$oy + $dy2}]]
-            lassign [unit_nets $kind $letter] source drain gate
+            if {$letter eq "dummy"} {
+                lassign {body body body} source drain gate
+            } else {
+                lassign [dict get $row nets $letter] source drain gate
+            }
             set k 0
             foreach contact $contacts {
                 lassign $contact cx1 cy1 cx2 cy2
@@ -184,13 +178,14 @@ proc lubra::mirror::draw {case unit geometry} {
                 extend extent $net $cx
                 incr k
             }
-            if {$letter eq "D"} {
+            if {$letter eq "dummy"} {
                 # Tie dummy gate to its outer contact
                 lassign [lindex $contacts 0] cx1 cy1 cx2 cy2
                 lassign [lindex $gates 0] gx1 gy1 gx2 gy2
                 set cx [expr {$ox + ($cx1 + $cx2) / 2}]
                 paint_rect metal1 [expr {$cx - 30}] [expr {$oy + $cy2}] [expr {$cx + 30}] [expr {$oy + ($gy1 + $gy2) / 2}]
             } else {
+                set ty [dict get $gate_y $gate]
                 foreach contact $gates {
                     # Keep the gate via clear of the contact strips
                     lassign $contact gx1 gy1 gx2 gy2
@@ -199,8 +194,8 @@ proc lubra::mirror::draw {case unit geometry} {
                     set half [expr {max($via_size / 2, ($gx2 - $gx1) / 2 - 30)}]
                     paint_rect metal1 [expr {$gx - $half - 10}] [expr {$gc - 22}] [expr {$gx + $half + 10}] [expr {$gc + 22}]
                     paint_rect via1 [expr {$gx - $half}] [expr {$gc - 20}] [expr {$gx + $half}] [expr {$gc + 20}]
-                    paint_rect metal2 [expr {$gx - $half}] [expr {$gc - 30}] [expr {$gx + $half}] [expr {$gate_y + $track_width}]
-                    paint_rect via2 [expr {$gx - $via_size / 2}] [expr {$gate_y + 10}] [expr {$gx + $via_size / 2}] [expr {$gate_y + 10 + $via_size}]
+                    paint_rect metal2 [expr {$gx - $half}] [expr {$gc - 30}] [expr {$gx + $half}] [expr {$ty + $track_width}]
+                    paint_rect via2 [expr {$gx - $via_size / 2}] [expr {$ty + 10}] [expr {$gx + $via_size / 2}] [expr {$ty + 10 + $via_size}]
                     extend extent $gate $gx
                 }
             }
@@ -208,7 +203,7 @@ proc lubra::mirror::draw {case unit geometry} {
         }
 
         # Draw tracks from their strap to their last stub
-        dict set track_y [expr {$kind eq "mirror" ? "iin" : "vcas"}] $gate_y
+        set track_y [dict merge $track_y $gate_y]
         dict for {net ty} $track_y {
             if {![dict exists $extent $net]} {
                 continue
@@ -223,7 +218,7 @@ proc lubra::mirror::draw {case unit geometry} {
             paint_rect metal3 $x1 $ty $x2 [expr {$ty + $track_width}]
             dict lappend tracks $net $ty
         }
-        set y [expr {$gate_y + $track_width + $margin}]
+        set y [expr {$level - $track_pitch + $track_width + $margin}]
     }
 
     # Join tracks of each net with a strap, long enough for the metal2 area rule
@@ -335,33 +330,35 @@ proc lubra::mirror::reach {case frame} {
     }
 }
 
-# Draw a whole mirror case as cell NAME and label its ports
-proc lubra::mirror::build {case} {
+# Draw a whole case of unit rows as cell NAME and label its ports
+proc lubra::mirror::assemble {case kinds layout straps ports} {
     set name [dict get $case name]
     set device [dict get $case device]
-    set fingers [dict get $case fingers]
-    set finger_width [expr {[dict get $case w] / double($fingers)}]
-    puts "build: $name (cascode_mirror, $device, pattern [dict get $case pattern])"
 
-    # Generate the unit device
-    box values 0 0 0 0
-    set unit [lubra::gencell $device [list w [format %.3f $finger_width] l [dict get $case l] \
-        nf $fingers m 1 guard 0 topc 1 botc 0 full_metal 1 conn_gates 1 viasrc 0 viadrn 0 viagate 0]]
-
-    # Read the unit's shapes from a scratch copy
     set scratch [file normalize [file join /tmp lubra-[pid]]]
     file mkdir $scratch
     try {
-        load $unit
-        save [file join $scratch $unit]
-        set geometry [unit_geometry [file join $scratch $unit.mag] $device]
+        # Generate one unit device for each size, and read its shapes from a scratch copy
+        set units [dict create]
+        set made [dict create]
+        dict for {kind size} $kinds {
+            if {![dict exists $made $size]} {
+                lassign $size w l fingers
+                box values 0 0 0 0
+                set unit [lubra::gencell $device [list w [format %.3f [expr {$w / double($fingers)}]] l $l \
+                    nf $fingers m 1 guard 0 topc 1 botc 0 full_metal 1 conn_gates 1 viasrc 0 viadrn 0 viagate 0]]
+                load $unit
+                save [file join $scratch $unit]
+                dict set made $size [dict create unit $unit geometry [unit_geometry [file join $scratch $unit.mag] $device]]
+            }
+            dict set units $kind [dict get $made $size]
+        }
         addpath $scratch
 
         # Draw, ring and flatten
-        set draft ${name}_draft
-        load $draft -silent
+        load ${name}_draft -silent
         units internal
-        set frame [draw $case $unit $geometry]
+        set frame [draw $layout $units $straps]
         reach $case $frame
         set body_port [ring $case $frame]
         select top cell
@@ -374,7 +371,7 @@ proc lubra::mirror::build {case} {
 
     # Label ports on metal
     set index 1
-    foreach net {iin iout vcas} {
+    foreach net [lrange $ports 0 end-1] {
         box values {*}[dict get $frame ports $net]
         label $net c metal2
         port make $index
@@ -383,5 +380,53 @@ proc lubra::mirror::build {case} {
     box values {*}$body_port
     label body c metal2
     port make $index
-    return {iin iout vcas body}
+    return $ports
+}
+
+# Draw a mirror case: mirror rows below, cascode rows above, one stack per unit
+proc lubra::mirror::build {case} {
+    set rows [lubra::pattern::rows [dict get $case pattern]]
+    set ports [lubra::Ports cascode_mirror $case]
+    puts "build: [dict get $case name] (cascode_mirror, [dict get $case device], pattern [dict get $case pattern])"
+
+    # Name the nets of each letter's stack
+    set letters A
+    set outputs iin
+    dict for {port letter} $lubra::outputs {
+        if {$port in $ports} {
+            lappend letters $letter
+            lappend outputs $port
+        }
+    }
+    set inner [lmap letter $letters {string cat n [string tolower $letter]}]
+    set mirror_nets [dict create]
+    set cascode_nets [dict create]
+    foreach letter $letters node $inner output $outputs {
+        dict set mirror_nets $letter [list body $node iin]
+        dict set cascode_nets $letter [list $node $output vcas]
+    }
+
+    # List the rows, mirror rows first
+    set dummies [lrepeat [dict get $case dummies] dummy]
+    set layout {}
+    foreach kind {mirror cascode} {
+        foreach row $rows {
+            set entry [dict create kind $kind letters [concat $dummies $row $dummies]]
+            if {$kind eq "mirror"} {
+                dict set entry below [list body {*}$inner]
+                dict set entry gates iin
+                dict set entry nets $mirror_nets
+            } else {
+                dict set entry below [list body {*}$inner {*}$outputs]
+                dict set entry gates vcas
+                dict set entry nets $cascode_nets
+            }
+            lappend layout $entry
+        }
+    }
+
+    set kinds [dict create \
+        mirror [list [dict get $case w] [dict get $case l] [dict get $case fingers]] \
+        cascode [list [dict get $case cascode_w] [dict get $case cascode_l] [dict get $case cascode_fingers]]]
+    assemble $case $kinds $layout [concat $inner $outputs vcas] $ports
 }

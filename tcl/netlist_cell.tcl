@@ -15,13 +15,17 @@ proc run {case_path build} {
 
     # Write the wrapper
     switch -- $generator {
-        cascode_mirror {
+        cascode_mirror - pair {
             set rows [lubra::pattern::rows [dict get $case pattern]]
-            set count_a [lubra::pattern::count $rows A]
-            set count_b [lubra::pattern::count $rows B]
-            puts "netlist: $name ([dict get $case device], A $count_a, B $count_b)"
-            lubra::schematic::wrapper $schematic $name [dict get $case device] \
-                [dict get $case w] [dict get $case l] [dict get $case fingers] $count_a $count_b
+            set counts [lmap letter {A B C D} {
+                set count [lubra::pattern::count $rows $letter]
+                expr {$count > 0 ? "$letter $count" : [continue]}
+            }]
+            if {$generator eq "pair"} {
+                lappend counts "sources [dict get $case sources]"
+            }
+            puts "netlist: $name ([dict get $case device], [join $counts {, }])"
+            lubra::schematic::wrapper $schematic $name $generator $case
         }
         guard_ring {
             puts "netlist: $name ([dict get $case ring] guard ring)"

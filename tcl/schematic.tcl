@@ -2,59 +2,199 @@
 
 namespace eval ::lubra::schematic {
     variable cells [file normalize [file join [file dirname [file normalize [info script]]] .. cells]]
-    variable symbols {sg13_hv_nmos cascode_mirror_n sg13_hv_pmos cascode_mirror_p}
-    variable ports {iin iout vcas body}
 
-    # Take Refuse and Show from the package
+    # Symbols by generator and device, then by the count of outputs or the sources
+    variable symbols {
+        cascode_mirror {
+            sg13_hv_nmos {1 cascode_mirror_n 2 cascode_mirror2_n 3 cascode_mirror3_n}
+            sg13_hv_pmos {1 cascode_mirror_p 2 cascode_mirror2_p 3 cascode_mirror3_p}
+        }
+        pair {
+            sg13_hv_nmos {common pair_n_common split pair_n_split}
+            sg13_hv_pmos {common pair_p_common split pair_p_split}
+        }
+    }
+
+    # Pattern letters of each generator
+    variable letters {cascode_mirror {A B C D} pair {A B}}
+
+    # Pin symbol and its rotation and flip for each side of the cell symbol
+    variable pins {
+        ipin  {left {0 0} right {0 1} down {3 0} up {1 0}}
+        iopin {left {0 1} right {0 0} down {1 0} up {3 0}}
+    }
+
+    # Take Refuse, Show and ReadFile from the package
     namespace path ::lubra
 }
 
-proc ::lubra::schematic::wrapper {path cell device w l fingers count_a count_b} {
+proc ::lubra::schematic::wrapper {path cell generator case} {
     variable symbols
-    variable ports
+    variable letters
 
-    # Check the arguments
-    set symbol [Symbol $cell $symbols device $device "cascode mirror"]
-    foreach {key value} [list W $w L $l] {
-        if {![regexp {^([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value] || $value <= 0} {
+    # Check the cell name, generator and device
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $cell]} {
+        Refuse "cell name [Show $cell] is not a plain name"
+    }
+    if {![dict exists $symbols $generator]} {
+        Refuse "generator [Show $generator] is not one of [dict keys $symbols]"
+    }
+    if {![string is list $case] || [llength $case] % 2} {
+        Refuse "case [Show $case] for $generator is not a dict"
+    }
+    set keys {device w l fingers pattern}
+    if {$generator eq "cascode_mirror"} {
+        lappend keys cascode_w cascode_l cascode_fingers
+    } else {
+        lappend keys sources
+    }
+    foreach key $keys {
+        if {![dict exists $case $key]} {
+            Refuse "case for $generator has no $key"
+        }
+    }
+    set kind [string map {_ " "} $generator]
+    set device [dict get $case device]
+    if {![dict exists $symbols $generator $device]} {
+        Refuse "device [Show $device] has no $kind schematic"
+    }
+    set names [list guard_ring_n guard_ring_p]
+    dict for {- variants} $symbols {
+        dict for {- table} $variants {
+            lappend names {*}[dict values $table]
+        }
+    }
+    if {$cell in $names} {
+        Refuse "cell name $cell is the name of a hand-drawn schematic"
+    }
+
+    # Check the sizes
+    set parameters {}
+    set sizes {W w L l NF fingers}
+    if {$generator eq "cascode_mirror"} {
+        lappend sizes WC cascode_w LC cascode_l NFC cascode_fingers
+    }
+    foreach {parameter key} $sizes {
+        set value [dict get $case $key]
+        if {[string match NF* $parameter]} {
+            if {![regexp {^[1-9][0-9]*$} $value]} {
+                Refuse "$key [Show $value] is not a positive integer"
+            }
+        } elseif {![regexp {^([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value] || $value <= 0} {
             Refuse "$key [Show $value] is not a positive number"
         }
-    }
-    foreach {key value} [list NF $fingers MA $count_a MB $count_b] {
-        if {![regexp {^[1-9][0-9]*$} $value]} {
-            Refuse "$key [Show $value] is not a positive integer"
-        }
+        lappend parameters $parameter $value
     }
 
-    # Place the mirror and one pin per port
-    set lines {
-        "v {xschem version=3.4.7 file_version=1.2}"
-        "G {}" "K {}" "V {}" "S {}" "E {}"
-        "N -140 -40 -80 -40 {lab=iin}"
-        "N 80 -40 140 -40 {lab=iout}"
-        "N -140 20 -80 20 {lab=vcas}"
-        "N 0 80 0 140 {lab=body}"
+    # Count the units of each letter, where A and B are always needed
+    set pattern [dict get $case pattern]
+    set rows [lubra::pattern::rows $pattern]
+    set known [dict get $letters $generator]
+    foreach letter [lsort -unique [concat {*}$rows]] {
+        if {$letter ni $known} {
+            Refuse "pattern $pattern has letter $letter, which has no role in the $kind schematic"
+        }
     }
-    lappend lines "C {$symbol.sym} 0 0 0 0 {name=x1 W=$w L=$l NF=$fingers MA=$count_a MB=$count_b}"
-    set places {
-        iin  {devices/ipin.sym -140 -40 0 0}
-        iout {devices/iopin.sym 140 -40 0 0}
-        vcas {devices/ipin.sym -140 20 0 0}
-        body {devices/iopin.sym 0 140 1 0}
+    set counts {}
+    foreach letter $known {
+        set count [lubra::pattern::count $rows $letter]
+        if {$count > 0 || $letter in {A B}} {
+            dict set counts $letter $count
+        }
     }
+    if {[dict exists $counts D] && ![dict exists $counts C]} {
+        Refuse "pattern $pattern has D units and no C unit, which D follows"
+    }
+    dict for {letter count} $counts {
+        if {$count == 0} {
+            Refuse "pattern $pattern has no $letter unit, so M$letter is 0"
+        }
+        lappend parameters M$letter $count
+    }
+
+    # Pick the symbol
+    if {$generator eq "cascode_mirror"} {
+        set variant [expr {[dict size $counts] - 1}]
+    } else {
+        set variant [dict get $case sources]
+        if {![dict exists $symbols $generator $device $variant]} {
+            Refuse "sources [Show $variant] is not one of [dict keys [dict get $symbols $generator $device]]"
+        }
+    }
+    set symbol [dict get $symbols $generator $device $variant]
+    set ports [lubra::Ports $generator $case]
+    set places [Pins $symbol]
+    if {[dict keys $places] ne $ports} {
+        Refuse "symbol $symbol has pins [join [dict keys $places] {, }], not the ports [join $ports {, }] of the case"
+    }
+
+    # Place the cell, then one pin per port with a lead out of the symbol
+    set wires {}
+    set lines {}
     set number 0
     foreach port $ports {
         incr number
-        lassign [dict get $places $port] pin x y rotation flip
-        lappend lines "C {$pin} $x $y $rotation $flip {name=p$number lab=$port sim_pinnumber=$number}"
+        lassign [dict get $places $port] x y side pin orientation
+        switch -- $side {
+            left  {set outer [list [expr {$x - 60}] $y]}
+            right {set outer [list [expr {$x + 60}] $y]}
+            down  {set outer [list $x [expr {$y + 60}]]}
+            up    {set outer [list $x [expr {$y - 60}]]}
+        }
+        if {$side in {left up}} {
+            set ends [list {*}$outer $x $y]
+        } else {
+            set ends [list $x $y {*}$outer]
+        }
+        lappend wires "N [join $ends] {lab=$port}"
+        lappend lines "C {devices/$pin.sym} [join $outer] [join $orientation] {name=p$number lab=$port sim_pinnumber=$number}"
     }
+    set values [join [lmap {parameter value} $parameters {string cat $parameter = $value}]]
+    set text [list \
+        "v {xschem version=3.4.7 file_version=1.2}" \
+        "G {}" "K {}" "V {}" "S {}" "E {}" \
+        {*}$wires \
+        "C {$symbol.sym} 0 0 0 0 {name=x1 $values}" \
+        {*}$lines]
 
     # Write the file
     set channel [open $path w]
     fconfigure $channel -translation lf
-    puts -nonewline $channel [join $lines \n]\n
+    puts -nonewline $channel [join $text \n]\n
     close $channel
     return $path
+}
+
+# Read the pins of a hand-drawn symbol: position, side, pin symbol and orientation
+proc ::lubra::schematic::Pins {symbol} {
+    variable cells
+    variable pins
+
+    set file [file join $cells $symbol.sym]
+    set places {}
+    foreach line [split [ReadFile $file symbol] \n] {
+        if {![regexp {^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\S+) dir=(\S+)\}$} $line -> x1 y1 x2 y2 name direction]} {
+            continue
+        }
+        set x [expr {($x1 + $x2) / 2.0}]
+        set y [expr {($y1 + $y2) / 2.0}]
+        set x [expr {$x == round($x) ? round($x) : $x}]
+        set y [expr {$y == round($y) ? round($y) : $y}]
+        if {$x < -60} {
+            set side left
+        } elseif {$x > 60} {
+            set side right
+        } elseif {$y > 60} {
+            set side down
+        } elseif {$y < -60} {
+            set side up
+        } else {
+            Refuse "symbol [Show $file] has pin $name inside its box"
+        }
+        set pin [expr {$direction eq "in" ? "ipin" : "iopin"}]
+        dict set places $name [list $x $y $side $pin [dict get $pins $pin $side]]
+    }
+    return $places
 }
 
 # Check a wrapper's cell name and pick the symbol for its device or ring

@@ -13,21 +13,38 @@ namespace eval ::lubra {
     variable tap {sg13_hv_nmos ptap sg13_hv_pmos ntap cap_cmim ptap rppd ptap}
 
     # What each generator declares: its builder and keys, the devices and pattern
-    # letters it takes, and for the layout checker its ports, the port that marks
-    # each letter on a diffusion terminal, the letters matched by centroid, the
-    # devices that share a centroid (tiers by gate net, or all), and whether its
-    # rows end in dummy units
+    # letters it takes and the letters it needs, and for the layout checker every
+    # port it may have, the port that marks each letter on a diffusion terminal,
+    # the letters matched by centroid, the devices that share a centroid (tiers by
+    # gate net, or all), the key that sets the fingers of the units on a gate net
+    # where it is not fingers, and whether its rows end in dummy units
     variable generators {
         cascode_mirror {
             build lubra::mirror::build
-            keys {name device w l fingers pattern dummies ring tap_pitch}
+            keys {name device w l fingers pattern dummies ring tap_pitch cascode_w cascode_l cascode_fingers}
+            required {name device w l pattern}
+            devices {sg13_hv_nmos sg13_hv_pmos}
+            letters {A B C D}
+            needed {A B}
+            ports {iin iout iout2 iout3 vcas body}
+            marks {iin A iout B iout2 C iout3 D}
+            matched {A B C D}
+            tiers gate
+            fingers {vcas cascode_fingers}
+            rows 1
+        }
+        pair {
+            build lubra::pair::build
+            keys {name device w l fingers pattern dummies ring tap_pitch sources}
             required {name device w l pattern}
             devices {sg13_hv_nmos sg13_hv_pmos}
             letters {A B}
-            ports {iin iout vcas body}
-            marks {iin A iout B}
+            needed {A B}
+            ports {da db ga gb s sa sb body}
+            marks {da A db B sa A sb B}
             matched {A B}
-            tiers gate
+            tiers all
+            fingers {}
             rows 1
         }
         guard_ring {
@@ -38,9 +55,13 @@ namespace eval ::lubra {
             marks {}
             matched {}
             tiers all
+            fingers {}
             rows 0
         }
     }
+
+    # Output letter of each extra mirror port
+    variable outputs {iout B iout2 C iout3 D}
 
     # Smallest inner side of a stand-alone ring in um
     variable ring_inner_minimum 0.6
@@ -140,12 +161,23 @@ proc ::lubra::ValidateUnits {generator parameters} {
             dict set result $key $value
         }
     }
+    set keys [dict get $generators $generator keys]
+    foreach key {w l fingers} {
+        if {"cascode_$key" in $keys && ![dict exists $result cascode_$key]} {
+            dict set result cascode_$key [dict get $result $key]
+        }
+    }
+    if {"sources" in $keys && ![dict exists $result sources]} {
+        dict set result sources common
+    }
 
     # Check counts
-    set fingers [dict get $result fingers]
-    if {![regexp {^[1-9][0-9]*$} $fingers]} {
-        Refuse "fingers [Show $fingers] is not a positive integer"
+    foreach key {fingers cascode_fingers} {
+        if {[dict exists $result $key] && ![regexp {^[1-9][0-9]*$} [dict get $result $key]]} {
+            Refuse "$key [Show [dict get $result $key]] is not a positive integer"
+        }
     }
+    set fingers [dict get $result fingers]
     set dummies [dict get $result dummies]
     if {![regexp {^(0|[1-9][0-9]*)$} $dummies]} {
         Refuse "dummies [Show $dummies] is not a non-negative integer"
@@ -155,22 +187,34 @@ proc ::lubra::ValidateUnits {generator parameters} {
     }
 
     # Check sizes against the kit minimum and the 5 nm grid
-    foreach key {w l} {
+    set sizes {w l}
+    if {[dict exists $result cascode_w]} {
+        lappend sizes cascode_w cascode_l
+    }
+    foreach key $sizes {
         set value [dict get $result $key]
         if {![IsNumber $value]} {
             Refuse "$key [Show $value] is not a number"
         }
     }
-    foreach key {w l} divisor [list $fingers 1] {
+    foreach key $sizes {
         set value [dict get $result $key]
-        set least [dict get $minimum $device $key]
-        set size [expr {$value * 1000.0 / $divisor}]
-        if {$key eq "w"} {
-            set text "w $value with fingers $fingers gives [format %.6g [expr {$size / 1000.0}]] um per finger,"
+        set least [dict get $minimum $device [string range $key end end]]
+        if {[string match *w $key]} {
+            set count_key [expr {$key eq "w" ? "fingers" : "cascode_fingers"}]
+            set count [dict get $result $count_key]
+            set size [expr {$value * 1000.0 / $count}]
+            set text "$key $value with $count_key $count gives [format %.6g [expr {$size / 1000.0}]] um per finger,"
         } else {
-            set text "l $value is"
+            set size [expr {$value * 1000.0}]
+            set text "$key $value is"
         }
         CheckSize $size $least $text "the $device minimum"
+    }
+
+    # Check the source kind
+    if {[dict exists $result sources] && [dict get $result sources] ni {common split}} {
+        Refuse "sources [Show [dict get $result sources]] is not one of common split"
     }
 
     # Check the ring
@@ -192,14 +236,19 @@ proc ::lubra::ValidateUnits {generator parameters} {
             Refuse "pattern $pattern has letter $letter, which has no role in $generator (letters [join $letters {, }])"
         }
     }
-    foreach letter $letters {
+    foreach letter [dict get $generators $generator needed] {
         if {[pattern::count $rows $letter] == 0} {
             Refuse "pattern $pattern has no $letter unit, which $generator needs"
         }
     }
+    if {$generator eq "cascode_mirror" && [pattern::count $rows D] > 0 && [pattern::count $rows C] == 0} {
+        Refuse "pattern $pattern has D units for iout3 and no C unit for iout2, which D follows"
+    }
 
     # Require matched letters to share a centroid
-    set matched [dict get $generators $generator matched]
+    set matched [lmap letter [dict get $generators $generator matched] {
+        expr {[pattern::count $rows $letter] > 0 ? $letter : [continue]}
+    }]
     lassign [pattern::centroid $rows [lindex $matched 0]] x0 y0
     foreach letter [lrange $matched 1 end] {
         lassign [pattern::centroid $rows $letter] x y
@@ -240,4 +289,32 @@ proc ::lubra::CheckSize {size least text bound} {
     if {abs($size / 5.0 - round($size / 5.0)) > 1e-6} {
         Refuse "$text off the 5 nm grid"
     }
+}
+
+# Ports of a checked case, in the order of its layout and symbol
+proc ::lubra::Ports {generator case} {
+    variable outputs
+    switch -- $generator {
+        cascode_mirror {
+            set rows [pattern::rows [dict get $case pattern]]
+            set ports iin
+            dict for {port letter} $outputs {
+                if {[pattern::count $rows $letter] > 0} {
+                    lappend ports $port
+                }
+            }
+            lappend ports vcas body
+        }
+        pair {
+            set sources [expr {[dict get $case sources] eq "split" ? {sa sb} : {s}}]
+            set ports [list da db ga gb {*}$sources body]
+        }
+        guard_ring {
+            set ports body
+        }
+        default {
+            Refuse "generator [Show $generator] is not known"
+        }
+    }
+    return $ports
 }

@@ -31,7 +31,7 @@ set refusals {
     off_grid       {lubra: w 10 with fingers 3 gives 3.33333 um per finger, off the 5 nm grid}
     zero_fingers   {lubra: fingers 0 is not a positive integer}
     zero_tap_pitch {lubra: tap_pitch 0 is not a positive number}
-    no_role        {lubra: pattern ABCA has letter C, which has no role in cascode_mirror (letters A, B)}
+    no_role        {lubra: pattern ABEA has letter E, which has no role in cascode_mirror (letters A, B, C, D)}
     unequal_rows   {lubra: pattern ABBA/BAB has rows of unequal length}
     missing_key    {lubra: missing key l, no value given}
     gencell_clamp  {lubra: magic::gencell clamped sg13_hv_nmos: Warning: Fingers may need to be reduced to prevent tap distance violation}
@@ -39,6 +39,10 @@ set refusals {
     ring_below_minimum {lubra: inner_h 0.55 is below the guard_ring minimum of 0.6 um}
     ring_device_key {lubra: unknown key device with value sg13_hv_nmos}
     ring_too_far   {lubra: pattern ABBA/BAAB with w 48 and fingers 8 puts diffusion 20.100 um from the ntap ring, beyond the 20 um of LU.a}
+    pair_centroid  {lubra: pattern ABAB puts the centroid of B 1 columns and 0 rows away from that of A}
+    pair_sources   {lubra: sources both is not one of common split}
+    cascode_below_minimum {lubra: cascode_l 0.4 is below the sg13_hv_nmos minimum of 0.45 um}
+    output_d_without_c {lubra: pattern ABBA/BDDB has D units for iout3 and no C unit for iout2, which D follows}
 }
 
 # Each refusal is one line and leaves no file
@@ -72,6 +76,9 @@ test build-accepts-good-case {a good case writes mag, GDS, LEF, RC netlist, extr
 } {0 {1 1 1 1 1 1}}
 test build-accepts-ring {a guard ring case writes every view too} {
     build_views ring_ntap
+} {0 {1 1 1 1 1 1}}
+test build-accepts-pair {a pair case writes every view too} {
+    build_views pair_n_min
 } {0 {1 1 1 1 1 1}}
 
 cleanupTests

@@ -27,6 +27,12 @@ proc case_file {args} {
     write_text fx.tcl "cascode_mirror {$dict}\n"
 }
 
+# Write a pair case with some keys replaced
+proc pair_file {args} {
+    set dict [dict merge {name fx device sg13_hv_nmos w 1 l 1 pattern ABBA} $args]
+    write_text fx.tcl "pair {$dict}\n"
+}
+
 # Draw a synthetic cell: rows of letters under their gate net, a ring around them
 # and a pad for each port. Letters: A and B units, D a dummy tied to body, X a unit
 # of no letter, G a dummy whose gate is on the row's gate net, K a dummy whose
@@ -36,12 +42,14 @@ proc case_file {args} {
 # joins to the ring, ring_labels plain labels and ring_port_labels port labels on
 # the ring, device the transistor,
 # wells the n-well rects (auto: one well over an ntap ring), far moves one unit
-# out of the ring, extra adds layers.
+# out of the ring, extra adds layers. Also C, a unit on iout2, and Q, a unit on
+# iout3; row_fingers {ROW N ...} gives some rows their own fingers, letters
+# {LETTER {GATE SOURCE DRAIN} ...} adds letters, ports lists the port pads.
 proc fixture {rows args} {
     global unit_pitch row_pitch origin
     set options [dict merge {shift {} resize {} fingers 1 gap 0 ring ptap ring_ports body ring_labels {}
-        ring_port_labels {} device sg13_hv_nmos wells auto extra {} far {}} $args]
-    set fingers [dict get $options fingers]
+        ring_port_labels {} device sg13_hv_nmos wells auto extra {} far {} row_fingers {} letters {}
+        ports {iin iout vcas body}} $args]
 
     set gates {}
     set devices {}
@@ -49,6 +57,10 @@ proc fixture {rows args} {
     set k 0
     foreach row $rows {
         lassign $row gate letters
+        set fingers [dict get $options fingers]
+        if {[dict exists $options row_fingers $k]} {
+            set fingers [dict get $options row_fingers $k]
+        }
         set columns [expr {max($columns, [string length $letters])}]
         set i 0
         foreach letter [split $letters ""] {
@@ -64,12 +76,17 @@ proc fixture {rows args} {
                 set ux [expr {$ux + 100000}]
             }
             switch -- $letter {
+                C {set nets [list $gate nc_$k iout2]}
+                Q {set nets [list $gate nd_$k iout3]}
                 A {set nets [list $gate na_$k iin]}
                 B {set nets [list $gate nb_$k iout]}
                 D {set nets {body body body}}
                 X {set nets [list $gate nx_$k nx_$k]}
                 G {set nets [list $gate body body]}
                 K {set nets {body body iout}}
+            }
+            if {[dict exists $options letters $letter]} {
+                set nets [dict get $options letters $letter]
             }
             for {set f 0} {$f < $fingers} {incr f} {
                 set x [expr {$ux + $f * 100}]
@@ -122,7 +139,7 @@ proc fixture {rows args} {
     set stubs {}
     set vias {}
     set index 0
-    foreach port {iin iout vcas body} {
+    foreach port [dict get $options ports] {
         set x [expr {$left + $index * 400}]
         lappend pads $port [list $x [expr {$bottom - 1000}] [expr {$x + 200}] [expr {$bottom - 800}]]
         if {$port in [dict get $options ring_ports] && [dict get $options ring] ne "none"} {
@@ -531,6 +548,86 @@ foreach {number scale} {5.18 {1 0} 5.19 {0 1} 5.20 {1 x} 5.21 {-1 4}} {
         lindex [check [case_file] $files] 1
     } -match glob -result {lubra: layout */fx.mag has a garbled magscale at line 3}
 }
+
+# Pairs: letters marked by their drains, and by their sources where split
+set common {A {ga s da} B {gb s db}}
+set split {A {ga sa da} B {gb sb db} Y {ga sb da}}
+set pair_ports {da db ga gb s body}
+set split_ports {da db ga gb sa sb body}
+set up_rows {{- DAABAAAABAAD} {- DAAAABBAAAAD}}
+test check-8.1 {a clean pair of common source passes every rule} {
+    check [pair_file] [fixture {{- DABBAD}} letters $common ports $pair_ports]
+} $passing
+test check-8.2 {a clean split pair in two rows passes every rule} {
+    check [pair_file pattern AB/BA sources split] [fixture {{- DABD} {- DBAD}} letters $split ports $split_ports]
+} $passing
+test check-8.3 {a split pair with one A unit on the source of B is the centroid rule's error} {
+    message [pair_file pattern AB/BA sources split] [fixture {{- DYBD} {- DBAD}} letters $split ports $split_ports] centroid
+} {lubra: device sg13_hv_nmos at 3.5500, 3.0000 um reaches the ports of letters A and B}
+test check-8.4 {a pair drawn with a mirror's ports is an error} {
+    check [pair_file] [fixture {{- DABBAD}} letters $common]
+} {error {lubra: extraction has ports body iin iout vcas, and the case asks for body da db ga gb s}}
+test check-8.5 {a split pair drawn with a common source is an error} {
+    check [pair_file sources split] [fixture {{- DABBAD}} letters $common ports $pair_ports]
+} {error {lubra: extraction has ports body da db ga gb s, and the case asks for body da db ga gb sa sb}}
+test check-8.6 {a 16:4 pair passes every rule} {
+    check [pair_file pattern AABAAAABAA/AAAABBAAAA] [fixture $up_rows letters $common ports $pair_ports]
+} $passing
+
+# Unequal counts: a B unit of four moved by two grids and by 2.25, an A unit of sixteen by two and by 2.0625
+set cases {
+    8.7 {0 3 8 0} pass
+    8.8 {0 3 9 0} fail
+    8.9 {1 6 -8 0} pass
+    8.10 {1 6 -9 0} fail
+    8.11 {0 1 0 32} pass
+    8.12 {0 1 0 33} fail
+    8.13 {1 10 0 -33} fail
+}
+foreach {number shift expected} $cases {
+    test check-$number "16:4 pair with unit [lrange $shift 0 1] moved by [lrange $shift 2 3]" {
+        status [pair_file pattern AABAAAABAA/AAAABBAAAA] [fixture $up_rows letters $common ports $pair_ports shift $shift] centroid
+    } $expected
+}
+
+# Mirrors with outputs C (iout2) and D (fixture letter Q, iout3)
+set three_ports {iin iout iout2 iout3 vcas body}
+test check-9.1 {a clean mirror with a second output passes every rule} {
+    check [case_file pattern BACCAB] [fixture {{vcas DBACCABD} {iin DBACCABD}} ports {iin iout iout2 vcas body}]
+} $passing
+test check-9.2 {a clean mirror with three outputs in two rows passes every rule} {
+    check [case_file pattern BCDA/ADCB] [fixture {{vcas DBCQAD} {vcas DAQCBD} {iin DBCQAD} {iin DAQCBD}} ports $three_ports]
+} $passing
+test check-9.3 {a C unit moved by 1.25 grids fails with its letter named} {
+    message [case_file pattern BACCAB] [fixture {{vcas DBACCABD} {iin DBACCABD}} ports {iin iout iout2 vcas body} shift {1 3 5 0}] centroid
+} {A and C in the tier of gate iin differ by 0.0063 um in x and 0.0000 um in y, more than one grid of 0.005 um; B and C in the tier of gate iin differ by 0.0062 um in x and 0.0000 um in y, more than one grid of 0.005 um}
+test check-9.4 {a D unit moved by one grid passes} {
+    status [case_file pattern BCDA/ADCB] [fixture {{vcas DBCQAD} {vcas DAQCBD} {iin DBCQAD} {iin DAQCBD}} ports $three_ports shift {0 3 0 4}] centroid
+} pass
+test check-9.5 {a D unit moved by 1.25 grids fails} {
+    status [case_file pattern BCDA/ADCB] [fixture {{vcas DBCQAD} {vcas DAQCBD} {iin DBCQAD} {iin DAQCBD}} ports $three_ports shift {0 3 0 5}] centroid
+} fail
+test check-9.6 {a mirror drawn without its iout2 port is an error} {
+    check [case_file pattern BACCAB] [fixture {{vcas DBACCABD} {iin DBACCABD}}]
+} {error {lubra: extraction has ports body iin iout vcas, and the case asks for body iin iout iout2 vcas}}
+
+# Cascode rows with their own fingers, and a case that names the other count, both ways
+set rows {{vcas DABBAD} {iin DABBAD}}
+test check-9.7 {cascodes of one finger over mirror units of two pass} {
+    check [case_file fingers 2 cascode_fingers 1] [fixture $rows fingers 2 row_fingers {0 1}]
+} $passing
+test check-9.8 {cascodes of two fingers over mirror units of one pass} {
+    check [case_file fingers 1 cascode_fingers 2] [fixture $rows fingers 1 row_fingers {0 2}]
+} $passing
+test check-9.9 {a case of two cascode fingers on cascodes drawn with one fails} {
+    check [case_file fingers 2] [fixture $rows fingers 2 row_fingers {0 1}]
+} {{centroid error} {dummies fail} {ring pass} {nets pass}}
+test check-9.10 {a case of one cascode finger on cascodes drawn with two fails} {
+    check [case_file fingers 1] [fixture $rows fingers 1 row_fingers {0 2}]
+} {{centroid error} {dummies fail} {ring pass} {nets pass}}
+test check-9.11 {the dummies report names both unit sizes} {
+    message [case_file fingers 2 cascode_fingers 1] [fixture $rows fingers 2 row_fingers {0 1}] dummies
+} {2 rows, each ends in 1 dummy unit(s) of 1 or 2 device(s) tied to body, at the row's pitch and unit size}
 
 # Parts of the checker on their own
 set cases {

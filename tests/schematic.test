@@ -8,7 +8,6 @@ lappend auto_path [file join $root tcl]
 package require lubra
 
 set directory [makeDirectory schematic_files]
-set ports {iin iout vcas body}
 
 # Write a text file and return its path
 proc write_file {name text} {
@@ -43,109 +42,189 @@ proc leftovers {pattern} {
     lsort [glob -nocomplain -tails -directory $::directory $pattern .$pattern]
 }
 
+# Build a mirror or pair case from defaults and overrides
+proc mirror_case {args} {
+    dict merge {device sg13_hv_nmos w 10 l 2 fingers 2 cascode_w 10 cascode_l 2 cascode_fingers 2 pattern BBABB} $args
+}
+proc pair_case {args} {
+    dict merge {device sg13_hv_nmos w 10 l 2 fingers 2 pattern ABBA sources common} $args
+}
+
 # Write a wrapper and export it, then return the netlist lines
-proc exported {cell device args} {
+proc exported {cell generator case} {
     set schematic [file join $::directory $cell.sch]
     set netlist [file join $::directory $cell.spice]
-    lubra::schematic::wrapper $schematic $cell $device {*}$args
+    lubra::schematic::wrapper $schematic $cell $generator $case
     lubra::schematic::export $schematic $netlist $cell
     file_lines $netlist
 }
 
-# Hand-drawn cells
-foreach {number kind device} {1.1 n sg13_hv_nmos 1.2 p sg13_hv_pmos} {
-    test schematic-$number "cascode_mirror_$kind symbol has the ports in order and quoted defaults" {
-        set lines [file_lines [file join $root cells cascode_mirror_$kind.sym]]
+# Return the placed cell of a wrapper
+proc placed {path} {
+    lsearch -inline -all -regexp [file_lines $path] {^C \{(cascode_mirror|pair)}
+}
+
+# Hand-drawn cells, their ports, and their devices with size, fingers and count
+set cells {
+    cascode_mirror_n  {iin iout vcas body}             {MA MB}
+    cascode_mirror2_n {iin iout iout2 vcas body}       {MA MB MC}
+    cascode_mirror3_n {iin iout iout2 iout3 vcas body} {MA MB MC MD}
+    pair_n_common     {da db ga gb s body}             {MA MB}
+    pair_n_split      {da db ga gb sa sb body}         {MA MB}
+}
+foreach {cell pins counts} $cells {
+    lappend cells [string map {_n _p} $cell] $pins $counts
+}
+set number 0
+foreach {cell pins counts} $cells {
+    incr number
+    set device [expr {[string match *_n* $cell] ? "sg13_hv_nmos" : "sg13_hv_pmos"}]
+    set defaults {W '10' L '2' NF '2'}
+    set expected {}
+    foreach count $counts {
+        set letter [string index $count end]
+        if {[string match cascode* $cell]} {
+            lappend expected MC$letter [list l='LC*1u' m='$count' model=$device ng='NFC' spiceprefix=X w='WC*1u']
+        }
+        lappend expected $count [list l='L*1u' m='$count' model=$device ng='NF' spiceprefix=X w='W*1u']
+    }
+    if {[string match cascode* $cell]} {
+        lappend defaults WC '10' LC '2' NFC '2'
+    }
+    foreach count $counts {
+        lappend defaults $count '2'
+    }
+    set template "template=\"name=x1 [join [lmap {key value} $defaults {string cat $key = $value}]]\""
+
+    test schematic-1.$number "$cell symbol has the ports in order and quoted defaults" {
+        set lines [file_lines [file join $root cells $cell.sym]]
         list [lmap line $lines {
             if {![regexp {^B 5 .*\{name=(\S+) dir=\S+\}$} $line -> name]} continue
             set name
         }] [lsearch -inline -glob $lines template=*]
-    } [list $ports {template="name=x1 W='10' L='2' NF='2' MA='2' MB='2'"}]
+    } [list $pins $template]
 
-    test schematic-[string map {1. 2.} $number] "cascode_mirror_$kind schematic uses the kit symbol with parameters" {
-        set lines [file_lines [file join $root cells cascode_mirror_$kind.sch]]
-        set text [join $lines \n]
+    test schematic-2.$number "$cell schematic uses the kit symbol with parameters" {
+        set text [join [file_lines [file join $root cells $cell.sch]] \n]
         set devices {}
         foreach {- name body} [regexp -all -inline "C \\{sg13g2_pr/$device.sym\\} \[^\{\]*\\{name=(\\S+)\n(\[^\}\]*)\\}" $text] {
             lappend devices $name [lsort [split [string trim $body] \n]]
         }
         lsort -stride 2 $devices
-    } [list \
-        MA [list l='L*1u' m='MA' model=$device ng='NF' spiceprefix=X w='W*1u'] \
-        MB [list l='L*1u' m='MB' model=$device ng='NF' spiceprefix=X w='W*1u'] \
-        MCA [list l='L*1u' m='MA' model=$device ng='NF' spiceprefix=X w='W*1u'] \
-        MCB [list l='L*1u' m='MB' model=$device ng='NF' spiceprefix=X w='W*1u']]
+    } [lsort -stride 2 $expected]
 }
 
 # Wrapper content
 test schematic-3.1 {NMOS wrapper places the NMOS mirror with the parameters} {
-    set path [lubra::schematic::wrapper [file join $directory w_n.sch] w_n sg13_hv_nmos 10 2 2 1 4]
-    lsearch -inline -all -glob [file_lines $path] "C \{cascode_mirror_*"
-} {{C {cascode_mirror_n.sym} 0 0 0 0 {name=x1 W=10 L=2 NF=2 MA=1 MB=4}}}
+    placed [lubra::schematic::wrapper [file join $directory w_n.sch] w_n cascode_mirror [mirror_case cascode_l 0.5]]
+} {{C {cascode_mirror_n.sym} 0 0 0 0 {name=x1 W=10 L=2 NF=2 WC=10 LC=0.5 NFC=2 MA=1 MB=4}}}
 test schematic-3.2 {PMOS wrapper places the PMOS mirror with the parameters} {
-    set path [lubra::schematic::wrapper [file join $directory w_p.sch] w_p sg13_hv_pmos 20 0.45 4 3 1]
-    lsearch -inline -all -glob [file_lines $path] "C \{cascode_mirror_*"
-} {{C {cascode_mirror_p.sym} 0 0 0 0 {name=x1 W=20 L=0.45 NF=4 MA=3 MB=1}}}
+    set case [mirror_case device sg13_hv_pmos w 20 l 0.45 fingers 4 cascode_fingers 1 pattern AABAB]
+    placed [lubra::schematic::wrapper [file join $directory w_p.sch] w_p cascode_mirror $case]
+} {{C {cascode_mirror_p.sym} 0 0 0 0 {name=x1 W=20 L=0.45 NF=4 WC=10 LC=2 NFC=1 MA=3 MB=2}}}
 test schematic-3.3 {wrapper pins in port order and numbered} {
-    set path [lubra::schematic::wrapper [file join $directory w_n.sch] w_n sg13_hv_nmos 10 2 2 1 4]
+    set path [lubra::schematic::wrapper [file join $directory w_n.sch] w_n cascode_mirror [mirror_case]]
     lmap line [file_lines $path] {
         if {![regexp {^C \{devices/(\w+)\.sym\} .*lab=(\w+) sim_pinnumber=(\d+)\}$} $line -> type port number]} continue
         list $number $port $type
     }
 } {{1 iin ipin} {2 iout iopin} {3 vcas ipin} {4 body iopin}}
 test schematic-3.4 {smallest accepted values} {
-    set path [lubra::schematic::wrapper [file join $directory w_small.sch] w_small sg13_hv_nmos 0.001 .5 1 1 1]
-    lsearch -inline -all -glob [file_lines $path] "C \{cascode_mirror_*"
-} {{C {cascode_mirror_n.sym} 0 0 0 0 {name=x1 W=0.001 L=.5 NF=1 MA=1 MB=1}}}
+    set case [mirror_case w 0.001 l .5 fingers 1 cascode_w 1e-3 cascode_l 0.5 cascode_fingers 1 pattern AB]
+    placed [lubra::schematic::wrapper [file join $directory w_small.sch] w_small cascode_mirror $case]
+} {{C {cascode_mirror_n.sym} 0 0 0 0 {name=x1 W=0.001 L=.5 NF=1 WC=1e-3 LC=0.5 NFC=1 MA=1 MB=1}}}
+test schematic-3.5 {outputs C and D pick the mirror with three outputs} {
+    set case [mirror_case device sg13_hv_pmos pattern BCDA/ADCB]
+    placed [lubra::schematic::wrapper [file join $directory w_3.sch] w_3 cascode_mirror $case]
+} {{C {cascode_mirror3_p.sym} 0 0 0 0 {name=x1 W=10 L=2 NF=2 WC=10 LC=2 NFC=2 MA=2 MB=2 MC=2 MD=2}}}
+test schematic-3.6 {split sources pick the split pair, with unequal counts} {
+    set case [pair_case device sg13_hv_pmos w 8 l 0.5 pattern AABAAAABAA/AAAABBAAAA sources split]
+    placed [lubra::schematic::wrapper [file join $directory w_pair.sch] w_pair pair $case]
+} {{C {pair_p_split.sym} 0 0 0 0 {name=x1 W=8 L=0.5 NF=2 MA=16 MB=4}}}
+test schematic-3.7 {pair pins in port order, gates as inputs, body above} {
+    set path [lubra::schematic::wrapper [file join $directory w_pair.sch] w_pair pair [pair_case]]
+    lmap line [file_lines $path] {
+        if {![regexp {^C \{devices/(\w+)\.sym\} (\S+ \S+ \S+ \S+) .*lab=(\w+) sim_pinnumber=(\d+)\}$} $line -> type place port number]} continue
+        list $number $port $type $place
+    }
+} {{1 da iopin {-140 -40 0 1}} {2 db iopin {140 -40 0 0}} {3 ga ipin {-140 0 0 0}} {4 gb ipin {140 0 0 1}} {5 s iopin {0 140 1 0}} {6 body iopin {0 -140 3 0}}}
+test schematic-3.8 {wrapper of a validated case takes the cascode sizes it filled in} {
+    set case [lubra::validate cascode_mirror {name w_v device sg13_hv_nmos w 10 l 1 fingers 2 cascode_l 0.5 pattern BCBAABCB}]
+    placed [lubra::schematic::wrapper [file join $directory w_v.sch] w_v cascode_mirror $case]
+} {{C {cascode_mirror2_n.sym} 0 0 0 0 {name=x1 W=10 L=1 NF=2 WC=10 LC=0.5 NFC=2 MA=2 MB=4 MC=2}}}
 
 # Wrapper refusals
 set cases {
-    4.1  {w_bad nokit 10 2 2 1 4}                 {device nokit has no cascode mirror schematic}
-    4.2  {w_bad sg13_hv_nmos 0 2 2 1 4}           {W 0 is not a positive number}
-    4.3  {w_bad sg13_hv_nmos 0.0 2 2 1 4}         {W 0.0 is not a positive number}
-    4.4  {w_bad sg13_hv_nmos -1 2 2 1 4}          {W -1 is not a positive number}
-    4.5  {w_bad sg13_hv_nmos 10um 2 2 1 4}        {W 10um is not a positive number}
-    4.6  {w_bad sg13_hv_nmos 0x10 2 2 1 4}        {W 0x10 is not a positive number}
-    4.7  {w_bad sg13_hv_nmos {} 2 2 1 4}          {W "" is not a positive number}
-    4.8  {w_bad sg13_hv_nmos 10 0 2 1 4}          {L 0 is not a positive number}
-    4.9  {w_bad sg13_hv_nmos 10 2 0 1 4}          {NF 0 is not a positive integer}
-    4.10 {w_bad sg13_hv_nmos 10 2 1.5 1 4}        {NF 1.5 is not a positive integer}
-    4.11 {w_bad sg13_hv_nmos 10 2 2 0 4}          {MA 0 is not a positive integer}
-    4.12 {w_bad sg13_hv_nmos 10 2 2 1 -4}         {MB -4 is not a positive integer}
-    4.13 {w_bad sg13_hv_nmos 10 2 2 01 4}         {MA 01 is not a positive integer}
-    4.14 {{w bad} sg13_hv_nmos 10 2 2 1 4}        {cell name "w bad" is not a plain name}
-    4.15 {cascode_mirror_p sg13_hv_nmos 10 2 2 1 4} {cell name cascode_mirror_p is the name of a cascode mirror schematic}
+    4.1  {w_bad cascode_mirror {device nokit}}            {device nokit has no cascode mirror schematic}
+    4.2  {w_bad cascode_mirror {w 0}}                     {w 0 is not a positive number}
+    4.3  {w_bad cascode_mirror {w 0.0}}                   {w 0.0 is not a positive number}
+    4.4  {w_bad cascode_mirror {w -1}}                    {w -1 is not a positive number}
+    4.5  {w_bad cascode_mirror {w 10um}}                  {w 10um is not a positive number}
+    4.6  {w_bad cascode_mirror {w 0x10}}                  {w 0x10 is not a positive number}
+    4.7  {w_bad cascode_mirror {w {}}}                    {w "" is not a positive number}
+    4.8  {w_bad cascode_mirror {l 0}}                     {l 0 is not a positive number}
+    4.9  {w_bad cascode_mirror {fingers 0}}               {fingers 0 is not a positive integer}
+    4.10 {w_bad cascode_mirror {fingers 1.5}}             {fingers 1.5 is not a positive integer}
+    4.11 {w_bad cascode_mirror {pattern BBB}}             {pattern BBB has no A unit, so MA is 0}
+    4.12 {w_bad cascode_mirror {pattern AAC}}             {pattern AAC has no B unit, so MB is 0}
+    4.13 {w_bad cascode_mirror {fingers 01}}              {fingers 01 is not a positive integer}
+    4.14 {{w bad} cascode_mirror {}}                      {cell name "w bad" is not a plain name}
+    4.15 {cascode_mirror_p cascode_mirror {}}             {cell name cascode_mirror_p is the name of a hand-drawn schematic}
+    4.16 {pair_n_split pair {}}                           {cell name pair_n_split is the name of a hand-drawn schematic}
+    4.17 {w_bad cascode_mirror {cascode_w 1,5}}           {cascode_w 1,5 is not a positive number}
+    4.18 {w_bad cascode_mirror {cascode_l 0}}             {cascode_l 0 is not a positive number}
+    4.19 {w_bad cascode_mirror {cascode_fingers 2.0}}     {cascode_fingers 2.0 is not a positive integer}
+    4.20 {w_bad cascode_mirror {pattern ABDB}}            {pattern ABDB has D units and no C unit, which D follows}
+    4.21 {w_bad cascode_mirror {pattern ABEB}}            {pattern ABEB has letter E, which has no role in the cascode mirror schematic}
+    4.22 {w_bad pair {device nokit}}                      {device nokit has no pair schematic}
+    4.23 {w_bad pair {device sg13_lv_nmos}}               {device sg13_lv_nmos has no pair schematic}
+    4.24 {w_bad pair {sources both}}                      {sources both is not one of common split}
+    4.25 {w_bad pair {pattern ABCA}}                      {pattern ABCA has letter C, which has no role in the pair schematic}
+    4.26 {w_bad pair {l 2u}}                              {l 2u is not a positive number}
+    4.27 {w_bad guard_ring {}}                            {generator guard_ring is not one of cascode_mirror pair}
+    4.28 {w_bad nokit {}}                                 {generator nokit is not one of cascode_mirror pair}
 }
 foreach {number arguments message} $cases {
     test schematic-$number "wrapper refuses [lrange $arguments 0 end]" {
         set path [file join $directory w_bad.sch]
         file delete $path
-        list [refusal {lubra::schematic::wrapper $path {*}$arguments}] [file exists $path]
+        lassign $arguments cell generator overrides
+        set case [expr {$generator eq "pair" ? [pair_case {*}$overrides] : [mirror_case {*}$overrides]}]
+        list [refusal {lubra::schematic::wrapper $path $cell $generator $case}] [file exists $path]
     } [list [list {LUBRA REFUSED} "lubra: $message"] 0]
 }
+test schematic-4.29 {wrapper refuses a case without the cascode keys} {
+    set path [file join $directory w_bad.sch]
+    file delete $path
+    set case [dict remove [mirror_case] cascode_fingers]
+    list [refusal {lubra::schematic::wrapper $path w_bad cascode_mirror $case}] [file exists $path]
+} [list [list {LUBRA REFUSED} "lubra: case for cascode_mirror has no cascode_fingers"] 0]
+test schematic-4.30 {wrapper refuses a case of odd length} {
+    refusal {lubra::schematic::wrapper [file join $directory w_bad.sch] w_bad pair {device sg13_hv_nmos w}}
+} [list {LUBRA REFUSED} {lubra: case "device sg13_hv_nmos w" for pair is not a dict}]
 
 # Export
 test schematic-5.1 {NMOS export starts with the cell and contains the mirror} {
-    set lines [exported x_n sg13_hv_nmos 10 2 2 1 4]
+    set lines [exported x_n cascode_mirror [mirror_case cascode_w 12 cascode_l 0.5 cascode_fingers 4]]
     list [lsearch -inline -all -regexp $lines {^\.subckt }] \
         [lsearch -inline -all -glob $lines x1*] \
         [lsearch -inline -all -glob $lines XM*]
-} {{{.subckt x_n iin iout vcas body} {.subckt cascode_mirror_n iin iout vcas body  W='10' L='2' NF='2' MA='2' MB='2'}} {{x1 iin iout vcas body cascode_mirror_n W=10 L=2 NF=2 MA=1 MB=4}} {{XMCA iin vcas na body sg13_hv_nmos w='W*1u' l='L*1u' ng='NF' m='MA'} {XMA na iin body body sg13_hv_nmos w='W*1u' l='L*1u' ng='NF' m='MA'} {XMCB iout vcas nb body sg13_hv_nmos w='W*1u' l='L*1u' ng='NF' m='MB'} {XMB nb iin body body sg13_hv_nmos w='W*1u' l='L*1u' ng='NF' m='MB'}}}
+} {{{.subckt x_n iin iout vcas body} {.subckt cascode_mirror_n iin iout vcas body  W='10' L='2' NF='2' WC='10' LC='2' NFC='2' MA='2' MB='2'}} {{x1 iin iout vcas body cascode_mirror_n W=10 L=2 NF=2 WC=12 LC=0.5 NFC=4 MA=1 MB=4}} {{XMCA iin vcas na body sg13_hv_nmos w='WC*1u' l='LC*1u' ng='NFC' m='MA'} {XMA na iin body body sg13_hv_nmos w='W*1u' l='L*1u' ng='NF' m='MA'} {XMCB iout vcas nb body sg13_hv_nmos w='WC*1u' l='LC*1u' ng='NFC' m='MB'} {XMB nb iin body body sg13_hv_nmos w='W*1u' l='L*1u' ng='NF' m='MB'}}}
 test schematic-5.2 {PMOS export uses PMOS devices} {
-    set lines [exported x_p sg13_hv_pmos 20 2 2 2 2]
+    set lines [exported x_p cascode_mirror [mirror_case device sg13_hv_pmos w 20 pattern ABBA]]
     list [lindex [lsearch -inline -all -regexp $lines {^\.subckt }] 0] \
         [lsearch -inline -all -glob $lines x1*] \
         [llength [lsearch -all -regexp $lines {^XM\S+ \S+ \S+ \S+ body sg13_hv_pmos }]]
-} {{.subckt x_p iin iout vcas body} {{x1 iin iout vcas body cascode_mirror_p W=20 L=2 NF=2 MA=2 MB=2}} 4}
+} {{.subckt x_p iin iout vcas body} {{x1 iin iout vcas body cascode_mirror_p W=20 L=2 NF=2 WC=10 LC=2 NFC=2 MA=2 MB=2}} 4}
 test schematic-5.3 {export leaves no scratch folder} {
-    exported x_n sg13_hv_nmos 10 2 2 1 4
+    exported x_n cascode_mirror [mirror_case]
     leftovers *.export.*
 } {}
 test schematic-5.4 {export works with another kit named in PDK and restores it} {
     set saved [expr {[info exists env(PDK)] ? [list $env(PDK)] : {}}]
     set env(PDK) nokit
     try {
-        set lines [exported x_k sg13_hv_nmos 10 2 2 1 4]
+        set lines [exported x_k cascode_mirror [mirror_case]]
         list [lindex $lines 1] $env(PDK)
     } finally {
         if {[llength $saved]} {set env(PDK) [lindex $saved 0]} else {unset env(PDK)}
@@ -155,7 +234,7 @@ test schematic-5.5 {export creates HOME/.xschem} {
     set saved $env(HOME)
     set env(HOME) [makeDirectory schematic_home]
     try {
-        exported x_h sg13_hv_nmos 10 2 2 1 4
+        exported x_h cascode_mirror [mirror_case]
         file isdirectory [file join $env(HOME) .xschem]
     } finally {
         set env(HOME) $saved
@@ -165,19 +244,19 @@ test schematic-5.5 {export creates HOME/.xschem} {
 
 # Export refusals
 test schematic-6.1 {export refuses a netlist without its .subckt line and leaves nothing} {
-    set schematic [lubra::schematic::wrapper [file join $directory y_n.sch] y_n sg13_hv_nmos 10 2 2 1 4]
+    set schematic [lubra::schematic::wrapper [file join $directory y_n.sch] y_n cascode_mirror [mirror_case]]
     set netlist [file join $directory other.spice]
     list [refusal {lubra::schematic::export $schematic $netlist other}] \
         [file exists $netlist] [leftovers *.export.*]
 } [list [list {LUBRA REFUSED} "lubra: xschem output for [file join $directory y_n.sch] has no .subckt other line"] 0 {}]
 test schematic-6.2 {failed export removes an older netlist} {
-    set schematic [lubra::schematic::wrapper [file join $directory y_n.sch] y_n sg13_hv_nmos 10 2 2 1 4]
+    set schematic [lubra::schematic::wrapper [file join $directory y_n.sch] y_n cascode_mirror [mirror_case]]
     set netlist [write_file other.spice ".subckt other iin iout vcas body\n.ends\n"]
     catch {lubra::schematic::export $schematic $netlist other}
     file exists $netlist
 } 0
 test schematic-6.3 {the check refuses a copy of an export with the .subckt line removed} {
-    set lines [exported x_c sg13_hv_nmos 10 2 2 1 4]
+    set lines [exported x_c cascode_mirror [mirror_case]]
     set copy [write_file x_c_copy.spice [join [lsearch -all -inline -not -glob $lines {.subckt x_c *}] \n]]
     refusal {lubra::netlist::require_subckt $copy x_c}
 } [list {LUBRA REFUSED} "lubra: netlist [file join $directory x_c_copy.spice] has no .subckt x_c line"]
@@ -192,7 +271,7 @@ test schematic-6.5 {garbled schematic} {
 } [list [list {LUBRA REFUSED} "lubra: xschem output for [file join $directory garbled.sch] has an empty subcircuit garbled"] 0 {}]
 test schematic-6.6 {wrapper naming a symbol that is not there} {
     set schematic [file join $directory lost.sch]
-    lubra::schematic::wrapper $schematic lost sg13_hv_nmos 10 2 2 1 4
+    lubra::schematic::wrapper $schematic lost cascode_mirror [mirror_case]
     set text [string map {cascode_mirror_n.sym cascode_mirror_x.sym} [join [file_lines $schematic] \n]]
     write_file lost.sch $text\n
     set netlist [file join $directory lost.spice]
@@ -200,11 +279,11 @@ test schematic-6.6 {wrapper naming a symbol that is not there} {
 } [list [list {LUBRA REFUSED} "lubra: xschem output for [file join $directory lost.sch] names a missing symbol: x1 -  cascode_mirror_x  IS MISSING !!!!"] 0]
 
 test schematic-6.7 {export refuses a cell name that is not plain} {
-    set schematic [lubra::schematic::wrapper [file join $directory y_n.sch] y_n sg13_hv_nmos 10 2 2 1 4]
+    set schematic [lubra::schematic::wrapper [file join $directory y_n.sch] y_n cascode_mirror [mirror_case]]
     refusal {lubra::schematic::export $schematic [file join $directory y.spice] "y n"}
 } [list {LUBRA REFUSED} {lubra: cell name "y n" is not a plain name}]
 test schematic-6.8 {export refuses a folder as target and keeps it} {
-    set schematic [lubra::schematic::wrapper [file join $directory y_n.sch] y_n sg13_hv_nmos 10 2 2 1 4]
+    set schematic [lubra::schematic::wrapper [file join $directory y_n.sch] y_n cascode_mirror [mirror_case]]
     set target [makeDirectory target $directory]
     makeFile keep keep.txt $target
     list [refusal {lubra::schematic::export $schematic $target y_n}] [file exists [file join $target keep.txt]]
@@ -217,7 +296,7 @@ test schematic-7.1 {driver writes the wrapper and the netlist of a case} {
     exec [info nameofexecutable] [file join $root tcl netlist_cell.tcl] $case $build
     list [lsearch -inline -glob [file_lines [file join $build xschem mirror_t.sch]] "C \{cascode_mirror_*"] \
         [lindex [file_lines [file join $build netlist mirror_t.spice]] 1]
-} {{C {cascode_mirror_n.sym} 0 0 0 0 {name=x1 W=10 L=2 NF=2 MA=1 MB=4}} {.subckt mirror_t iin iout vcas body}}
+} {{C {cascode_mirror_n.sym} 0 0 0 0 {name=x1 W=10 L=2 NF=2 WC=10 LC=2 NFC=2 MA=1 MB=4}} {.subckt mirror_t iin iout vcas body}}
 test schematic-7.2 {driver refuses a bad case with one line and writes nothing} {
     set case [write_file mirror_u.tcl "cascode_mirror {\n    name mirror_u\n    device nokit\n    w 10\n    l 2\n    pattern ABBA\n}\n"]
     set build [file join $directory build]
@@ -262,6 +341,61 @@ test schematic-8.8 {driver writes the netlist of a ring case} {
     exec [info nameofexecutable] [file join $root tcl netlist_cell.tcl] $case $build
     lindex [file_lines [file join $build netlist ring_t.spice]] 1
 } {.subckt ring_t body}
+
+# Export of each mirror and pair symbol
+set mirror_lines {
+    {XMCA iin vcas na body DEVICE w='WC*1u' l='LC*1u' ng='NFC' m='MA'}
+    {XMA na iin body body DEVICE w='W*1u' l='L*1u' ng='NF' m='MA'}
+    {XMCB iout vcas nb body DEVICE w='WC*1u' l='LC*1u' ng='NFC' m='MB'}
+    {XMB nb iin body body DEVICE w='W*1u' l='L*1u' ng='NF' m='MB'}
+    {XMCC iout2 vcas nc body DEVICE w='WC*1u' l='LC*1u' ng='NFC' m='MC'}
+    {XMC nc iin body body DEVICE w='W*1u' l='L*1u' ng='NF' m='MC'}
+    {XMCD iout3 vcas nd body DEVICE w='WC*1u' l='LC*1u' ng='NFC' m='MD'}
+    {XMD nd iin body body DEVICE w='W*1u' l='L*1u' ng='NF' m='MD'}
+}
+set cases {
+    9.1 n 2 BBCABBCB    {x1 iin iout iout2 vcas body cascode_mirror2_n W=10 L=1 NF=2 WC=10 LC=0.5 NFC=1 MA=1 MB=5 MC=2}
+    9.2 p 2 CBACABBC    {x1 iin iout iout2 vcas body cascode_mirror2_p W=10 L=1 NF=2 WC=10 LC=0.5 NFC=1 MA=2 MB=3 MC=3}
+    9.3 n 3 BCDAADCB    {x1 iin iout iout2 iout3 vcas body cascode_mirror3_n W=10 L=1 NF=2 WC=10 LC=0.5 NFC=1 MA=2 MB=2 MC=2 MD=2}
+    9.4 p 3 DBCA/ACBD   {x1 iin iout iout2 iout3 vcas body cascode_mirror3_p W=10 L=1 NF=2 WC=10 LC=0.5 NFC=1 MA=2 MB=2 MC=2 MD=2}
+}
+foreach {number kind outputs pattern instance} $cases {
+    set device sg13_hv_${kind}mos
+    set ports [lrange $instance 1 [expr {$outputs + 3}]]
+    set devices [lmap line [lrange $mirror_lines 0 [expr {2 * $outputs + 1}]] {string map [list DEVICE $device] $line}]
+    test schematic-$number "mirror with $outputs outputs, $device, exports its pins and devices" {
+        set case [mirror_case device $device l 1 cascode_l 0.5 cascode_fingers 1 pattern $pattern]
+        set lines [exported m_$kind$outputs cascode_mirror $case]
+        list [lindex $lines 1] [lsearch -inline -all -glob $lines x1*] [lsearch -inline -all -glob $lines XM*]
+    } [list ".subckt m_$kind$outputs $ports" [list $instance] $devices]
+}
+set pair_lines {
+    common {
+        {XMA da ga s body DEVICE w='W*1u' l='L*1u' ng='NF' m='MA'}
+        {XMB db gb s body DEVICE w='W*1u' l='L*1u' ng='NF' m='MB'}
+    }
+    split {
+        {XMA da ga sa body DEVICE w='W*1u' l='L*1u' ng='NF' m='MA'}
+        {XMB db gb sb body DEVICE w='W*1u' l='L*1u' ng='NF' m='MB'}
+    }
+}
+foreach {number kind sources} {9.5 n common 9.6 n split 9.7 p common 9.8 p split} {
+    set device sg13_hv_${kind}mos
+    set ports [expr {$sources eq "common" ? {da db ga gb s body} : {da db ga gb sa sb body}}]
+    set devices [lmap line [dict get $pair_lines $sources] {string map [list DEVICE $device] $line}]
+    test schematic-$number "pair with $sources sources, $device, exports its pins and devices" {
+        set case [pair_case device $device w 8 l 0.5 pattern AAABAAAB sources $sources]
+        set lines [exported p_$kind$sources pair $case]
+        list [lindex $lines 1] [lsearch -inline -all -glob $lines x1*] [lsearch -inline -all -glob $lines XM*]
+    } [list ".subckt p_$kind$sources $ports" [list "x1 $ports pair_${kind}_$sources W=8 L=0.5 NF=2 MA=6 MB=2"] $devices]
+}
+test schematic-9.9 {driver writes the netlist of a pair case} {
+    set case [write_file pair_t.tcl "pair {\n    name pair_t\n    device sg13_hv_pmos\n    w 32\n    l 1\n    fingers 2\n    pattern ABBA\n    sources split\n}\n"]
+    set build [file join $directory build]
+    exec [info nameofexecutable] [file join $root tcl netlist_cell.tcl] $case $build
+    set lines [file_lines [file join $build netlist pair_t.spice]]
+    list [lindex $lines 1] [lsearch -inline -all -glob $lines x1*]
+} {{.subckt pair_t da db ga gb sa sb body} {{x1 da db ga gb sa sb body pair_p_split W=32 L=1 NF=2 MA=2 MB=2}}}
 
 removeDirectory schematic_files
 cleanupTests

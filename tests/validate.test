@@ -33,7 +33,7 @@ proc refusal {generator parameters key args} {
 # Accepted dicts
 test validate-1.1 {defaults are filled in, tap_pitch stays absent} {
     check
-} {name mirror_n_abba device sg13_hv_nmos w 10 l 2 fingers 2 pattern ABBA dummies 1 ring ptap}
+} {name mirror_n_abba device sg13_hv_nmos w 10 l 2 fingers 2 pattern ABBA dummies 1 ring ptap cascode_w 10 cascode_l 2 cascode_fingers 2}
 test validate-1.2 {fingers defaults to 1} {
     dict get [lubra::validate cascode_mirror [dict remove $base fingers]] fingers
 } 1
@@ -42,10 +42,13 @@ test validate-1.3 {PMOS ring defaults to ntap} {
 } ntap
 test validate-1.4 {given values are kept} {
     check dummies 2 ring none tap_pitch 0.5
-} {name mirror_n_abba device sg13_hv_nmos w 10 l 2 fingers 2 pattern ABBA dummies 2 ring none tap_pitch 0.5}
+} {name mirror_n_abba device sg13_hv_nmos w 10 l 2 fingers 2 pattern ABBA dummies 2 ring none tap_pitch 0.5 cascode_w 10 cascode_l 2 cascode_fingers 2}
 test validate-1.6 {patterns whose centroids coincide} {
     lmap pattern {AB/BA BBABB BABAB AABB/BBAA ABBAABBA ABAB/BABA} {dict get [check pattern $pattern] pattern}
 } {AB/BA BBABB BABAB AABB/BBAA ABBAABBA ABAB/BABA}
+test validate-1.7 {mirror patterns with outputs C and D whose centroids coincide} {
+    lmap pattern {BACCAB CBAABC/CBAABC BCDAADCB BCDA/ADCB BBBBCBBBCBBBACABBBCBBBCBBBB} {dict get [check pattern $pattern] pattern}
+} {BACCAB CBAABC/CBAABC BCDAADCB BCDA/ADCB BBBBCBBBCBBBACABBBCBBBCBBBB}
 test validate-1.5 {two-row pattern with unequal counts} {
     dict get [check pattern ABBB/BBBA] pattern
 } ABBB/BBBA
@@ -213,8 +216,8 @@ test validate-8.5 {accept the right ring or none for each device} {
 
 # Pattern
 set cases {
-    9.1 ABCA {lubra: pattern ABCA has letter C, which has no role in cascode_mirror (letters A, B)}
-    9.2 ABBA/BAAD {lubra: pattern ABBA/BAAD has letter D, which has no role in cascode_mirror (letters A, B)}
+    9.1 ABCA {lubra: pattern ABCA puts the centroid of B -0.5 columns and 0 rows away from that of A}
+    9.2 ABBA/BAAD {lubra: pattern ABBA/BAAD has D units for iout3 and no C unit for iout2, which D follows}
     9.3 AAAA {lubra: pattern AAAA has no B unit, which cascode_mirror needs}
     9.4 BB/BB {lubra: pattern BB/BB has no A unit, which cascode_mirror needs}
     9.5 ABBA/BAB {lubra: pattern ABBA/BAB has rows of unequal length}
@@ -238,6 +241,12 @@ set cases {
     9.23 B/B/A {lubra: pattern B/B/A puts the centroid of B 0 columns and -1.5 rows away from that of A}
     9.24 BB/AA {lubra: pattern BB/AA puts the centroid of B 0 columns and -1 rows away from that of A}
     9.25 BA/BB {lubra: pattern BA/BB puts the centroid of B -0.666667 columns and 0.666667 rows away from that of A}
+    9.26 ABEA {lubra: pattern ABEA has letter E, which has no role in cascode_mirror (letters A, B, C, D)}
+    9.27 BCAB {lubra: pattern BCAB puts the centroid of B -0.5 columns and 0 rows away from that of A}
+    9.28 BCAACD {lubra: pattern BCAACD puts the centroid of B -2.5 columns and 0 rows away from that of A}
+    9.29 CBAABD {lubra: pattern CBAABD puts the centroid of C -2.5 columns and 0 rows away from that of A}
+    9.30 DBAABC {lubra: pattern DBAABC puts the centroid of C 2.5 columns and 0 rows away from that of A}
+    9.31 CBAABD/CBAABD {lubra: pattern CBAABD/CBAABD puts the centroid of C -2.5 columns and 0 rows away from that of A}
 }
 foreach {number value expected} $cases {
     test validate-$number "refuse pattern [lubra::Show $value]" {
@@ -278,6 +287,95 @@ foreach key {name ring inner_w inner_h} {
         refusal guard_ring [dict remove $ring $key] $key
     } [list {LUBRA REFUSED} "lubra: missing key $key, no value given"]
 }
+
+# Cascode sizes
+test validate-12.1 {cascode sizes default to the mirror's} {
+    dict filter [check fingers 4] key cascode_*
+} {cascode_w 10 cascode_l 2 cascode_fingers 4}
+test validate-12.2 {cascode sizes given are kept} {
+    dict filter [check cascode_w 6 cascode_l 0.5 cascode_fingers 3] key cascode_*
+} {cascode_w 6 cascode_l 0.5 cascode_fingers 3}
+test validate-12.3 {cascodes at the NMOS and PMOS minimum} {
+    list [dict get [check cascode_w 0.6 cascode_fingers 2 cascode_l 0.45] cascode_l] \
+        [dict get [check device sg13_hv_pmos cascode_w 0.3 cascode_fingers 1 cascode_l 0.4] cascode_l]
+} {0.45 0.4}
+set cases {
+    12.4 {cascode_w 0.595 cascode_fingers 2} cascode_w 0.595 {lubra: cascode_w 0.595 with cascode_fingers 2 gives 0.2975 um per finger, below the sg13_hv_nmos minimum of 0.30 um}
+    12.5 {cascode_l 0.445} cascode_l 0.445 {lubra: cascode_l 0.445 is below the sg13_hv_nmos minimum of 0.45 um}
+    12.6 {device sg13_hv_pmos cascode_l 0.395} cascode_l 0.395 {lubra: cascode_l 0.395 is below the sg13_hv_pmos minimum of 0.40 um}
+    12.7 {cascode_l 0.5025} cascode_l 0.5025 {lubra: cascode_l 0.5025 is off the 5 nm grid}
+    12.8 {cascode_w 10.0025 cascode_fingers 1} cascode_w 10.0025 {lubra: cascode_w 10.0025 with cascode_fingers 1 gives 10.0025 um per finger, off the 5 nm grid}
+    12.9 {cascode_w 10 cascode_fingers 3} cascode_w 10 {lubra: cascode_w 10 with cascode_fingers 3 gives 3.33333 um per finger, off the 5 nm grid}
+    12.10 {cascode_fingers 0} cascode_fingers 0 {lubra: cascode_fingers 0 is not a positive integer}
+    12.11 {cascode_fingers 1.5} cascode_fingers 1.5 {lubra: cascode_fingers 1.5 is not a positive integer}
+    12.12 {cascode_w wide} cascode_w wide {lubra: cascode_w wide is not a number}
+    12.13 {cascode_l {}} cascode_l {} {lubra: cascode_l "" is not a number}
+    12.14 {cascode_W 2} cascode_W 2 {lubra: unknown key cascode_W with value 2}
+    12.15 {sources split} sources split {lubra: unknown key sources with value split}
+}
+foreach {number change key value expected} $cases {
+    test validate-$number "refuse mirror $change" {
+        refusal cascode_mirror [dict merge $base $change] $key $value
+    } [list {LUBRA REFUSED} $expected]
+}
+
+# Pair
+set pair {name pair_t device sg13_hv_nmos w 4 l 1 fingers 2 pattern ABBA}
+test validate-13.1 {pair defaults: common sources, one dummy, the device's ring} {
+    list [lubra::validate pair $pair] [dict get [lubra::validate pair [dict merge $pair {device sg13_hv_pmos}]] ring]
+} {{name pair_t device sg13_hv_nmos w 4 l 1 fingers 2 pattern ABBA dummies 1 ring ptap sources common} ntap}
+test validate-13.2 {pair patterns whose centroids coincide, unequal counts among them} {
+    lmap pattern {ABBA ABBAABBA AB/BA ABBA/BAAB AABAAAABAA/AAAABBAAAA BAB AAABAAA/AAABAAA} {
+        dict get [lubra::validate pair [dict merge $pair [list pattern $pattern sources split]]] pattern
+    }
+} {ABBA ABBAABBA AB/BA ABBA/BAAB AABAAAABAA/AAAABBAAAA BAB AAABAAA/AAABAAA}
+test validate-13.3 {pair at the kit minimum} {
+    dict get [lubra::validate pair [dict merge $pair {w 0.3 l 0.45 fingers 1}]] w
+} 0.3
+set cases {
+    13.4 {pattern ABAB} pattern ABAB {lubra: pattern ABAB puts the centroid of B 1 columns and 0 rows away from that of A}
+    13.5 {pattern AAB} pattern AAB {lubra: pattern AAB puts the centroid of B 1.5 columns and 0 rows away from that of A}
+    13.6 {pattern BAA} pattern BAA {lubra: pattern BAA puts the centroid of B -1.5 columns and 0 rows away from that of A}
+    13.7 {pattern AB/AB} pattern AB/AB {lubra: pattern AB/AB puts the centroid of B 1 columns and 0 rows away from that of A}
+    13.8 {pattern ABBC} pattern ABBC {lubra: pattern ABBC has letter C, which has no role in pair (letters A, B)}
+    13.9 {pattern AAAA} pattern AAAA {lubra: pattern AAAA has no B unit, which pair needs}
+    13.10 {pattern BB/BB} pattern BB/BB {lubra: pattern BB/BB has no A unit, which pair needs}
+    13.11 {sources both} sources both {lubra: sources both is not one of common split}
+    13.12 {sources {}} sources {} {lubra: sources "" is not one of common split}
+    13.13 {sources Split} sources Split {lubra: sources Split is not one of common split}
+    13.14 {cascode_w 4} cascode_w 4 {lubra: unknown key cascode_w with value 4}
+    13.15 {w 0.595} w 0.595 {lubra: w 0.595 with fingers 2 gives 0.2975 um per finger, below the sg13_hv_nmos minimum of 0.30 um}
+    13.16 {l 0.445} l 0.445 {lubra: l 0.445 is below the sg13_hv_nmos minimum of 0.45 um}
+    13.17 {device cap_cmim} device cap_cmim {lubra: device cap_cmim is not taken by pair, which takes sg13_hv_nmos or sg13_hv_pmos}
+    13.18 {device nokit_nmos} device nokit_nmos {lubra: device nokit_nmos is not a known device}
+    13.19 {ring ntap} ring ntap {lubra: ring ntap does not suit sg13_hv_nmos, which takes ptap or none}
+    13.20 {dummies 0} dummies 0 {lubra: dummies 0 leaves the rows without the dummy unit that must end each of them}
+    13.21 {fingers 0} fingers 0 {lubra: fingers 0 is not a positive integer}
+    13.22 {tap_pitch 13} tap_pitch 13 {lubra: tap_pitch 13 is above 12 um, which leaves tap diffusion more than 6 um from a contact (LU.d1)}
+    13.23 {pattern ABBA/BAB} pattern ABBA/BAB {lubra: pattern ABBA/BAB has rows of unequal length}
+}
+foreach {number change key value expected} $cases {
+    test validate-$number "refuse pair $change" {
+        refusal pair [dict merge $pair $change] $key $value
+    } [list {LUBRA REFUSED} $expected]
+}
+set number 30
+foreach key {name device w l pattern} {
+    test validate-13.[incr number] "refuse a pair without $key" {
+        refusal pair [dict remove $pair $key] $key
+    } [list {LUBRA REFUSED} "lubra: missing key $key, no value given"]
+}
+
+# Ports of each case
+test validate-14.1 {mirror ports follow the output letters} {
+    lmap pattern {ABBA BACCAB BCDA/ADCB} {lubra::Ports cascode_mirror [check pattern $pattern]}
+} {{iin iout vcas body} {iin iout iout2 vcas body} {iin iout iout2 iout3 vcas body}}
+test validate-14.2 {pair ports follow the source kind} {
+    lmap sources {common split} {lubra::Ports pair [lubra::validate pair [dict merge $pair [list sources $sources]]]}
+} {{da db ga gb s body} {da db ga gb sa sb body}}
+test validate-14.3 {ring port and an unknown generator} {
+    list [lubra::Ports guard_ring {}] [catch {lubra::Ports mirror {}} message] $message
+} {body 1 {lubra: generator mirror is not known}}
 
 # Purity
 test validate-10.1 {validate writes no file and opens no channel} -setup {

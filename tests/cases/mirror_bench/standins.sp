@@ -22,3 +22,16 @@ Bout iout body I=100u*1.019*(1-high*max(0,v(iout,body)-2.5))
 Rin body iin 7k
 Bout body iout I=100u*0.981
 .ends
+
+.subckt mirror_n_sink iin iout iout2 vcas body
+Rin iin body 70k
+Bout iout body I=100u*1.021*(1+slope*(v(iout,body)-1.65))
+Bout2 iout2 body I=25u*0.979*(1+slope*(v(iout2,body)-1.65))
+.ends
+
+.subckt mirror_p_three iin iout iout2 iout3 vcas body
+Rin body iin 7k
+Bout body iout I=100u*1.019
+Bout2 body iout2 I=100u*0.981
+Bout3 body iout3 I=100u
+.ends

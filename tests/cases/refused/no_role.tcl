@@ -3,5 +3,5 @@ cascode_mirror {
     device  sg13_hv_nmos
     w       10
     l       2
-    pattern ABCA
+    pattern ABEA
 }

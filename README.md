@@ -42,22 +42,26 @@ cascode_mirror {
 | Key | Meaning | Default |
 |---|---|---|
 | `name` | Cell name, also the file name of the .mag | required |
-| `device` | `sg13_hv_nmos` or `sg13_hv_pmos` for the mirror | required |
+| `device` | `sg13_hv_nmos` or `sg13_hv_pmos` | required |
 | `w`, `l` | Width of one unit over all its fingers, and length, in um | required |
 | `fingers` | Fingers of one unit | 1 |
-| `pattern` | One letter a unit, rows separated by `/` (`ABBA`, `ABBA/BAAB`) | required |
+| `pattern` | One letter a unit, rows separated by `/` (`ABBA`, `ABBA/BAAB`), with the letters of the generator | required |
 | `dummies` | Dummy units at each row end, at least 1 | 1 |
 | `ring` | `ptap`, `ntap` or `none` | `ptap` for NMOS, `ntap` for PMOS |
 | `tap_pitch` | Largest distance in um between ring contacts, 0.34 to 12 | densest legal |
+| `cascode_w`, `cascode_l`, `cascode_fingers` | Mirror only: width, length and fingers of each cascode unit | the mirror's `w`, `l` and `fingers` |
+| `sources` | Pair only: `common` or `split` | `common` |
 
 A dict is refused before anything is drawn, with one line that names the key and value,
 and no file is written. The generator refuses an unknown key, an unknown device, a size
 below the kit minimum (L 0.45 um for NMOS, 0.40 um for PMOS, 0.30 um of width per
-finger), a width per finger or a length off the 5 nm grid, non-positive `fingers`,
-`dummies` of 0, a `tap_pitch` below 0.34 um or above 12 um (beyond 12 um the tap
+finger) for the devices or the cascodes, a width per finger or a length off the 5 nm
+grid, non-positive `fingers` or `cascode_fingers`, `dummies` of 0, `sources` other than
+`common` or `split`, a `tap_pitch` below 0.34 um or above 12 um (beyond 12 um the tap
 diffusion between two contacts lies more than 6 um from both, which fails LU.d1), a
-pattern letter with no role, a pattern whose A and B centroids do not coincide (`AB`,
-`AAB`), rows of unequal length, a missing key, and any message that the kit's
+pattern letter with no role, a pattern without an A or a B unit, a pattern whose
+matched letters do not share one centroid (`AB`, `AAB`, `ABAB`), a mirror pattern with
+D units but no C unit, rows of unequal length, a missing key, and any message that the kit's
 `magic::gencell` code prints while it checks or draws a unit (the kit clamps a bad value
 and goes on drawing, so such a message is treated as a refusal).
 
@@ -72,23 +76,82 @@ the dict.
 ## Cascoded current mirror
 
 The generator `cascode_mirror` draws a wide-swing cascoded mirror. `A` units form the
-reference side and `B` units the output side, so the ratio is the count of B over the
-count of A (`BBABB` gives 1:4). The mirror devices are placed in the pattern's rows, and
-the cascodes in the same number of rows above them with the same pattern. Each row ends
-in dummy units whose gate, source and drain are tied to `body`.
+reference side and `B` units the output side. Letters `C` and `D` add a second and a
+third output. Each output's ratio is its count of units over the count of A, so `BBABB`
+gives 1:4, and the pump's sink group `BBBBCBBBCBBBACABBBCBBBCBBBB` gives 1:10 at `iout`
+and 1:2.5 at `iout2`. The mirror devices are placed in the pattern's rows, and the
+cascodes in the same number of rows above them with the same pattern, each unit under
+its own cascode. Every unit of the mirror rows has the size of `w`, `l` and `fingers`,
+and every cascode unit that of `cascode_w`, `cascode_l` and `cascode_fingers`. Both
+kinds of unit are centred on one column pitch, set by the wider of the two. Each row ends
+in dummy units of its own kind, whose gate, source and drain are tied to `body`. The
+centroids of A, B and the C and D in use must coincide, and D needs C.
+
+```tcl
+cascode_mirror {
+    name       mirror_n_sink
+    device     sg13_hv_nmos
+    w          10
+    l          1
+    fingers    2
+    cascode_w  10
+    cascode_l  0.5
+    pattern    BBBBCBBBCBBBACABBBCBBBCBBBB
+}
+```
 
 | Port | Connection |
 |---|---|
 | `iin` | Reference current input, drain of the reference cascode and gate of every mirror device |
-| `iout` | Output, drain of the output cascode |
+| `iout` | Output of the B units, drain of their cascodes |
+| `iout2` | Output of the C units, only when the pattern has C |
+| `iout3` | Output of the D units, only when the pattern has D |
 | `vcas` | Gate of every cascode device |
 | `body` | Sources of the mirror devices, dummies, and the guard ring (vss for NMOS, vdd for PMOS) |
 
-The schematic of each primitive is hand-drawn in xschem under cells/
-(`cascode_mirror_n.sch`, `cascode_mirror_p.sch`) with the parameters `W`, `L`, `NF`, `MA`
-and `MB`. For each case the build writes a one-instance wrapper and exports it
+The schematic of each primitive is hand-drawn in xschem under cells/. The mirror has one
+schematic per device and count of outputs (`cascode_mirror_n`, `cascode_mirror2_n`,
+`cascode_mirror3_n` and the same with `_p`), with the parameters `W`, `L`, `NF` of the
+mirror devices, `WC`, `LC`, `NFC` of the cascodes, and the unit counts `MA`, `MB`, `MC`
+and `MD`. For each case the build writes a one-instance wrapper and exports it
 hierarchically with the top level as a subcircuit. The flat export is not used, because
 it drops the `.subckt` line. A netlist without its `.subckt CELL` line is refused.
+
+## Matched pair
+
+The generator `pair` draws two matched devices, `A` and `B`, in rows of units with a
+dummy unit at each row end. One row interdigitates them (`ABBA`, `ABBAABBA`), and
+several rows place them in common centroid (`AB/BA`, `ABBA/BAAB`). The counts may differ
+as long as both letters share one centroid, so the pump's up device and its replica are
+one group of 16 and 4 units (`AABAAAABAA/AAAABBAAAA`). A pattern whose centroids do not
+coincide (`ABAB`, `AAB`) is refused.
+
+```tcl
+pair {
+    name     pair_p_fold
+    device   sg13_hv_pmos
+    w        32
+    l        1
+    fingers  2
+    pattern  ABBA
+    sources  split
+}
+```
+
+| Port | Connection |
+|---|---|
+| `da`, `db` | Drains of the A and B units |
+| `ga`, `gb` | Gates of the A and B units |
+| `s` | Sources of both, with `sources common` |
+| `sa`, `sb` | Sources of the A and of the B units, with `sources split` |
+| `body` | Bulk, dummies and the guard ring |
+
+Each unit is drawn on its own diffusion, so the diffusion is broken between every two
+neighbours, unlike ones included, with either kind of source. Under each row run the
+tracks of `body`, the sources and both drains, and above it the tracks of both gates, so
+the two gates never share a track. The schematics are `pair_n_common`, `pair_n_split`,
+`pair_p_common` and `pair_p_split` under cells/, with the parameters `W`, `L`, `NF`, `MA`
+and `MB`.
 
 ## Guard ring
 
@@ -149,8 +212,8 @@ check-layout mirror_n_abba: PASS in 0.40 s
 
 | Rule | What it reads | Fails when |
 |---|---|---|
-| Centroid | Each device's gate shape in the .mag, found at the point that the .ext gives, and its letter from its terminal nets | The area-weighted centroids of two matched letters differ by more than one grid (0.005 um) in x or y, among devices that share a gate net (the mirror's devices and its cascodes are held apart) |
-| Dummies | Devices grouped into rows by the height of their gates, split into units of `fingers` devices from left to right, and the dict's `dummies` | The first or last `dummies` units of a row hold a device with a gate, source or drain off `body`, or an end unit is not where the row's pitch puts it, or differs from the row's units in size |
+| Centroid | Each device's gate shape in the .mag, found at the point that the .ext gives, and its letter from its terminal nets | The area-weighted centroids of two matched letters differ by more than one grid (0.005 um) in x or y, among devices that share a gate net (the mirror's devices and its cascodes are held apart), or among all devices of a pair, whose letters have gates of their own |
+| Dummies | Devices grouped into rows by the height of their gates, split into units of `fingers` devices (`cascode_fingers` in a row on the mirror's `vcas`) from left to right, and the dict's `dummies` | The first or last `dummies` units of a row hold a device with a gate, source or drain off `body`, or an end unit is not where the row's pitch puts it, or differs from the row's units in size |
 | Ring | Tap and n-well shapes in the .mag, joined where they touch; the nets that the taps reach through contacts, vias and metal, named by the labels and ports | The dict asks for a ring and no closed loop of tap of that kind exists, a closed ring has no drawn path to the `body` port or reaches another label, an ntap ring does not lie wholly inside n-well or a ptap ring overlaps n-well, or a device is not inside a sound ring of its own kind (ptap for NMOS and passives, ntap for PMOS). A PMOS device must also sit in a well that the ntap ring around it lies in, and an NMOS device outside every n-well. A `ring none` dict passes |
 | Nets | Every label, and the groups of shapes joined by drawn material | One label name lies on two or more groups that no drawn shape joins |
 
@@ -167,8 +230,10 @@ inner unit is left to the centroid rule. Each end unit must sit within one grid 
 place on that pitch, with every gate of the same width, height and offset in the unit as
 the nearest inner unit's, within one grid.
 
-A device's letter comes from the port on its source or drain (`iin` is A, `iout` is B
-for the mirror) and passes to the devices that share an inner net with it. A device with
+A device's letter comes from the port on its source or drain and passes to the devices
+that share an inner net with it. For the mirror `iin` marks A, `iout` B, `iout2` C and
+`iout3` D. For the pair `da` and `sa` mark A, `db` and `sb` B, so a unit of a split
+pair wired between `da` and `sb` reaches two letters and is the centroid rule's error. A device with
 its gate on `body`, or with its source and drain on `body`, conducts into no letter and
 counts as a dummy for the centroid, so a miswired end dummy is reported by the dummies
 rule. Any input that cannot be read is an error and fails the cell, never a pass: a
@@ -177,27 +242,35 @@ kit or layer type that the checker does not know, a device with no gate shape at
 point, a port not labelled where the extraction found it, and a label on no shape of its
 layer. The centroid rule fails with an error of its own for a device that belongs to no
 letter, a letter of the pattern missing from the layout or one that the pattern lacks,
-and a count of devices unlike the pattern times `fingers`, while the other rules still
-report. A new generator declares its ports, the ports that mark its letters, its matched
-letters, how its devices form tiers and whether its rows end in dummies, in
-`::lubra::generators` (tcl/validate.tcl).
+and a count of devices unlike the pattern times the unit's fingers, while the other
+rules still report. A new generator declares every port it may have, the ports that mark
+its letters, its matched letters, how its devices form tiers, the key that sets the
+fingers of the units on a gate net where it is not `fingers`, and whether its rows end in
+dummies, in `::lubra::generators` (tcl/validate.tcl). `::lubra::Ports` gives the ports
+of one case, which the extraction must match.
 
-On the eight cases of tests/cases, `make check-layout` took 1.9 to 2.1 CPU seconds in
-four runs on the build machine at commit f0c2c87, against 1.8 to 2.2 at commit 4248c87
-before the nets rule and the well and pitch checks, and at most 0.6 s a cell
-(`mirror_n_centroid`, 2951 shapes). Its unit tests in tests/check.test draw small
-layouts in Tcl. They move one unit or one end dummy by one grid and just past it in x and
-in y, in both directions, grow one dummy gate, cut one tap's length out of the ring, tie
-the ring to another net or only by a plain label, take away or split the n-well of an
-ntap ring, wire an end dummy's gate or drain to a signal, and end a row with a unit that
-is not a dummy.
+On the fifteen cases of tests/cases, `make check-layout` took 3.5 to 4.2 CPU seconds in
+three runs on the build machine on the working tree of commit AREARUN, and at most
+0.84 s a cell (`mirror_n_sink`, 116 devices). Its unit tests in tests/check.test draw
+small layouts in Tcl. They move one unit or one end dummy by one grid and just past it in
+x and in y, in both directions, grow one dummy gate, cut one tap's length out of the
+ring, tie the ring to another net or only by a plain label, take away or split the
+n-well of an ntap ring, wire an end dummy's gate or drain to a signal, and end a row with
+a unit that is not a dummy. For the pair and the extended mirror they draw pairs of common and split
+sources, a split pair with one unit wired across to the other source, a 16:4 group with
+a unit of either letter moved just within and just past one grid, mirrors with a second
+and a third output, and cascode rows whose fingers differ from the mirror rows', checked
+against a case that gives the right count and one that gives the other.
 
 ## Mirror characterisation
 
-The testbench benches/mirror.sp biases every mirror case for 100 uA of output
-current (25 uA into `iin` of the 1:4 mirror), with `vcas` held 0.25 V above `iin` for
-NMOS and 0.25 V below it for PMOS, and prints two figures for each cell. The sign-off
-runs it at the five corners of the specification on the RC-extracted netlists.
+The testbench benches/mirror.sp biases every mirror case but the two at the kit
+minimum for 100 uA at each output (25 uA into `iin` of the 1:4 mirror). The sink group
+`mirror_n_sink` runs as in the pump, with 10 uA into `iin`, so its outputs carry 100 uA
+and 25 uA. `vcas` is held 0.25 V above `iin` for NMOS and 0.25 V below it for PMOS, and
+every output not being swept sits at 1.65 V. The bench prints a ratio error for each
+output and a drift for each NMOS output. The sign-off runs it at the five corners of the
+specification on the RC-extracted netlists.
 
 | Figure | Meaning | Limit |
 |---|---|---|
@@ -206,9 +279,9 @@ runs it at the five corners of the specification on the RC-extracted netlists.
 
 ## Known limitations
 
-The mirror cases in tests/cases run from the kit minimum (`mirror_n_min`,
-`mirror_p_min`) to the 100 uA current sources of the charge pump, and all are DRC and
-LVS clean. The case in tests/cases/misses (`odd_n`) is drawn cleanly but has `ring none`,
+The mirror and pair cases in tests/cases run from the kit minimum (`mirror_n_min`,
+`mirror_p_min`, `pair_n_min`) to the groups of the charge pump, and all are DRC and LVS
+clean. The case in tests/cases/misses (`odd_n`) is drawn cleanly but has `ring none`,
 so it has no substrate tie of its own. Built in a scratch copy of the project and run
 through `signoff run signoff/primitives.toml --only drc,lvs`, it fails the latch-up rule
 (LU.b) and LVS on its own. Such a cell is meant to sit inside a ring of the block above
@@ -219,6 +292,28 @@ The planted fault `guard_ring_removed` draws `mirror_n_1to4` without its ring. T
 layout also fails DRC on its own (LU.b, 14 markers) and LVS (the substrate is untied),
 both seen in a scratch copy with the patch applied. The checker's ring rule fails it
 without either, and the fault entry holds the checker to that.
+
+The groups are far less dense than the block's area budget assumes (a layout factor
+near 3, the cell's area over the summed gate area of its devices, dummies excluded).
+Every row carries its own tracks for `body`, the inner nets and each output, and every
+net a strap left of the units, so small units pay most. The table gives the areas that
+`signoff run signoff/primitives.toml` reported on the working tree of commit AREARUN
+(the GDS bounding box, which for NMOS cells includes the thick-oxide layer 0.27 um
+beyond the ring), and the same cells built with `ring none` in a scratch folder.
+
+| Case | Area (um2) | Gate area (um2) | Factor | Factor with `ring none` |
+|---|---|---|---|---|
+| `mirror_n_sink` | 2728.3 | 405 | 6.74 | 6.53 |
+| `pair_p_up` | 847.9 | 80 | 10.60 | 10.60 (9.64 without the kept n-well) |
+| `pair_n_input` | 1699.9 | 400 | 4.25 | 4.13 |
+| `pair_p_fold` | 716.5 | 128 | 5.60 | |
+| `pair_n_inter` | 533.4 | 80 | 6.67 | |
+| `mirror_n_abba` | 1423.0 | 320 | 4.45 | |
+| `mirror_p_three` | 1306.7 | 48 | 27.2 | |
+
+The sink group is one row of 27 units, 112.7 um long. Drawn as three rows of nine, its
+middle units lie 20.51 um from the ptap ring, beyond the 20 um of LU.b, and the
+generator refuses it.
 
 The dummies rule needs a row with two inner units of the same size to learn the pitch.
 In a cell whose rows each hold one inner unit (pattern `A/B/B/A`), end dummies moved out
@@ -263,9 +358,10 @@ signoff/pending, which `make test` prints at the end.
 | `signoff/cp_pfd.toml` | `cp_pfd`, schematic only until the layout exists, at the five corners of the specification | `make test`, so every CI run |
 | `signoff/cp_pfd_pvt.toml` | `cp_pfd` at all 45 corners of the full-PVT limits | `make characterise`, never CI |
 
-signoff/primitives.toml plants seven faults, each in a copy of the project. A metal
-spacing error must fail DRC, and each of the others must make `make check-layout` print
-the failing line named in its entry.
+signoff/primitives.toml plants nine faults, each in a copy of the project. A metal
+spacing error must fail DRC, cascodes drawn at the size of the mirror devices must fail
+LVS, and each of the others must make `make check-layout` print the failing line named
+in its entry.
 
 | Fault | What the patch draws | Caught by |
 |---|---|---|
@@ -276,12 +372,15 @@ the failing line named in its entry.
 | `ntap_well_removed` | `mirror_p_abba` with its ntap ring drawn without the n-well | ring rule |
 | `dummy_gate_signal` | The right end dummy of `mirror_n_abba`'s mirror row with its gate on `iin` | dummies rule |
 | `dummy_moved` | The right end dummy of `mirror_p_min`'s lower mirror row 2 um to the right, inside a ring widened to match | dummies rule |
+| `pair_source_swapped` | The first A unit of the split pair `pair_p_fold` with its source on `sb` | centroid rule (an error: one device reaches the ports of A and B) |
+| `cascode_size_ignored` | Every mirror's cascodes at the size of its mirror devices | LVS (`mirror_n_sink`, `mirror_p_three`) |
 
 Each of the four checker faults after `centroid_unit_moved` was also run alone through
 `signoff run signoff/primitives.toml --only drc,lvs` in a scratch copy of commit f0c2c87
 with its patch applied. `ring_label_tie` and `dummy_gate_signal` fail LVS only,
 `ntap_well_removed` fails DRC only (NW.e1, LU.a, LU.b, NBL.e), and `dummy_moved` and
-`centroid_unit_moved` are clean in both, so only the checker sees them. The LVS of the
+`centroid_unit_moved` are clean in both, so only the checker sees them. Run the same way
+at commit FAULTRUN, `pair_source_swapped` passes DRC and fails LVS on `pair_p_fold`. The LVS of the
 two guard ring cells is open in signoff/pending (see Known limitations), so this
 configuration ends in `SIGNOFF OPEN`.
 
