@@ -46,8 +46,8 @@ build/gds/%.gds: tests/cases/%.tcl $(SOURCES)
 	@LUBRA_CASE=$< LUBRA_BUILD=build $(MAGIC) tcl/build_cell.tcl > build/log/$*.layout.log 2>&1 \
 		|| { grep -h "^lubra:" build/log/$*.layout.log; echo "see build/log/$*.layout.log"; exit 1; }
 
-# Export the schematic of one case
-build/netlist/%.spice: tests/cases/%.tcl $(SOURCES) $(SCHEMATICS)
+# Export the schematic of one case, once its layout is drawn, so that a refused layout leaves no netlist
+build/netlist/%.spice: tests/cases/%.tcl build/gds/%.gds $(SOURCES) $(SCHEMATICS)
 	@mkdir -p build/log
 	@echo "netlist $*"
 	@$(TCLSH) tcl/netlist_cell.tcl $< build > build/log/$*.netlist.log 2>&1 \

@@ -209,7 +209,7 @@ proc ::lubra::ValidateUnits {generator parameters} {
             set size [expr {$value * 1000.0}]
             set text "$key $value is"
         }
-        CheckSize $size $least $text "the $device minimum"
+        CheckSize $size $least $text "the $device minimum" 10
     }
 
     # Check the source kind
@@ -282,12 +282,15 @@ proc ::lubra::ValidateRing {parameters} {
 }
 
 # Refuse a size in nm below its least value in um or off the 5 nm grid
-proc ::lubra::CheckSize {size least text bound} {
+proc ::lubra::CheckSize {size least text bound {step 5}} {
     if {$size < $least * 1000.0 - 1e-6} {
         Refuse "$text below $bound of $least um"
     }
     if {abs($size / 5.0 - round($size / 5.0)) > 1e-6} {
         Refuse "$text off the 5 nm grid"
+    }
+    if {abs($size / $step - round($size / $step)) > 1e-6} {
+        Refuse "$text not a multiple of $step nm, which the kit's generator needs, because it draws each half from the device's centre and rounds it up onto the 5 nm grid"
     }
 }
 

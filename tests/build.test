@@ -43,6 +43,7 @@ set refusals {
     pair_sources   {lubra: sources both is not one of common split}
     cascode_below_minimum {lubra: cascode_l 0.4 is below the sg13_hv_nmos minimum of 0.45 um}
     output_d_without_c {lubra: pattern ABBA/BDDB has D units for iout3 and no C unit for iout2, which D follows}
+    odd_step       {lubra: l 0.405 is not a multiple of 10 nm, which the kit's generator needs, because it draws each half from the device's centre and rounds it up onto the 5 nm grid}
 }
 
 # Each refusal is one line and leaves no file

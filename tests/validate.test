@@ -154,6 +154,10 @@ set cases {
     6.14 {w 0.605 fingers 2} w 0.605 {lubra: w 0.605 with fingers 2 gives 0.3025 um per finger, off the 5 nm grid}
     6.15 {l 0.4525} l 0.4525 {lubra: l 0.4525 is off the 5 nm grid}
     6.16 {l 0.4550001} l 0.4550001 {lubra: l 0.4550001 is off the 5 nm grid}
+    6.17 {w 0.305 fingers 1} w 0.305 {lubra: w 0.305 with fingers 1 gives 0.305 um per finger, not a multiple of 10 nm, which the kit's generator needs, because it draws each half from the device's centre and rounds it up onto the 5 nm grid}
+    6.18 {l 0.455} l 0.455 {lubra: l 0.455 is not a multiple of 10 nm, which the kit's generator needs, because it draws each half from the device's centre and rounds it up onto the 5 nm grid}
+    6.19 {w 0.61 fingers 2} w 0.61 {lubra: w 0.61 with fingers 2 gives 0.305 um per finger, not a multiple of 10 nm, which the kit's generator needs, because it draws each half from the device's centre and rounds it up onto the 5 nm grid}
+    6.27 {device sg13_hv_pmos l 0.405} l 0.405 {lubra: l 0.405 is not a multiple of 10 nm, which the kit's generator needs, because it draws each half from the device's centre and rounds it up onto the 5 nm grid}
 }
 foreach {number change key value expected} $cases {
     test validate-$number "refuse $change" {
@@ -168,9 +172,10 @@ set cases {
     6.24 {device sg13_hv_pmos l 0.40}
     6.25 {w 1.5 fingers 3}
     6.26 {w 0.35 fingers 1}
-    6.27 {w 0.305 fingers 1 l 0.455}
     6.28 {w 4.2 fingers 7 l 1.15}
-    6.29 {w 0.61 fingers 2}
+    6.29 {w 0.62 fingers 2}
+    6.30 {w 0.31 fingers 1 l 0.46}
+    6.31 {device sg13_hv_pmos l 0.41}
 }
 foreach {number change} $cases {
     test validate-$number "accept $change" {
@@ -312,6 +317,8 @@ set cases {
     12.13 {cascode_l {}} cascode_l {} {lubra: cascode_l "" is not a number}
     12.14 {cascode_W 2} cascode_W 2 {lubra: unknown key cascode_W with value 2}
     12.15 {sources split} sources split {lubra: unknown key sources with value split}
+    12.16 {cascode_l 0.505} cascode_l 0.505 {lubra: cascode_l 0.505 is not a multiple of 10 nm, which the kit's generator needs, because it draws each half from the device's centre and rounds it up onto the 5 nm grid}
+    12.17 {cascode_w 1.23 cascode_fingers 2} cascode_w 1.23 {lubra: cascode_w 1.23 with cascode_fingers 2 gives 0.615 um per finger, not a multiple of 10 nm, which the kit's generator needs, because it draws each half from the device's centre and rounds it up onto the 5 nm grid}
 }
 foreach {number change key value expected} $cases {
     test validate-$number "refuse mirror $change" {
@@ -353,6 +360,8 @@ set cases {
     13.21 {fingers 0} fingers 0 {lubra: fingers 0 is not a positive integer}
     13.22 {tap_pitch 13} tap_pitch 13 {lubra: tap_pitch 13 is above 12 um, which leaves tap diffusion more than 6 um from a contact (LU.d1)}
     13.23 {pattern ABBA/BAB} pattern ABBA/BAB {lubra: pattern ABBA/BAB has rows of unequal length}
+    13.24 {w 0.915 fingers 3} w 0.915 {lubra: w 0.915 with fingers 3 gives 0.305 um per finger, not a multiple of 10 nm, which the kit's generator needs, because it draws each half from the device's centre and rounds it up onto the 5 nm grid}
+    13.25 {device sg13_hv_pmos l 0.405} l 0.405 {lubra: l 0.405 is not a multiple of 10 nm, which the kit's generator needs, because it draws each half from the device's centre and rounds it up onto the 5 nm grid}
 }
 foreach {number change key value expected} $cases {
     test validate-$number "refuse pair $change" {

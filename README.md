@@ -55,8 +55,8 @@ cascode_mirror {
 A dict is refused before anything is drawn, with one line that names the key and value,
 and no file is written. The generator refuses an unknown key, an unknown device, a size
 below the kit minimum (L 0.45 um for NMOS, 0.40 um for PMOS, 0.30 um of width per
-finger) for the devices or the cascodes, a width per finger or a length off the 5 nm
-grid, non-positive `fingers` or `cascode_fingers`, `dummies` of 0, `sources` other than
+finger) for the devices or the cascodes, a width per finger or a length that is not a
+multiple of 10 nm, non-positive `fingers` or `cascode_fingers`, `dummies` of 0, `sources` other than
 `common` or `split`, a `tap_pitch` below 0.34 um or above 12 um (beyond 12 um the tap
 diffusion between two contacts lies more than 6 um from both, which fails LU.d1), a
 pattern letter with no role, a pattern without an A or a B unit, a pattern whose
@@ -64,6 +64,12 @@ matched letters do not share one centroid (`AB`, `AAB`, `ABAB`), a mirror patter
 D units but no C unit, rows of unequal length, a missing key, and any message that the kit's
 `magic::gencell` code prints while it checks or draws a unit (the kit clamps a bad value
 and goes on drawing, so such a message is treated as a refusal).
+
+Sizes must be multiples of 10 nm, not only of the 5 nm grid, because the kit's
+generator draws each half of a device from its centre and rounds it up onto the grid. In
+a probe of 35 legal dicts, L 0.405 um came out 0.41 um and 0.915 um of W on three fingers
+came out 0.93 um, so LVS failed. Where the error stayed under about 1 % (L 0.505 um
+drawn 0.51 um), LVS passed, and the wrong size would have reached the extracted netlist.
 
 One refusal comes after the units are drawn in memory, because it needs their size, but
 still before any file is written. The ring of a mirror must lie within 20 um of its
@@ -249,9 +255,8 @@ fingers of the units on a gate net where it is not `fingers`, and whether its ro
 dummies, in `::lubra::generators` (tcl/validate.tcl). `::lubra::Ports` gives the ports
 of one case, which the extraction must match.
 
-On the fifteen cases of tests/cases, `make check-layout` took 3.5 to 4.2 CPU seconds in
-three runs on the build machine on the working tree of commit AREARUN, and at most
-0.84 s a cell (`mirror_n_sink`, 116 devices). Its unit tests in tests/check.test draw
+On the fifteen cases of tests/cases, `make check-layout` took 3.5 to 4.9 CPU seconds in
+six runs on the build machine at commit b0ad040, and at most 0.84 s a cell (`mirror_n_sink`, 116 devices). Its unit tests in tests/check.test draw
 small layouts in Tcl. They move one unit or one end dummy by one grid and just past it in
 x and in y, in both directions, grow one dummy gate, cut one tap's length out of the
 ring, tie the ring to another net or only by a plain label, take away or split the
@@ -297,8 +302,8 @@ The groups are far less dense than the block's area budget assumes (a layout fac
 near 3, the cell's area over the summed gate area of its devices, dummies excluded).
 Every row carries its own tracks for `body`, the inner nets and each output, and every
 net a strap left of the units, so small units pay most. The table gives the areas that
-`signoff run signoff/primitives.toml` reported on the working tree of commit AREARUN
-(the GDS bounding box, which for NMOS cells includes the thick-oxide layer 0.27 um
+`signoff run signoff/primitives.toml` reported in the CI run of a clean clone of commit
+b0ad040 (the GDS bounding box, which for NMOS cells includes the thick-oxide layer 0.27 um
 beyond the ring), and the same cells built with `ring none` in a scratch folder.
 
 | Case | Area (um2) | Gate area (um2) | Factor | Factor with `ring none` |
@@ -379,10 +384,10 @@ Each of the four checker faults after `centroid_unit_moved` was also run alone t
 `signoff run signoff/primitives.toml --only drc,lvs` in a scratch copy of commit f0c2c87
 with its patch applied. `ring_label_tie` and `dummy_gate_signal` fail LVS only,
 `ntap_well_removed` fails DRC only (NW.e1, LU.a, LU.b, NBL.e), and `dummy_moved` and
-`centroid_unit_moved` are clean in both, so only the checker sees them. Run the same way
-at commit FAULTRUN, `pair_source_swapped` passes DRC and fails LVS on `pair_p_fold`. The LVS of the
-two guard ring cells is open in signoff/pending (see Known limitations), so this
-configuration ends in `SIGNOFF OPEN`.
+`centroid_unit_moved` are clean in both, so only the checker sees them. Run the same
+way at commit b0ad040, `pair_source_swapped` passes DRC and fails LVS on `pair_p_fold`.
+The LVS of the two guard ring cells is open in signoff/pending (see Known limitations),
+so this configuration ends in `SIGNOFF OPEN`.
 
 Both charge pump configurations take the cell, the benches and the project's own
 stretch rows from signoff/cp_pfd.common.toml. signoff/cp_pfd.toml adds the planted
