@@ -391,19 +391,19 @@ proc lubra::mirror::build {case} {
 
     # Name the nets of each letter's stack
     set letters A
-    set outputs iin
+    set drains iin
     dict for {port letter} $lubra::outputs {
         if {$port in $ports} {
             lappend letters $letter
-            lappend outputs $port
+            lappend drains $port
         }
     }
     set inner [lmap letter $letters {string cat n [string tolower $letter]}]
     set mirror_nets [dict create]
     set cascode_nets [dict create]
-    foreach letter $letters node $inner output $outputs {
+    foreach letter $letters node $inner drain $drains {
         dict set mirror_nets $letter [list body $node iin]
-        dict set cascode_nets $letter [list $node $output vcas]
+        dict set cascode_nets $letter [list $node $drain vcas]
     }
 
     # List the rows, mirror rows first
@@ -417,7 +417,7 @@ proc lubra::mirror::build {case} {
                 dict set entry gates iin
                 dict set entry nets $mirror_nets
             } else {
-                dict set entry below [list body {*}$inner {*}$outputs]
+                dict set entry below [list body {*}$inner {*}$drains]
                 dict set entry gates vcas
                 dict set entry nets $cascode_nets
             }
@@ -428,5 +428,5 @@ proc lubra::mirror::build {case} {
     set kinds [dict create \
         mirror [list [dict get $case w] [dict get $case l] [dict get $case fingers]] \
         cascode [list [dict get $case cascode_w] [dict get $case cascode_l] [dict get $case cascode_fingers]]]
-    assemble $case $kinds $layout [concat $inner $outputs vcas] $ports
+    assemble $case $kinds $layout [concat $inner $drains vcas] $ports
 }

@@ -60,7 +60,7 @@ namespace eval ::lubra {
         }
     }
 
-    # Output letter of each extra mirror port
+    # Letter of each mirror output port
     variable outputs {iout B iout2 C iout3 D}
 
     # Smallest inner side of a stand-alone ring in um
@@ -186,7 +186,7 @@ proc ::lubra::ValidateUnits {generator parameters} {
         Refuse "dummies 0 leaves the rows without the dummy unit that must end each of them"
     }
 
-    # Check sizes against the kit minimum and the 5 nm grid
+    # Check sizes against the kit minimum and the 10 nm step of the kit's generator
     set sizes {w l}
     if {[dict exists $result cascode_w]} {
         lappend sizes cascode_w cascode_l
@@ -281,7 +281,7 @@ proc ::lubra::ValidateRing {parameters} {
     return $result
 }
 
-# Refuse a size in nm below its least value in um or off the 5 nm grid
+# Refuse a size in nm below its least value in um, off the 5 nm grid or off its step
 proc ::lubra::CheckSize {size least text bound {step 5}} {
     if {$size < $least * 1000.0 - 1e-6} {
         Refuse "$text below $bound of $least um"
