@@ -723,9 +723,9 @@ proc ::lubra::check::Where {device} {
 }
 
 # Rule: the centroids of matched letters coincide in each tier
-proc ::lubra::check::Centroid {case declaration placed} {
+proc ::lubra::check::Centroid {case declaration ports placed} {
     variable grid_um
-    set letters [Letters $placed [dict get $declaration ports] [dict get $declaration marks]]
+    set letters [Letters $placed $ports [dict get $declaration marks]]
     set pattern [lubra::pattern::rows [dict get $case pattern]]
     set wanted [lsort -unique [concat {*}$pattern]]
 
@@ -1104,7 +1104,7 @@ proc ::lubra::check::run {case_path ext_path mag_path} {
     lassign [lubra::case::read $case_path] generator parameters
     set case [lubra::validate $generator $parameters]
     set declaration [dict get $::lubra::generators $generator]
-    foreach key {ports marks matched tiers fingers rows} {
+    foreach key {marks matched tiers fingers rows} {
         if {![dict exists $declaration $key]} {
             Refuse "generator $generator declares no $key to the checker"
         }
@@ -1117,7 +1117,6 @@ proc ::lubra::check::run {case_path ext_path mag_path} {
 
     # Require the case's ports, labelled where the extraction found them
     set ports [lubra::Ports $generator $case]
-    dict set declaration ports $ports
     if {[lsort [dict keys [dict get $ext ports]]] ne [lsort $ports]} {
         Refuse "extraction has ports [lsort [dict keys [dict get $ext ports]]], and the case asks for [lsort $ports]"
     }
@@ -1147,7 +1146,7 @@ proc ::lubra::check::run {case_path ext_path mag_path} {
     # Run each rule, and keep a refusal inside one rule as that rule's error
     set rules {}
     if {[dict get $declaration matched] ne ""} {
-        lappend rules centroid [list Centroid $case $declaration $placed]
+        lappend rules centroid [list Centroid $case $declaration $ports $placed]
     }
     if {[dict get $declaration rows]} {
         lappend rules dummies [list Dummies $case $declaration $placed]

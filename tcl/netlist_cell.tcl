@@ -16,15 +16,7 @@ proc run {case_path build} {
     # Write the wrapper
     switch -- $generator {
         cascode_mirror - pair {
-            set rows [lubra::pattern::rows [dict get $case pattern]]
-            set counts [lmap letter {A B C D} {
-                set count [lubra::pattern::count $rows $letter]
-                expr {$count > 0 ? "$letter $count" : [continue]}
-            }]
-            if {$generator eq "pair"} {
-                lappend counts "sources [dict get $case sources]"
-            }
-            puts "netlist: $name ([dict get $case device], [join $counts {, }])"
+            puts "netlist: $name ($generator, [dict get $case device], pattern [dict get $case pattern])"
             lubra::schematic::wrapper $schematic $name $generator $case
         }
         guard_ring {

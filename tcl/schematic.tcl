@@ -15,9 +15,6 @@ namespace eval ::lubra::schematic {
         }
     }
 
-    # Pattern letters of each generator
-    variable letters {cascode_mirror {A B C D} pair {A B}}
-
     # Pin symbol and its rotation and flip for each side of the cell symbol
     variable pins {
         ipin  {left {0 0} right {0 1} down {3 0} up {1 0}}
@@ -30,33 +27,13 @@ namespace eval ::lubra::schematic {
 
 proc ::lubra::schematic::wrapper {path cell generator case} {
     variable symbols
-    variable letters
 
-    # Check the cell name, generator and device
+    # Check the cell name and generator
     if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $cell]} {
         Refuse "cell name [Show $cell] is not a plain name"
     }
     if {![dict exists $symbols $generator]} {
         Refuse "generator [Show $generator] is not one of [dict keys $symbols]"
-    }
-    if {![string is list $case] || [llength $case] % 2} {
-        Refuse "case [Show $case] for $generator is not a dict"
-    }
-    set keys {device w l fingers pattern}
-    if {$generator eq "cascode_mirror"} {
-        lappend keys cascode_w cascode_l cascode_fingers
-    } else {
-        lappend keys sources
-    }
-    foreach key $keys {
-        if {![dict exists $case $key]} {
-            Refuse "case for $generator has no $key"
-        }
-    }
-    set kind [string map {_ " "} $generator]
-    set device [dict get $case device]
-    if {![dict exists $symbols $generator $device]} {
-        Refuse "device [Show $device] has no $kind schematic"
     }
     set names [list guard_ring_n guard_ring_p]
     dict for {- variants} $symbols {
@@ -68,59 +45,33 @@ proc ::lubra::schematic::wrapper {path cell generator case} {
         Refuse "cell name $cell is the name of a hand-drawn schematic"
     }
 
-    # Check the sizes
-    set parameters {}
-    set sizes {W w L l NF fingers}
-    if {$generator eq "cascode_mirror"} {
-        lappend sizes WC cascode_w LC cascode_l NFC cascode_fingers
+    # Refuse whatever the generator refuses, under the cell's name
+    if {![string is list $case] || [llength $case] % 2} {
+        Refuse "case [Show $case] for $generator is not a dict"
     }
-    foreach {parameter key} $sizes {
-        set value [dict get $case $key]
-        if {[string match NF* $parameter]} {
-            if {![regexp {^[1-9][0-9]*$} $value]} {
-                Refuse "$key [Show $value] is not a positive integer"
-            }
-        } elseif {![regexp {^([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value] || $value <= 0} {
-            Refuse "$key [Show $value] is not a positive number"
-        }
-        lappend parameters $parameter $value
+    set case [lubra::validate $generator [dict merge $case [list name $cell]]]
+    set device [dict get $case device]
+    if {![dict exists $symbols $generator $device]} {
+        Refuse "device $device has no [string map {_ " "} $generator] schematic"
     }
 
-    # Count the units of each letter, where A and B are always needed
-    set pattern [dict get $case pattern]
-    set rows [lubra::pattern::rows $pattern]
-    set known [dict get $letters $generator]
-    foreach letter [lsort -unique [concat {*}$rows]] {
-        if {$letter ni $known} {
-            Refuse "pattern $pattern has letter $letter, which has no role in the $kind schematic"
-        }
+    # Fill in sizes and unit counts
+    set parameters [list W [dict get $case w] L [dict get $case l] NF [dict get $case fingers]]
+    if {$generator eq "cascode_mirror"} {
+        lappend parameters WC [dict get $case cascode_w] LC [dict get $case cascode_l] NFC [dict get $case cascode_fingers]
     }
-    set counts {}
-    foreach letter $known {
+    set rows [lubra::pattern::rows [dict get $case pattern]]
+    set outputs 0
+    foreach letter {A B C D} {
         set count [lubra::pattern::count $rows $letter]
-        if {$count > 0 || $letter in {A B}} {
-            dict set counts $letter $count
+        if {$count > 0} {
+            lappend parameters M$letter $count
+            incr outputs [expr {$letter ne "A"}]
         }
-    }
-    if {[dict exists $counts D] && ![dict exists $counts C]} {
-        Refuse "pattern $pattern has D units and no C unit, which D follows"
-    }
-    dict for {letter count} $counts {
-        if {$count == 0} {
-            Refuse "pattern $pattern has no $letter unit, so M$letter is 0"
-        }
-        lappend parameters M$letter $count
     }
 
     # Pick the symbol
-    if {$generator eq "cascode_mirror"} {
-        set variant [expr {[dict size $counts] - 1}]
-    } else {
-        set variant [dict get $case sources]
-        if {![dict exists $symbols $generator $device $variant]} {
-            Refuse "sources [Show $variant] is not one of [dict keys [dict get $symbols $generator $device]]"
-        }
-    }
+    set variant [expr {$generator eq "cascode_mirror" ? $outputs : [dict get $case sources]}]
     set symbol [dict get $symbols $generator $device $variant]
     set ports [lubra::Ports $generator $case]
     set places [Pins $symbol]

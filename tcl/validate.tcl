@@ -13,9 +13,9 @@ namespace eval ::lubra {
     variable tap {sg13_hv_nmos ptap sg13_hv_pmos ntap cap_cmim ptap rppd ptap}
 
     # What each generator declares: its builder and keys, the devices and pattern
-    # letters it takes and the letters it needs, and for the layout checker every
-    # port it may have, the port that marks each letter on a diffusion terminal,
-    # the letters matched by centroid, the devices that share a centroid (tiers by
+    # letters it takes and the letters it needs, and for the layout checker the
+    # port that marks each letter on a diffusion terminal (lubra::Ports gives the
+    # ports of each case), the letters matched by centroid, the devices that share a centroid (tiers by
     # gate net, or all), the key that sets the fingers of the units on a gate net
     # where it is not fingers, and whether its rows end in dummy units
     variable generators {
@@ -26,7 +26,6 @@ namespace eval ::lubra {
             devices {sg13_hv_nmos sg13_hv_pmos}
             letters {A B C D}
             needed {A B}
-            ports {iin iout iout2 iout3 vcas body}
             marks {iin A iout B iout2 C iout3 D}
             matched {A B C D}
             tiers gate
@@ -40,7 +39,6 @@ namespace eval ::lubra {
             devices {sg13_hv_nmos sg13_hv_pmos}
             letters {A B}
             needed {A B}
-            ports {da db ga gb s sa sb body}
             marks {da A db B sa A sb B}
             matched {A B}
             tiers all
@@ -51,7 +49,6 @@ namespace eval ::lubra {
             build lubra::ring::build
             keys {name ring inner_w inner_h tap_pitch}
             required {name ring inner_w inner_h}
-            ports {body}
             marks {}
             matched {}
             tiers all
@@ -73,8 +70,10 @@ namespace eval ::lubra {
     variable widest_tap_pitch 12
 }
 
+# Take plain decimals only, because Tcl also reads 0x10 and " 5" as numbers and the
+# schematic would pass them on to SPICE as written
 proc ::lubra::IsNumber {value} {
-    expr {[string is double -strict $value] && ![catch {expr {round($value)}}]}
+    expr {[regexp {^-?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value] && ![catch {expr {round($value)}}]}
 }
 
 proc ::lubra::validate {generator parameters} {

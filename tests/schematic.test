@@ -119,7 +119,7 @@ test schematic-3.1 {NMOS wrapper places the NMOS mirror with the parameters} {
     placed [lubra::schematic::wrapper [file join $directory w_n.sch] w_n cascode_mirror [mirror_case cascode_l 0.5]]
 } {{C {cascode_mirror_n.sym} 0 0 0 0 {name=x1 W=10 L=2 NF=2 WC=10 LC=0.5 NFC=2 MA=1 MB=4}}}
 test schematic-3.2 {PMOS wrapper places the PMOS mirror with the parameters} {
-    set case [mirror_case device sg13_hv_pmos w 20 l 0.45 fingers 4 cascode_fingers 1 pattern AABAB]
+    set case [mirror_case device sg13_hv_pmos w 20 l 0.45 fingers 4 cascode_fingers 1 pattern BAAAB]
     placed [lubra::schematic::wrapper [file join $directory w_p.sch] w_p cascode_mirror $case]
 } {{C {cascode_mirror_p.sym} 0 0 0 0 {name=x1 W=20 L=0.45 NF=4 WC=10 LC=2 NFC=1 MA=3 MB=2}}}
 test schematic-3.3 {wrapper pins in port order and numbered} {
@@ -129,10 +129,10 @@ test schematic-3.3 {wrapper pins in port order and numbered} {
         list $number $port $type
     }
 } {{1 iin ipin} {2 iout iopin} {3 vcas ipin} {4 body iopin}}
-test schematic-3.4 {smallest accepted values} {
-    set case [mirror_case w 0.001 l .5 fingers 1 cascode_w 1e-3 cascode_l 0.5 cascode_fingers 1 pattern AB]
+test schematic-3.4 {smallest accepted values, written as given} {
+    set case [mirror_case w 0.3 l .45 fingers 1 cascode_w 3e-1 cascode_l 0.45 cascode_fingers 1 pattern ABBA]
     placed [lubra::schematic::wrapper [file join $directory w_small.sch] w_small cascode_mirror $case]
-} {{C {cascode_mirror_n.sym} 0 0 0 0 {name=x1 W=0.001 L=.5 NF=1 WC=1e-3 LC=0.5 NFC=1 MA=1 MB=1}}}
+} {{C {cascode_mirror_n.sym} 0 0 0 0 {name=x1 W=0.3 L=.45 NF=1 WC=3e-1 LC=0.45 NFC=1 MA=2 MB=2}}}
 test schematic-3.5 {outputs C and D pick the mirror with three outputs} {
     set case [mirror_case device sg13_hv_pmos pattern BCDA/ADCB]
     placed [lubra::schematic::wrapper [file join $directory w_3.sch] w_3 cascode_mirror $case]
@@ -152,35 +152,39 @@ test schematic-3.8 {wrapper of a validated case takes the cascode sizes it fille
     set case [lubra::validate cascode_mirror {name w_v device sg13_hv_nmos w 10 l 1 fingers 2 cascode_l 0.5 pattern BCBAABCB}]
     placed [lubra::schematic::wrapper [file join $directory w_v.sch] w_v cascode_mirror $case]
 } {{C {cascode_mirror2_n.sym} 0 0 0 0 {name=x1 W=10 L=1 NF=2 WC=10 LC=0.5 NFC=2 MA=2 MB=4 MC=2}}}
+test schematic-3.9 {a case without cascode keys takes the mirror's sizes, as the layout does} {
+    set case [dict remove [mirror_case l 1] cascode_w cascode_l cascode_fingers]
+    placed [lubra::schematic::wrapper [file join $directory w_d.sch] w_d cascode_mirror $case]
+} {{C {cascode_mirror_n.sym} 0 0 0 0 {name=x1 W=10 L=1 NF=2 WC=10 LC=1 NFC=2 MA=1 MB=4}}}
 
 # Wrapper refusals
 set cases {
-    4.1  {w_bad cascode_mirror {device nokit}}            {device nokit has no cascode mirror schematic}
-    4.2  {w_bad cascode_mirror {w 0}}                     {w 0 is not a positive number}
-    4.3  {w_bad cascode_mirror {w 0.0}}                   {w 0.0 is not a positive number}
-    4.4  {w_bad cascode_mirror {w -1}}                    {w -1 is not a positive number}
-    4.5  {w_bad cascode_mirror {w 10um}}                  {w 10um is not a positive number}
-    4.6  {w_bad cascode_mirror {w 0x10}}                  {w 0x10 is not a positive number}
-    4.7  {w_bad cascode_mirror {w {}}}                    {w "" is not a positive number}
-    4.8  {w_bad cascode_mirror {l 0}}                     {l 0 is not a positive number}
+    4.1  {w_bad cascode_mirror {device nokit}}            {device nokit is not a known device}
+    4.2  {w_bad cascode_mirror {w 0}}                     {w 0 with fingers 2 gives 0 um per finger, below the sg13_hv_nmos minimum of 0.30 um}
+    4.3  {w_bad cascode_mirror {w 0.0}}                   {w 0.0 with fingers 2 gives 0 um per finger, below the sg13_hv_nmos minimum of 0.30 um}
+    4.4  {w_bad cascode_mirror {w -1}}                    {w -1 with fingers 2 gives -0.5 um per finger, below the sg13_hv_nmos minimum of 0.30 um}
+    4.5  {w_bad cascode_mirror {w 10um}}                  {w 10um is not a number}
+    4.6  {w_bad cascode_mirror {w 0x10}}                  {w 0x10 is not a number}
+    4.7  {w_bad cascode_mirror {w {}}}                    {w "" is not a number}
+    4.8  {w_bad cascode_mirror {l 0}}                     {l 0 is below the sg13_hv_nmos minimum of 0.45 um}
     4.9  {w_bad cascode_mirror {fingers 0}}               {fingers 0 is not a positive integer}
     4.10 {w_bad cascode_mirror {fingers 1.5}}             {fingers 1.5 is not a positive integer}
-    4.11 {w_bad cascode_mirror {pattern BBB}}             {pattern BBB has no A unit, so MA is 0}
-    4.12 {w_bad cascode_mirror {pattern AAC}}             {pattern AAC has no B unit, so MB is 0}
+    4.11 {w_bad cascode_mirror {pattern BBB}}             {pattern BBB has no A unit, which cascode_mirror needs}
+    4.12 {w_bad cascode_mirror {pattern AAC}}             {pattern AAC has no B unit, which cascode_mirror needs}
     4.13 {w_bad cascode_mirror {fingers 01}}              {fingers 01 is not a positive integer}
     4.14 {{w bad} cascode_mirror {}}                      {cell name "w bad" is not a plain name}
     4.15 {cascode_mirror_p cascode_mirror {}}             {cell name cascode_mirror_p is the name of a hand-drawn schematic}
     4.16 {pair_n_split pair {}}                           {cell name pair_n_split is the name of a hand-drawn schematic}
-    4.17 {w_bad cascode_mirror {cascode_w 1,5}}           {cascode_w 1,5 is not a positive number}
-    4.18 {w_bad cascode_mirror {cascode_l 0}}             {cascode_l 0 is not a positive number}
+    4.17 {w_bad cascode_mirror {cascode_w 1,5}}           {cascode_w 1,5 is not a number}
+    4.18 {w_bad cascode_mirror {cascode_l 0}}             {cascode_l 0 is below the sg13_hv_nmos minimum of 0.45 um}
     4.19 {w_bad cascode_mirror {cascode_fingers 2.0}}     {cascode_fingers 2.0 is not a positive integer}
-    4.20 {w_bad cascode_mirror {pattern ABDB}}            {pattern ABDB has D units and no C unit, which D follows}
-    4.21 {w_bad cascode_mirror {pattern ABEB}}            {pattern ABEB has letter E, which has no role in the cascode mirror schematic}
-    4.22 {w_bad pair {device nokit}}                      {device nokit has no pair schematic}
-    4.23 {w_bad pair {device sg13_lv_nmos}}               {device sg13_lv_nmos has no pair schematic}
+    4.20 {w_bad cascode_mirror {pattern ABDB}}            {pattern ABDB has D units for iout3 and no C unit for iout2, which D follows}
+    4.21 {w_bad cascode_mirror {pattern ABEB}}            {pattern ABEB has letter E, which has no role in cascode_mirror (letters A, B, C, D)}
+    4.22 {w_bad pair {device nokit}}                      {device nokit is not a known device}
+    4.23 {w_bad pair {device sg13_lv_nmos}}               {device sg13_lv_nmos is not a known device}
     4.24 {w_bad pair {sources both}}                      {sources both is not one of common split}
-    4.25 {w_bad pair {pattern ABCA}}                      {pattern ABCA has letter C, which has no role in the pair schematic}
-    4.26 {w_bad pair {l 2u}}                              {l 2u is not a positive number}
+    4.25 {w_bad pair {pattern ABCA}}                      {pattern ABCA has letter C, which has no role in pair (letters A, B)}
+    4.26 {w_bad pair {l 2u}}                              {l 2u is not a number}
     4.27 {w_bad guard_ring {}}                            {generator guard_ring is not one of cascode_mirror pair}
     4.28 {w_bad nokit {}}                                 {generator nokit is not one of cascode_mirror pair}
 }
@@ -193,12 +197,17 @@ foreach {number arguments message} $cases {
         list [refusal {lubra::schematic::wrapper $path $cell $generator $case}] [file exists $path]
     } [list [list {LUBRA REFUSED} "lubra: $message"] 0]
 }
-test schematic-4.29 {wrapper refuses a case without the cascode keys} {
+test schematic-4.29 {wrapper refuses a case without a required key} {
     set path [file join $directory w_bad.sch]
     file delete $path
-    set case [dict remove [mirror_case] cascode_fingers]
+    set case [dict remove [mirror_case] l]
     list [refusal {lubra::schematic::wrapper $path w_bad cascode_mirror $case}] [file exists $path]
-} [list [list {LUBRA REFUSED} "lubra: case for cascode_mirror has no cascode_fingers"] 0]
+} [list [list {LUBRA REFUSED} "lubra: missing key l, no value given"] 0]
+test schematic-4.31 {wrapper refuses a pattern whose centroids differ} {
+    set path [file join $directory w_bad.sch]
+    file delete $path
+    list [refusal {lubra::schematic::wrapper $path w_bad pair [pair_case pattern AAB]}] [file exists $path]
+} [list [list {LUBRA REFUSED} "lubra: pattern AAB puts the centroid of B 1.5 columns and 0 rows away from that of A"] 0]
 test schematic-4.30 {wrapper refuses a case of odd length} {
     refusal {lubra::schematic::wrapper [file join $directory w_bad.sch] w_bad pair {device sg13_hv_nmos w}}
 } [list {LUBRA REFUSED} {lubra: case "device sg13_hv_nmos w" for pair is not a dict}]
@@ -354,8 +363,8 @@ set mirror_lines {
     {XMD nd iin body body DEVICE w='W*1u' l='L*1u' ng='NF' m='MD'}
 }
 set cases {
-    9.1 n 2 BBCABBCB    {x1 iin iout iout2 vcas body cascode_mirror2_n W=10 L=1 NF=2 WC=10 LC=0.5 NFC=1 MA=1 MB=5 MC=2}
-    9.2 p 2 CBACABBC    {x1 iin iout iout2 vcas body cascode_mirror2_p W=10 L=1 NF=2 WC=10 LC=0.5 NFC=1 MA=2 MB=3 MC=3}
+    9.1 n 2 BCBAABCB    {x1 iin iout iout2 vcas body cascode_mirror2_n W=10 L=1 NF=2 WC=10 LC=0.5 NFC=1 MA=2 MB=4 MC=2}
+    9.2 p 2 CBACCABC    {x1 iin iout iout2 vcas body cascode_mirror2_p W=10 L=1 NF=2 WC=10 LC=0.5 NFC=1 MA=2 MB=2 MC=4}
     9.3 n 3 BCDAADCB    {x1 iin iout iout2 iout3 vcas body cascode_mirror3_n W=10 L=1 NF=2 WC=10 LC=0.5 NFC=1 MA=2 MB=2 MC=2 MD=2}
     9.4 p 3 DBCA/ACBD   {x1 iin iout iout2 iout3 vcas body cascode_mirror3_p W=10 L=1 NF=2 WC=10 LC=0.5 NFC=1 MA=2 MB=2 MC=2 MD=2}
 }
@@ -384,7 +393,7 @@ foreach {number kind sources} {9.5 n common 9.6 n split 9.7 p common 9.8 p split
     set ports [expr {$sources eq "common" ? {da db ga gb s body} : {da db ga gb sa sb body}}]
     set devices [lmap line [dict get $pair_lines $sources] {string map [list DEVICE $device] $line}]
     test schematic-$number "pair with $sources sources, $device, exports its pins and devices" {
-        set case [pair_case device $device w 8 l 0.5 pattern AAABAAAB sources $sources]
+        set case [pair_case device $device w 8 l 0.5 pattern AAABBAAA sources $sources]
         set lines [exported p_$kind$sources pair $case]
         list [lindex $lines 1] [lsearch -inline -all -glob $lines x1*] [lsearch -inline -all -glob $lines XM*]
     } [list ".subckt p_$kind$sources $ports" [list "x1 $ports pair_${kind}_$sources W=8 L=0.5 NF=2 MA=6 MB=2"] $devices]

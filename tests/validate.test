@@ -154,6 +154,11 @@ set cases {
     6.14 {w 0.605 fingers 2} w 0.605 {lubra: w 0.605 with fingers 2 gives 0.3025 um per finger, off the 5 nm grid}
     6.15 {l 0.4525} l 0.4525 {lubra: l 0.4525 is off the 5 nm grid}
     6.16 {l 0.4550001} l 0.4550001 {lubra: l 0.4550001 is off the 5 nm grid}
+    6.32 {w 0x10} w 0x10 {lubra: w 0x10 is not a number}
+    6.33 {l 0o7} l 0o7 {lubra: l 0o7 is not a number}
+    6.34 {w { 10}} w { 10} {lubra: w " 10" is not a number}
+    6.35 {l +1} l +1 {lubra: l +1 is not a number}
+    6.36 {w 1e400} w 1e400 {lubra: w 1e400 is not a number}
     6.17 {w 0.305 fingers 1} w 0.305 {lubra: w 0.305 with fingers 1 gives 0.305 um per finger, not a multiple of 10 nm, which the kit's generator needs, because it draws each half from the device's centre and rounds it up onto the 5 nm grid}
     6.18 {l 0.455} l 0.455 {lubra: l 0.455 is not a multiple of 10 nm, which the kit's generator needs, because it draws each half from the device's centre and rounds it up onto the 5 nm grid}
     6.19 {w 0.61 fingers 2} w 0.61 {lubra: w 0.61 with fingers 2 gives 0.305 um per finger, not a multiple of 10 nm, which the kit's generator needs, because it draws each half from the device's centre and rounds it up onto the 5 nm grid}
@@ -174,6 +179,8 @@ set cases {
     6.26 {w 0.35 fingers 1}
     6.28 {w 4.2 fingers 7 l 1.15}
     6.29 {w 0.62 fingers 2}
+    6.37 {w 1e1 l .5}
+    6.38 {w 10. l 5e-1}
     6.30 {w 0.31 fingers 1 l 0.46}
     6.31 {device sg13_hv_pmos l 0.41}
 }

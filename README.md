@@ -249,11 +249,11 @@ point, a port not labelled where the extraction found it, and a label on no shap
 layer. The centroid rule fails with an error of its own for a device that belongs to no
 letter, a letter of the pattern missing from the layout or one that the pattern lacks,
 and a count of devices unlike the pattern times the unit's fingers, while the other
-rules still report. A new generator declares every port it may have, the ports that mark
-its letters, its matched letters, how its devices form tiers, the key that sets the
-fingers of the units on a gate net where it is not `fingers`, and whether its rows end in
-dummies, in `::lubra::generators` (tcl/validate.tcl). `::lubra::Ports` gives the ports
-of one case, which the extraction must match.
+rules still report. A new generator declares the ports that mark its letters, its
+matched letters, how its devices form tiers, the key that sets the fingers of the units
+on a gate net where it is not `fingers`, and whether its rows end in dummies, in
+`::lubra::generators` (tcl/validate.tcl). `::lubra::Ports` gives the ports of one case,
+which the extraction must match.
 
 On the fifteen cases of tests/cases, `make check-layout` took 3.5 to 4.9 CPU seconds in
 six runs on the build machine at commit b0ad040, and at most 0.84 s a cell (`mirror_n_sink`, 116 devices). Its unit tests in tests/check.test draw
