@@ -3,6 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 TCLSH := tclsh
+PYTHON := $(or $(PYTHON_EXE),python3)
 
 CASES := $(wildcard tests/cases/*.tcl)
 CELLS := $(basename $(notdir $(CASES)))
@@ -40,11 +41,13 @@ views/symbols/%.sym: build/gds/%.gds
 	cp build/symbols/$*.sym $@
 
 # Draw one case: mag, GDS, LEF, symbol and RC netlist
-build/gds/%.gds: tests/cases/%.tcl $(SOURCES)
+build/gds/%.gds: tests/cases/%.tcl $(SOURCES) klayout/extblock.py
 	@mkdir -p build/log
 	@echo "layout  $*"
 	@LUBRA_CASE=$< LUBRA_BUILD=build $(MAGIC) tcl/build_cell.tcl > build/log/$*.layout.log 2>&1 \
 		|| { grep -h "^lubra:" build/log/$*.layout.log; echo "see build/log/$*.layout.log"; exit 1; }
+	@$(PYTHON) klayout/extblock.py $@ >> build/log/$*.layout.log 2>&1 \
+		|| { tail -n 1 build/log/$*.layout.log; echo "see build/log/$*.layout.log"; exit 1; }
 
 # Export the schematic of one case, once its layout is drawn, so that a refused layout leaves no netlist
 build/netlist/%.spice: tests/cases/%.tcl build/gds/%.gds $(SOURCES) $(SCHEMATICS)

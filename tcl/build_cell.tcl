@@ -26,7 +26,7 @@ proc run_build {} {
     select top cell
     puts "build: $name is [format %.2f [expr {([lindex [box values] 2] - [lindex [box values] 0]) * 0.005}]] x [format %.2f [expr {([lindex [box values] 3] - [lindex [box values] 1]) * 0.005}]] um"
 
-    # Write layout views
+    # Save the layout
     foreach dir {mag gds lef rc symbols} {
         file mkdir [file join $build $dir]
     }
@@ -34,11 +34,8 @@ proc run_build {} {
     cd [file join $build mag]
     save $name
     cd $here
-    gds write [file join $build gds $name.gds]
-    lef write [file join $build lef $name.lef]
-    lubra::symbol::write [file join $build symbols $name.sym] $name $ports
 
-    # Extract with resistance and capacitance
+    # Extract with resistance and capacitance, before gds write, which leaves rppd bodies unextracted
     cd [file join $build rc]
     cellname filepath $name [pwd]
     extract all
@@ -51,6 +48,11 @@ proc run_build {} {
     ext2spice extresist on
     ext2spice -o $name.spice
     cd $here
+
+    # Write the other layout views
+    gds write [file join $build gds $name.gds]
+    lef write [file join $build lef $name.lef]
+    lubra::symbol::write [file join $build symbols $name.sym] $name $ports
     puts "build: wrote $name"
 }
 

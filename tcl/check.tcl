@@ -8,10 +8,12 @@ namespace eval ::lubra::check {
     # Magic's lambda in um for each kit
     variable lambda {ihp-sg13g2 0.01}
 
-    # Magic layer of each device's gate or body, and the ring kind it needs
+    # Magic layers of each device's gate or body, and the ring kind it needs
     variable devices {
-        sg13_hv_nmos {layer hvnmos kind ptap mos 1}
-        sg13_hv_pmos {layer hvpmos kind ntap mos 1}
+        sg13_hv_nmos {layers hvnmos kind ptap mos 1}
+        sg13_hv_pmos {layers hvpmos kind ntap mos 1}
+        cap_cmim     {layers {mimcap mimcapcontact} kind ptap mos 0}
+        rppd         {layers ppolyres kind ptap mos 0}
     }
 
     # Conducting planes of each Magic type
@@ -20,6 +22,7 @@ namespace eval ::lubra::check {
         via1 {m1 m2} via2 {m2 m3} via3 {m3 m4} via4 {m4 m5} via5 {m5 m6} via6 {m6 m7}
         poly poly polycont {poly m1}
         nmos poly pmos poly hvnmos poly hvpmos poly
+        mimcap {} mimcapcontact m6 ppolyres {}
         ndiff ndiff hvndiff ndiff ndiffc {ndiff m1} hvndiffc {ndiff m1}
         pdiff pdiff hvpdiff pdiff pdiffc {pdiff m1} hvpdiffc {pdiff m1}
         psubdiff ptap hvpsubdiff ptap ptapdiff ptap hvptapdiff ptap
@@ -224,6 +227,14 @@ proc ::lubra::check::ReadDevice {words shown number} {
         Refuse "extraction $shown has a device with garbled terminals at line $number"
     }
     set nets [lmap {net length attributes} $terminals {set net}]
+
+    # Drop the node of a resistor's own body, which Magic lists before its two ends
+    if {$class eq "rsubckt"} {
+        if {[llength $nets] != 3} {
+            Refuse "extraction $shown has a resistor without its two ends at line $number"
+        }
+        set nets [lrange $nets 1 end]
+    }
     if {[dict get $devices $type mos]} {
         if {[llength $nets] < 2} {
             Refuse "extraction $shown has a transistor without source or drain at line $number"
@@ -578,10 +589,16 @@ proc ::lubra::check::Place {mag ext} {
     set placed {}
     foreach device [dict get $ext devices] {
         set type [dict get $device type]
-        set layer [dict get $devices $type layer]
+        set layers [dict get $devices $type layers]
+        set layer [join $layers " or "]
         set x [expr {[dict get $device x] * $factor}]
         set y [expr {[dict get $device y] * $factor}]
-        set rects [expr {[dict exists $mag rects $layer] ? [dict get $mag rects $layer] : {}}]
+        set rects {}
+        foreach name $layers {
+            if {[dict exists $mag rects $name]} {
+                lappend rects {*}[dict get $mag rects $name]
+            }
+        }
 
         # Start from the shape under the device's point and take the shapes that touch it
         set region {}
@@ -727,7 +744,20 @@ proc ::lubra::check::Centroid {case declaration ports placed} {
     variable grid_um
     set letters [Letters $placed $ports [dict get $declaration marks]]
     set pattern [lubra::pattern::rows [dict get $case pattern]]
-    set wanted [lsort -unique [concat {*}$pattern]]
+    set unused [lmap letter $lubra::unused {expr {[lubra::pattern::count $pattern $letter] > 0 ? $letter : [continue]}}]
+    set wanted [lmap letter [lsort -unique [concat {*}$pattern]] {expr {$letter in $unused ? [continue] : $letter}}]
+
+    # Count the dummies: the row ends and every unused unit of the pattern
+    if {[llength $unused] > 0} {
+        set asked [expr {2 * [dict get $case dummies] * [llength $pattern]}]
+        foreach letter $unused {
+            incr asked [lubra::pattern::count $pattern $letter]
+        }
+        set count [llength [lsearch -all -exact $letters dummy]]
+        if {$count != $asked} {
+            Refuse "the layout has $count dummy units, and the pattern asks for $asked with its row ends"
+        }
+    }
 
     # Sort devices into tiers
     set tiers [dict create]
@@ -777,6 +807,22 @@ proc ::lubra::check::Centroid {case declaration ports placed} {
             dict set centres $letter [list [expr {$sx / $total}] [expr {$sy / $total}]]
         }
         set matched [lmap letter [dict get $declaration matched] {expr {$letter in $wanted ? $letter : [continue]}}]
+        if {[dict exists $declaration centre] && [dict get $declaration centre]} {
+            lassign [Centre $placed] cx cy
+            foreach a $matched {
+                lassign [dict get $centres $a] ax ay
+                set dx [expr {abs($ax - $cx)}]
+                set dy [expr {abs($ay - $cy)}]
+                if {max($dx, $dy) > max([lindex $worst 0], [lindex $worst 1])} {
+                    set worst [list $dx $dy "$a and the array centre" $tier]
+                }
+                if {$dx > $grid_um + 1e-9 || $dy > $grid_um + 1e-9} {
+                    lappend failures [format "%s is off the array centre by %.4f um in x and %.4f um in y, more than one grid of %.3f um" \
+                        $a $dx $dy $grid_um]
+                }
+            }
+            continue
+        }
         foreach a $matched {
             foreach b $matched {
                 if {[string compare $a $b] >= 0} {
@@ -804,6 +850,14 @@ proc ::lubra::check::Centroid {case declaration ports placed} {
         return [list pass "no matched letters"]
     }
     list pass [format "largest offset %.4f um in x and %.4f um in y (%s, tier of gate %s), within %.3f um" $dx $dy $pair $tier $grid_um]
+}
+
+# Centre of the array: the middle of the span of every unit's centre, dummies included
+proc ::lubra::check::Centre {placed} {
+    set xs [lmap device $placed {dict get $device cx}]
+    set ys [lmap device $placed {dict get $device cy}]
+    list [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}] \
+        [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]
 }
 
 # Rule: every row starts and ends with dummy units tied to body, of the row's unit size and at its pitch

@@ -339,3 +339,54 @@ proc ::lubra::measure::print {figures} {
     }
     puts [join $lines \n]
 }
+
+# Read a table of code and value, one row per code from 0 up
+proc ::lubra::measure::read_codes {path count} {
+    if {![string is integer -strict $count] || $count < 1} {
+        lubra::Refuse "read_codes count [lubra::Show $count] is not a whole number above 0"
+    }
+    set shown [lubra::Show $path]
+    set columns [read_table $path]
+    if {[llength $columns] != 2} {
+        lubra::Refuse "table $shown has [llength $columns] columns, 2 needed (code and value)"
+    }
+    lassign $columns codes values
+    if {[llength $codes] != $count} {
+        lubra::Refuse "table $shown has [llength $codes] rows, $count needed (codes 0 to [expr {$count - 1}])"
+    }
+
+    # Check that row k holds code k
+    set line 0
+    foreach code $codes {
+        if {$code != $line} {
+            lubra::Refuse "table $shown line [expr {$line + 1}] has code [format %g $code], $line expected"
+        }
+        incr line
+    }
+    return $values
+}
+
+proc ::lubra::measure::dnl {capacitance_ff} {
+    set capacitance_ff [Numbers "dnl capacitance_ff" $capacitance_ff 3]
+
+    # Take the LSB as the average step from the first code to the last
+    set first [lindex $capacitance_ff 0]
+    set last [lindex $capacitance_ff end]
+    set steps [expr {[llength $capacitance_ff] - 1}]
+    set lsb [expr {($last - $first) / $steps}]
+    if {$lsb <= 0} {
+        lubra::Refuse "dnl lsb_ff [format %.6g $lsb] is not above 0 (code 0 at $first fF, code $steps at $last fF)"
+    }
+
+    # Keep the largest step error and the least step, in LSB
+    set worst 0.0
+    set least {}
+    for {set code 0} {$code < $steps} {incr code} {
+        set step [expr {([lindex $capacitance_ff $code+1] - [lindex $capacitance_ff $code]) / $lsb}]
+        set worst [expr {max($worst, abs($step - 1.0))}]
+        if {$least eq {} || $step < $least} {
+            set least $step
+        }
+    }
+    dict create dnl_lsb $worst min_step_lsb $least lsb_ff $lsb
+}

@@ -15,7 +15,7 @@ proc run {case_path build} {
 
     # Write the wrapper
     switch -- $generator {
-        cascode_mirror - pair {
+        cascode_mirror - pair - cmim_array - rppd_array {
             puts "netlist: $name ($generator, [dict get $case device], pattern [dict get $case pattern])"
             lubra::schematic::wrapper $schematic $name $generator $case
         }

@@ -3,7 +3,8 @@
 namespace eval ::lubra::schematic {
     variable cells [file normalize [file join [file dirname [file normalize [info script]]] .. cells]]
 
-    # Symbols by generator and device, then by the count of outputs or the sources
+    # Symbols by generator and device, then by the count of outputs, the sources,
+    # the count of bits, or the joins of the segment letters in order
     variable symbols {
         cascode_mirror {
             sg13_hv_nmos {1 cascode_mirror_n 2 cascode_mirror2_n 3 cascode_mirror3_n}
@@ -12,6 +13,12 @@ namespace eval ::lubra::schematic {
         pair {
             sg13_hv_nmos {common pair_n_common split pair_n_split}
             sg13_hv_pmos {common pair_p_common split pair_p_split}
+        }
+        cmim_array {
+            cap_cmim {1 cmim_array1 2 cmim_array2 3 cmim_array3 4 cmim_array4 5 cmim_array5}
+        }
+        rppd_array {
+            rppd {s rppd_array_s p rppd_array_p ss rppd_array_ss sp rppd_array_sp ps rppd_array_ps pp rppd_array_pp}
         }
     }
 
@@ -55,14 +62,17 @@ proc ::lubra::schematic::wrapper {path cell generator case} {
         Refuse "device $device has no [string map {_ " "} $generator] schematic"
     }
 
-    # Fill in sizes and unit counts
-    set parameters [list W [dict get $case w] L [dict get $case l] NF [dict get $case fingers]]
+    # Fill in sizes and unit counts, leaving out the unused letter U
+    set parameters [list W [dict get $case w] L [dict get $case l]]
+    if {[dict exists $case fingers]} {
+        lappend parameters NF [dict get $case fingers]
+    }
     if {$generator eq "cascode_mirror"} {
         lappend parameters WC [dict get $case cascode_w] LC [dict get $case cascode_l] NFC [dict get $case cascode_fingers]
     }
     set rows [lubra::pattern::rows [dict get $case pattern]]
     set outputs 0
-    foreach letter {A B C D} {
+    foreach letter {A B C D E} {
         set count [lubra::pattern::count $rows $letter]
         if {$count > 0} {
             lappend parameters M$letter $count
@@ -71,7 +81,14 @@ proc ::lubra::schematic::wrapper {path cell generator case} {
     }
 
     # Pick the symbol
-    set variant [expr {$generator eq "cascode_mirror" ? $outputs : [dict get $case sources]}]
+    switch -- $generator {
+        cascode_mirror {set variant $outputs}
+        pair {set variant [dict get $case sources]}
+        cmim_array {set variant [expr {$outputs + 1}]}
+        rppd_array {
+            set variant [join [lmap {- kind} [dict get $case join] {string index $kind 0}] ""]
+        }
+    }
     set symbol [dict get $symbols $generator $device $variant]
     set ports [lubra::Ports $generator $case]
     set places [Pins $symbol]

@@ -9,13 +9,19 @@ namespace eval ::lubra {
         rppd         {w 0.5 l 0.5}
     }
 
+    # Kit maximum in um where its generator has one
+    variable maximum {
+        cap_cmim {w 30.0 l 30.0}
+    }
+
     # Ring kind of each device
     variable tap {sg13_hv_nmos ptap sg13_hv_pmos ntap cap_cmim ptap rppd ptap}
 
     # What each generator declares: its builder and keys, the devices and pattern
     # letters it takes and the letters it needs, and for the layout checker the
     # port that marks each letter on a diffusion terminal (lubra::Ports gives the
-    # ports of each case), the letters matched by centroid, the devices that share a centroid (tiers by
+    # ports of each case), the letters matched by centroid and whether each of them
+    # must sit on the centre of the array, the devices that share a centroid (tiers by
     # gate net, or all), the key that sets the fingers of the units on a gate net
     # where it is not fingers, and whether its rows end in dummy units
     variable generators {
@@ -45,6 +51,34 @@ namespace eval ::lubra {
             fingers {}
             rows 1
         }
+        cmim_array {
+            build lubra::cmim::build
+            keys {name device w l pattern dummies ring tap_pitch}
+            required {name device w l pattern}
+            devices {cap_cmim}
+            letters {A B C D E U}
+            needed {A}
+            marks {b0 A b1 B b2 C b3 D b4 E}
+            matched {A B C D E}
+            centre 1
+            tiers all
+            fingers {}
+            rows 1
+        }
+        rppd_array {
+            build lubra::rppd::build
+            keys {name device w l pattern dummies ring tap_pitch join}
+            required {name device w l pattern}
+            devices {rppd}
+            letters {A B}
+            needed {A}
+            marks {a1 A a2 A b1 B b2 B}
+            matched {A B}
+            centre 1
+            tiers all
+            fingers {}
+            rows 1
+        }
         guard_ring {
             build lubra::ring::build
             keys {name ring inner_w inner_h tap_pitch}
@@ -59,6 +93,10 @@ namespace eval ::lubra {
 
     # Letter of each mirror output port
     variable outputs {iout B iout2 C iout3 D}
+
+    # Bit of each capacitor array letter, and the letters that hold no bit
+    variable bits {A 0 B 1 C 2 D 3 E 4}
+    variable unused {U}
 
     # Smallest inner side of a stand-alone ring in um
     variable ring_inner_minimum 0.6
@@ -140,6 +178,7 @@ proc ::lubra::validate {generator parameters} {
 # Check the device, sizes, ring and pattern of a generator of unit devices
 proc ::lubra::ValidateUnits {generator parameters} {
     variable minimum
+    variable maximum
     variable tap
     variable generators
 
@@ -155,12 +194,12 @@ proc ::lubra::ValidateUnits {generator parameters} {
 
     # Fill in defaults
     set result $parameters
+    set keys [dict get $generators $generator keys]
     foreach {key value} [list fingers 1 dummies 1 ring [dict get $tap $device]] {
-        if {![dict exists $result $key]} {
+        if {$key in $keys && ![dict exists $result $key]} {
             dict set result $key $value
         }
     }
-    set keys [dict get $generators $generator keys]
     foreach key {w l fingers} {
         if {"cascode_$key" in $keys && ![dict exists $result cascode_$key]} {
             dict set result cascode_$key [dict get $result $key]
@@ -176,7 +215,6 @@ proc ::lubra::ValidateUnits {generator parameters} {
             Refuse "$key [Show [dict get $result $key]] is not a positive integer"
         }
     }
-    set fingers [dict get $result fingers]
     set dummies [dict get $result dummies]
     if {![regexp {^(0|[1-9][0-9]*)$} $dummies]} {
         Refuse "dummies [Show $dummies] is not a non-negative integer"
@@ -198,9 +236,10 @@ proc ::lubra::ValidateUnits {generator parameters} {
     }
     foreach key $sizes {
         set value [dict get $result $key]
-        set least [dict get $minimum $device [string range $key end end]]
-        if {[string match *w $key]} {
-            set count_key [expr {$key eq "w" ? "fingers" : "cascode_fingers"}]
+        set side [string range $key end end]
+        set least [dict get $minimum $device $side]
+        set count_key [expr {$key eq "w" ? "fingers" : "cascode_fingers"}]
+        if {$side eq "w" && [dict exists $result $count_key]} {
             set count [dict get $result $count_key]
             set size [expr {$value * 1000.0 / $count}]
             set text "$key $value with $count_key $count gives [format %.6g [expr {$size / 1000.0}]] um per finger,"
@@ -209,6 +248,9 @@ proc ::lubra::ValidateUnits {generator parameters} {
             set text "$key $value is"
         }
         CheckSize $size $least $text "the $device minimum" 10
+        if {[dict exists $maximum $device $side] && $size > [dict get $maximum $device $side] * 1000.0 + 1e-6} {
+            Refuse "$text above the $device maximum of [dict get $maximum $device $side] um"
+        }
     }
 
     # Check the source kind
@@ -243,11 +285,29 @@ proc ::lubra::ValidateUnits {generator parameters} {
     if {$generator eq "cascode_mirror" && [pattern::count $rows D] > 0 && [pattern::count $rows C] == 0} {
         Refuse "pattern $pattern has D units for iout3 and no C unit for iout2, which D follows"
     }
+    if {$generator eq "cmim_array"} {
+        CheckBits $pattern $rows
+    }
+    if {"join" in $keys} {
+        set result [CheckJoin $result $rows]
+    }
 
     # Require matched letters to share a centroid
     set matched [lmap letter [dict get $generators $generator matched] {
         expr {[pattern::count $rows $letter] > 0 ? $letter : [continue]}
     }]
+    if {[dict exists $generators $generator centre] && [dict get $generators $generator centre]} {
+        # Hold every letter to the centre of the whole array
+        set x0 [expr {([llength [lindex $rows 0]] - 1) / 2.0}]
+        set y0 [expr {([llength $rows] - 1) / 2.0}]
+        foreach letter $matched {
+            lassign [pattern::centroid $rows $letter] x y
+            if {abs($x - $x0) > 1e-9 || abs($y - $y0) > 1e-9} {
+                Refuse "pattern $pattern puts the centroid of $letter [format %g [expr {$x - $x0}]] columns and [format %g [expr {$y - $y0}]] rows away from the centre of the array"
+            }
+        }
+        return $result
+    }
     lassign [pattern::centroid $rows [lindex $matched 0]] x0 y0
     foreach letter [lrange $matched 1 end] {
         lassign [pattern::centroid $rows $letter] x y
@@ -255,6 +315,59 @@ proc ::lubra::ValidateUnits {generator parameters} {
             Refuse "pattern $pattern puts the centroid of $letter [format %g [expr {$x - $x0}]] columns and [format %g [expr {$y - $y0}]] rows away from that of [lindex $matched 0]"
         }
     }
+    return $result
+}
+
+# Refuse a capacitor array whose bits are not binary or leave a lower bit out
+proc ::lubra::CheckBits {pattern rows} {
+    variable bits
+    set missing ""
+    dict for {letter bit} $bits {
+        set count [pattern::count $rows $letter]
+        if {$count == 0} {
+            if {$missing eq ""} {
+                set missing $letter
+            }
+            continue
+        }
+        if {$missing ne ""} {
+            Refuse "pattern $pattern has $letter units for bit $bit and no $missing unit for bit [dict get $bits $missing], which every higher bit needs"
+        }
+        set binary [expr {1 << $bit}]
+        if {$count != $binary} {
+            Refuse "pattern $pattern has $count $letter units for bit $bit, which takes $binary"
+        }
+    }
+}
+
+# Check how the segments of each letter are joined, series by default
+proc ::lubra::CheckJoin {result rows} {
+    set join [expr {[dict exists $result join] ? [dict get $result join] : {}}]
+    if {![string is list $join] || [llength $join] % 2} {
+        Refuse "join [Show $join] is not a list of letters and joins"
+    }
+    set letters [lsort -unique [concat {*}$rows]]
+    set seen {}
+    foreach {letter kind} $join {
+        if {$letter ni {A B}} {
+            Refuse "join [Show $join] names [Show $letter], which is not a segment letter A or B"
+        }
+        if {$letter in $seen} {
+            Refuse "join [Show $join] names $letter twice"
+        }
+        lappend seen $letter
+        if {$letter ni $letters} {
+            Refuse "join [Show $join] names $letter, which the pattern has no segment of"
+        }
+        if {$kind ni {series parallel}} {
+            Refuse "join [Show $join] gives $letter the join [Show $kind], which is not one of series parallel"
+        }
+    }
+    set full {}
+    foreach letter $letters {
+        lappend full $letter [expr {[dict exists $join $letter] ? [dict get $join $letter] : "series"}]
+    }
+    dict set result join $full
     return $result
 }
 
@@ -296,6 +409,7 @@ proc ::lubra::CheckSize {size least text bound {step 5}} {
 # Ports of a checked case, in the order of its layout and symbol
 proc ::lubra::Ports {generator case} {
     variable outputs
+    variable bits
     switch -- $generator {
         cascode_mirror {
             set rows [pattern::rows [dict get $case pattern]]
@@ -310,6 +424,24 @@ proc ::lubra::Ports {generator case} {
         pair {
             set sources [expr {[dict get $case sources] eq "split" ? {sa sb} : {s}}]
             set ports [list da db ga gb {*}$sources body]
+        }
+        cmim_array {
+            set rows [pattern::rows [dict get $case pattern]]
+            set ports top
+            dict for {letter bit} $bits {
+                if {[pattern::count $rows $letter] > 0} {
+                    lappend ports b$bit
+                }
+            }
+            lappend ports body
+        }
+        rppd_array {
+            set rows [pattern::rows [dict get $case pattern]]
+            set ports {a1 a2}
+            if {[pattern::count $rows B] > 0} {
+                lappend ports b1 b2
+            }
+            lappend ports body
         }
         guard_ring {
             set ports body

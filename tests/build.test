@@ -44,6 +44,10 @@ set refusals {
     cascode_below_minimum {lubra: cascode_l 0.4 is below the sg13_hv_nmos minimum of 0.45 um}
     output_d_without_c {lubra: pattern ABBA/BDDB has D units for iout3 and no C unit for iout2, which D follows}
     odd_step       {lubra: l 0.405 is not a multiple of 10 nm, which the kit's generator needs, because it draws each half from the device's centre and rounds it up onto the 5 nm grid}
+    cap_not_binary {lubra: pattern UCB/CAC/BCC has 5 C units for bit 2, which takes 4}
+    cap_off_centre {lubra: pattern UCB/CAC/UBC puts the centroid of B 0.5 columns and 0 rows away from the centre of the array}
+    res_join       {lubra: join "A serial" gives A the join serial, which is not one of series parallel}
+    res_below_minimum {lubra: w 0.45 is below the rppd minimum of 0.5 um}
 }
 
 # Each refusal is one line and leaves no file
@@ -78,6 +82,9 @@ test build-accepts-good-case {a good case writes mag, GDS, LEF, RC netlist, extr
 test build-accepts-ring {a guard ring case writes every view too} {
     build_views ring_ntap
 } {0 {1 1 1 1 1 1}}
+test build-accepts-arrays {capacitor and resistor arrays write every view too} {
+    list [build_views cap_bank3] [build_views res_xrz]
+} {{0 {1 1 1 1 1 1}} {0 {1 1 1 1 1 1}}}
 test build-accepts-pair {a pair case writes every view too} {
     build_views pair_n_min
 } {0 {1 1 1 1 1 1}}

@@ -442,4 +442,163 @@ test measure-10.4 {refuse a garbled y value} {
     lindex [refusal {resample {0.0 1.0} {0.0 1O.0} {0.5}}] 0
 } {LUBRA REFUSED}
 
+# Capacitor bank DNL
+proc bank {steps {first 2.0}} {
+    set values [list $first]
+    foreach step $steps {
+        lappend values [expr {[lindex $values end] + $step}]
+    }
+    return $values
+}
+test measure-11.1 {an ideal bank of 13.98 fF units} {
+    rounded [dnl [bank [flat 31 13.98]]]
+} {dnl_lsb 0.0000 min_step_lsb 1.0000 lsb_ff 13.9800}
+test measure-11.2 {DNL just past 0.5 LSB} {
+    rounded [dnl [bank [flat 31 10.0 5 15.1 20 6.0 21 8.9]]]
+} {dnl_lsb 0.5100 min_step_lsb 0.6000 lsb_ff 10.0000}
+test measure-11.3 {DNL just inside 0.5 LSB} {
+    rounded [dnl [bank [flat 31 10.0 5 14.9 20 6.2 21 8.9]]]
+} {dnl_lsb 0.4900 min_step_lsb 0.6200 lsb_ff 10.0000}
+test measure-11.4 {worst step first} {
+    rounded [dnl [bank [flat 31 10.0 0 15.1 15 6.0 30 8.9]]]
+} {dnl_lsb 0.5100 min_step_lsb 0.6000 lsb_ff 10.0000}
+test measure-11.5 {worst step last} {
+    rounded [dnl [bank [flat 31 10.0 0 8.9 15 6.0 30 15.1]]]
+} {dnl_lsb 0.5100 min_step_lsb 0.6000 lsb_ff 10.0000}
+test measure-11.6 {a short step is the worst} {
+    rounded [dnl [bank [flat 31 10.0 3 4.9 9 13.0 27 12.1]]]
+} {dnl_lsb 0.5100 min_step_lsb 0.4900 lsb_ff 10.0000}
+test measure-11.7 {a negative step gives a negative least step} {
+    rounded [dnl [bank [flat 31 10.0 10 -2.0 20 22.0]]]
+} {dnl_lsb 1.2000 min_step_lsb -0.2000 lsb_ff 10.0000}
+test measure-11.8 {a step just below 0} {
+    rounded [dnl [bank [flat 31 10.0 10 -0.1 20 20.1]]]
+} {dnl_lsb 1.0100 min_step_lsb -0.0100 lsb_ff 10.0000}
+test measure-11.9 {a step just above 0} {
+    rounded [dnl [bank [flat 31 10.0 10 0.1 20 19.9]]]
+} {dnl_lsb 0.9900 min_step_lsb 0.0100 lsb_ff 10.0000}
+test measure-11.10 {least step first} {
+    rounded [dnl [bank [flat 31 10.0 0 7.0 15 8.5 30 14.5]]]
+} {dnl_lsb 0.4500 min_step_lsb 0.7000 lsb_ff 10.0000}
+test measure-11.11 {least step last} {
+    rounded [dnl [bank [flat 31 10.0 0 14.5 15 8.5 30 7.0]]]
+} {dnl_lsb 0.4500 min_step_lsb 0.7000 lsb_ff 10.0000}
+test measure-11.12 {three codes worked by hand} {
+    # The LSB is (9 - 5) / 2 = 2 fF, so the steps of 1 and 3 fF are 0.5 and 1.5 LSB
+    rounded [dnl {5.0 6.0 9.0}]
+} {dnl_lsb 0.5000 min_step_lsb 0.5000 lsb_ff 2.0000}
+test measure-11.13 {refuse a bank that falls from the first code to the last} {
+    refusal {dnl {9.0 6.0 5.0}}
+} {{LUBRA REFUSED} {lubra: dnl lsb_ff -2 is not above 0 (code 0 at 9.0 fF, code 2 at 5.0 fF)}}
+test measure-11.14 {refuse a bank with the same value at both ends} {
+    refusal {dnl {5.0 9.0 5.0}}
+} {{LUBRA REFUSED} {lubra: dnl lsb_ff 0 is not above 0 (code 0 at 5.0 fF, code 2 at 5.0 fF)}}
+test measure-11.15 {refuse two codes} {
+    refusal {dnl {0.0 14.0}}
+} {{LUBRA REFUSED} {lubra: dnl capacitance_ff has 2 values, at least 3 needed}}
+test measure-11.16 {refuse an empty list} {
+    refusal {dnl {}}
+} {{LUBRA REFUSED} {lubra: dnl capacitance_ff has 0 values, at least 3 needed}}
+test measure-11.17 {refuse a NaN} {
+    refusal {dnl {0.0 nan 28.0}}
+} {{LUBRA REFUSED} {lubra: dnl capacitance_ff value 2 nan is not a number}}
+test measure-11.18 {refuse an infinite value} {
+    refusal {dnl {0.0 14.0 Inf}}
+} {{LUBRA REFUSED} {lubra: dnl capacitance_ff value 3 Inf is not a number}}
+test measure-11.19 {refuse a value out of range} {
+    refusal {dnl {0.0 14.0 1e400}}
+} {{LUBRA REFUSED} {lubra: dnl capacitance_ff value 3 1e400 is out of range}}
+test measure-11.20 {refuse a garbled value} {
+    refusal {dnl {0.0 14.0fF 28.0}}
+} {{LUBRA REFUSED} {lubra: dnl capacitance_ff value 2 14.0fF is not a number}}
+test measure-11.21 {refuse a broken list} {
+    refusal {dnl "\{0.0 14.0 28.0"}
+} [list {LUBRA REFUSED} "lubra: dnl capacitance_ff \"\{0.0 14.0 28.0\" is not a list"]
+
+# Capacitor bank table
+test measure-12.1 {read and reduce the ngspice table of the ideal bank} {
+    rounded [dnl [read_codes [file join $cases cap_bank_typ.txt] 32]]
+} {dnl_lsb 0.0000 min_step_lsb 1.0000 lsb_ff 13.9800}
+test measure-12.2 {read and reduce the ngspice table of a bank with a negative step} {
+    rounded [dnl [read_codes [file join $cases cap_bank_flawed.txt] 32]]
+} {dnl_lsb 1.1288 min_step_lsb -0.1288 lsb_ff 11.7868}
+test measure-12.3 {refuse a missing file} {
+    refusal {read_codes [file join $cases cap_bank_absent.txt] 32}
+} {{LUBRA REFUSED} {lubra: table CASES/cap_bank_absent.txt cannot be read: no such file or directory}}
+test measure-12.4 {refuse an empty file} {
+    refusal {read_codes [file join $cases empty.txt] 32}
+} {{LUBRA REFUSED} {lubra: table CASES/empty.txt is empty}}
+test measure-12.5 {refuse a file without its last code} {
+    refusal {read_codes [file join $cases cap_bank_short.txt] 32}
+} {{LUBRA REFUSED} {lubra: table CASES/cap_bank_short.txt has 31 rows, 32 needed (codes 0 to 31)}}
+test measure-12.6 {refuse a garbled line} {
+    refusal {read_codes [file join $cases cap_bank_garbled.txt] 32}
+} {{LUBRA REFUSED} {lubra: table CASES/cap_bank_garbled.txt line 12 has 1 columns and line 1 has 2}}
+test measure-12.7 {refuse a NaN capacitance} {
+    refusal {read_codes [file join $cases cap_bank_nan.txt] 32}
+} {{LUBRA REFUSED} {lubra: table CASES/cap_bank_nan.txt line 20 column 2 value nan is not a number}}
+test measure-12.8 {refuse codes out of order} {
+    refusal {read_codes [file join $cases cap_bank_order.txt] 32}
+} {{LUBRA REFUSED} {lubra: table CASES/cap_bank_order.txt line 10 has code 10, 9 expected}}
+test measure-12.9 {refuse a table of four columns} {
+    refusal {read_codes [file join $cases static.txt] 6}
+} {{LUBRA REFUSED} {lubra: table CASES/static.txt has 4 columns, 2 needed (code and value)}}
+test measure-12.10 {refuse a count of 0} {
+    refusal {read_codes [file join $cases cap_bank_typ.txt] 0}
+} {{LUBRA REFUSED} {lubra: read_codes count 0 is not a whole number above 0}}
+
+# Capacitor bank post script
+set root [file dirname $here]
+
+# Run the post script on a case copied to cap_bank.txt, and return {code output}
+proc bank_post {case} {
+    set directory [makeDirectory cap_bank_run]
+    if {$case ne ""} {
+        file copy -force [file join $::cases $case] [file join $directory cap_bank.txt]
+    }
+    set ::env(SIGNOFF_DIR) $directory
+    set code [catch {exec [info nameofexecutable] [file join $::root benches cap_bank_post.tcl] 2>@1} output]
+    unset ::env(SIGNOFF_DIR)
+    removeDirectory cap_bank_run
+    regsub {\nchild process exited abnormally$} $output {} output
+    list $code [string map [list $directory DIR] $output]
+}
+
+# Read one printed figure, rounded
+proc bank_figure {output name} {
+    if {[regexp -line "^$name = (\\S+)\$" $output -> value]} {
+        return [format %.3f $value]
+    }
+    return missing
+}
+
+test measure-13.1 {post script on the ideal bank} {
+    lassign [bank_post cap_bank_typ.txt] code output
+    list $code [llength [split $output \n]] {*}[lmap name {dnl_lsb min_step_lsb lsb_ff c0_ff c31_ff} {bank_figure $output $name}]
+} {0 5 0.000 1.000 13.980 0.000 433.380}
+test measure-13.2 {post script on a bank with a negative step} {
+    lassign [bank_post cap_bank_flawed.txt] code output
+    list $code {*}[lmap name {dnl_lsb min_step_lsb lsb_ff c0_ff c31_ff} {bank_figure $output $name}]
+} {0 1.129 -0.129 11.787 59.009 424.400}
+test measure-13.3 {post script fails on a missing file} {
+    bank_post {}
+} {1 {lubra: table DIR/cap_bank.txt cannot be read: no such file or directory}}
+test measure-13.4 {post script fails on an empty file} {
+    bank_post empty.txt
+} {1 {lubra: table DIR/cap_bank.txt is empty}}
+test measure-13.5 {post script fails on a short file} {
+    bank_post cap_bank_short.txt
+} {1 {lubra: table DIR/cap_bank.txt has 31 rows, 32 needed (codes 0 to 31)}}
+test measure-13.6 {post script fails on a garbled line} {
+    bank_post cap_bank_garbled.txt
+} {1 {lubra: table DIR/cap_bank.txt line 12 has 1 columns and line 1 has 2}}
+test measure-13.7 {post script fails on a NaN} {
+    bank_post cap_bank_nan.txt
+} {1 {lubra: table DIR/cap_bank.txt line 20 column 2 value nan is not a number}}
+test measure-13.8 {post script fails without SIGNOFF_DIR} {
+    unset -nocomplain ::env(SIGNOFF_DIR)
+    set code [catch {exec [info nameofexecutable] [file join $root benches cap_bank_post.tcl] 2>@1} output]
+    list $code [lindex [split $output \n] 0]
+} {1 {can't read "::env(SIGNOFF_DIR)": no such variable}}
+
 cleanupTests

@@ -50,6 +50,14 @@ proc pair_case {args} {
     dict merge {device sg13_hv_nmos w 10 l 2 fingers 2 pattern ABBA sources common} $args
 }
 
+# Build a capacitor bank or resistor array case from defaults and overrides
+proc cmim_case {args} {
+    dict merge {device cap_cmim w 3 l 3 pattern UCB/CAC/BCU} $args
+}
+proc rppd_case {args} {
+    dict merge {device rppd w 1 l 4 pattern ABBA} $args
+}
+
 # Write a wrapper and export it, then return the netlist lines
 proc exported {cell generator case} {
     set schematic [file join $::directory $cell.sch]
@@ -61,7 +69,7 @@ proc exported {cell generator case} {
 
 # Return the placed cell of a wrapper
 proc placed {path} {
-    lsearch -inline -all -regexp [file_lines $path] {^C \{(cascode_mirror|pair)}
+    lsearch -inline -all -regexp [file_lines $path] {^C \{(cascode_mirror|pair|cmim_array|rppd_array)}
 }
 
 # Hand-drawn cells, their ports, and their devices with size, fingers and count
@@ -185,8 +193,8 @@ set cases {
     4.24 {w_bad pair {sources both}}                      {sources both is not one of common split}
     4.25 {w_bad pair {pattern ABCA}}                      {pattern ABCA has letter C, which has no role in pair (letters A, B)}
     4.26 {w_bad pair {l 2u}}                              {l 2u is not a number}
-    4.27 {w_bad guard_ring {}}                            {generator guard_ring is not one of cascode_mirror pair}
-    4.28 {w_bad nokit {}}                                 {generator nokit is not one of cascode_mirror pair}
+    4.27 {w_bad guard_ring {}}                            {generator guard_ring is not one of cascode_mirror pair cmim_array rppd_array}
+    4.28 {w_bad nokit {}}                                 {generator nokit is not one of cascode_mirror pair cmim_array rppd_array}
 }
 foreach {number arguments message} $cases {
     test schematic-$number "wrapper refuses [lrange $arguments 0 end]" {
@@ -405,6 +413,204 @@ test schematic-9.9 {driver writes the netlist of a pair case} {
     set lines [file_lines [file join $build netlist pair_t.spice]]
     list [lindex $lines 1] [lsearch -inline -all -glob $lines x1*]
 } {{.subckt pair_t da db ga gb sa sb body} {{x1 da db ga gb sa sb body pair_p_split W=32 L=1 NF=2 MA=2 MB=2}}}
+
+# Hand-drawn capacitor banks and resistor arrays against the ports of a case
+set arrays {
+    cmim_array1   cmim_array {pattern UAU}                                   {W '3' L '3' MA '1'}
+    cmim_array2   cmim_array {pattern BAB}                                   {W '3' L '3' MA '1' MB '2'}
+    cmim_array3   cmim_array {pattern UCB/CAC/BCU}                           {W '3' L '3' MA '1' MB '2' MC '4'}
+    cmim_array4   cmim_array {pattern DCDCD/DBABD/DCDCD}                     {W '3' L '3' MA '1' MB '2' MC '4' MD '8'}
+    cmim_array5   cmim_array {pattern UEDEDEU/ECEDECE/DEBABED/ECEDECE/UEDEDEU} {W '3' L '3' MA '1' MB '2' MC '4' MD '8' ME '16'}
+    rppd_array_s  rppd_array {pattern AA join {A series}}                    {W '0.5' L '2' MA '2'}
+    rppd_array_p  rppd_array {pattern AA join {A parallel}}                  {W '0.5' L '2' MA '2'}
+    rppd_array_ss rppd_array {join {A series B series}}                      {W '0.5' L '2' MA '2' MB '2'}
+    rppd_array_sp rppd_array {join {A series B parallel}}                    {W '0.5' L '2' MA '2' MB '2'}
+    rppd_array_ps rppd_array {join {A parallel B series}}                    {W '0.5' L '2' MA '2' MB '2'}
+    rppd_array_pp rppd_array {join {A parallel B parallel}}                  {W '0.5' L '2' MA '2' MB '2'}
+}
+set number 0
+foreach {cell generator overrides defaults} $arrays {
+    incr number
+    set builder [expr {$generator eq "cmim_array" ? "cmim_case" : "rppd_case"}]
+    set case [lubra::validate $generator [dict merge [$builder {*}$overrides] {name probe}]]
+    set ports [lubra::Ports $generator $case]
+    set template "template=\"name=x1 [join [lmap {key value} $defaults {string cat $key = $value}]]\""
+
+    # Expect one kit device per letter, sized as its join merges in LVS
+    set expected {}
+    foreach count [lrange [dict keys $defaults] 2 end] {
+        set letter [string index $count end]
+        if {$generator eq "cmim_array"} {
+            lappend expected C$letter [list l='L*1u' m='$count' model=cap_cmim spiceprefix=X w='W*1u']
+        } elseif {[dict get $case join $letter] eq "series"} {
+            lappend expected R$letter [list b=0 body=body l='L*${count}*1u' m=1 model=rppd spiceprefix=X w='W*1u']
+        } else {
+            lappend expected R$letter [list b=0 body=body l='L*1u' m='$count' model=rppd spiceprefix=X w='W*1u']
+        }
+    }
+    set device [expr {$generator eq "cmim_array" ? "cap_cmim" : "rppd"}]
+
+    test schematic-10.$number "$cell symbol has the ports of its case in order and quoted defaults" {
+        set lines [file_lines [file join $root cells $cell.sym]]
+        list [lmap line $lines {
+            if {![regexp {^B 5 .*\{name=(\S+) dir=\S+\}$} $line -> name]} continue
+            set name
+        }] [lsearch -inline -glob $lines template=*]
+    } [list $ports $template]
+
+    test schematic-11.$number "$cell schematic uses the kit $device with parameters" {
+        set text [join [file_lines [file join $root cells $cell.sch]] \n]
+        set devices {}
+        foreach {- name body} [regexp -all -inline "C \\{sg13g2_pr/$device.sym\\} \[^\{\]*\\{name=(\\S+)\n(\[^\}\]*)\\}" $text] {
+            lappend devices $name [lsort [split [string trim $body] \n]]
+        }
+        list [llength [regexp -all -inline {C \{sg13g2_pr/} $text]] [lsort -stride 2 $devices]
+    } [list [expr {[llength $expected] / 2}] [lsort -stride 2 $expected]]
+}
+
+# Capacitor bank and resistor array wrappers
+set cases {
+    12.1  cmim_array {}                                             {cmim_array3 W=3 L=3 MA=1 MB=2 MC=4}
+    12.2  cmim_array {w 2.5 l 4 pattern UEDEDEU/ECEDECE/DEBABED/ECEDECE/UEDEDEU} {cmim_array5 W=2.5 L=4 MA=1 MB=2 MC=4 MD=8 ME=16}
+    12.3  cmim_array {w 30 l 2 pattern UAU}                         {cmim_array1 W=30 L=2 MA=1}
+    12.4  cmim_array {pattern BAB}                                  {cmim_array2 W=3 L=3 MA=1 MB=2}
+    12.5  cmim_array {pattern DCDCD/DBABD/DCDCD}                    {cmim_array4 W=3 L=3 MA=1 MB=2 MC=4 MD=8}
+    12.6  rppd_array {w 0.5 l 19.0 pattern A}                       {rppd_array_s W=0.5 L=19.0 MA=1}
+    12.7  rppd_array {pattern AAAA join {A parallel}}               {rppd_array_p W=1 L=4 MA=4}
+    12.8  rppd_array {pattern ABBAABBA}                             {rppd_array_ss W=1 L=4 MA=4 MB=4}
+    12.9  rppd_array {join {A series B parallel}}                   {rppd_array_sp W=1 L=4 MA=2 MB=2}
+    12.10 rppd_array {join {B series A parallel}}                   {rppd_array_ps W=1 L=4 MA=2 MB=2}
+    12.11 rppd_array {w 0.5 l 2.0 pattern ABBA/BAAB join {A parallel B parallel}} {rppd_array_pp W=0.5 L=2.0 MA=4 MB=4}
+}
+foreach {number generator overrides instance} $cases {
+    test schematic-$number "$generator wrapper [lindex $instance 0] takes W, L and the counts, without NF" {
+        set builder [expr {$generator eq "cmim_array" ? "cmim_case" : "rppd_case"}]
+        placed [lubra::schematic::wrapper [file join $directory w_array.sch] w_array $generator [$builder {*}$overrides]]
+    } [list "C {[lindex $instance 0].sym} 0 0 0 0 {name=x1 [lrange $instance 1 end]}"]
+}
+test schematic-12.12 {bank pins in port order, all inout, body below} {
+    set path [lubra::schematic::wrapper [file join $directory w_bank.sch] w_bank cmim_array [cmim_case pattern UEDEDEU/ECEDECE/DEBABED/ECEDECE/UEDEDEU]]
+    lmap line [file_lines $path] {
+        if {![regexp {^C \{devices/(\w+)\.sym\} (\S+ \S+ \S+ \S+) .*lab=(\w+) sim_pinnumber=(\d+)\}$} $line -> type place port number]} continue
+        list $number $port $type $place
+    }
+} {{1 top iopin {-140 0 0 1}} {2 b0 iopin {140 -80 0 0}} {3 b1 iopin {140 -40 0 0}} {4 b2 iopin {140 0 0 0}} {5 b3 iopin {140 40 0 0}} {6 b4 iopin {140 80 0 0}} {7 body iopin {0 200 1 0}}}
+test schematic-12.13 {resistor pins in port order, A above B, body below} {
+    set path [lubra::schematic::wrapper [file join $directory w_res.sch] w_res rppd_array [rppd_case]]
+    lmap line [file_lines $path] {
+        if {![regexp {^C \{devices/(\w+)\.sym\} (\S+ \S+ \S+ \S+) .*lab=(\w+) sim_pinnumber=(\d+)\}$} $line -> type place port number]} continue
+        list $number $port $type $place
+    }
+} {{1 a1 iopin {-140 -20 0 1}} {2 a2 iopin {140 -20 0 0}} {3 b1 iopin {-140 20 0 1}} {4 b2 iopin {140 20 0 0}} {5 body iopin {0 140 1 0}}}
+
+# Refuse a symbol whose pins are not the ports of the case
+foreach {number generator variant symbol overrides message} {
+    13.1 cmim_array 3 cmim_array5 {}
+        {symbol cmim_array5 has pins top, b0, b1, b2, b3, b4, body, not the ports top, b0, b1, b2, body of the case}
+    13.2 rppd_array ss rppd_array_s {}
+        {symbol rppd_array_s has pins a1, a2, body, not the ports a1, a2, b1, b2, body of the case}
+    13.3 rppd_array p rppd_array_pp {pattern AA join {A parallel}}
+        {symbol rppd_array_pp has pins a1, a2, b1, b2, body, not the ports a1, a2, body of the case}
+} {
+    test schematic-$number "$generator wrapper refuses symbol $symbol for variant $variant" {
+        set path [file join $directory w_swap.sch]
+        file delete $path
+        set saved $lubra::schematic::symbols
+        set device [expr {$generator eq "cmim_array" ? "cap_cmim" : "rppd"}]
+        set builder [expr {$generator eq "cmim_array" ? "cmim_case" : "rppd_case"}]
+        dict set lubra::schematic::symbols $generator $device $variant $symbol
+        try {
+            list [refusal {lubra::schematic::wrapper $path w_swap $generator [$builder {*}$overrides]}] [file exists $path]
+        } finally {
+            set lubra::schematic::symbols $saved
+        }
+    } [list [list {LUBRA REFUSED} "lubra: $message"] 0]
+}
+
+# Array wrapper refusals, most of them from lubra::validate
+set cases {
+    13.4  {w_bad rppd_array {join {A zigzag}}}             {join "A zigzag" gives A the join zigzag, which is not one of series parallel}
+    13.5  {w_bad rppd_array {join {A series C parallel}}}  {join "A series C parallel" names C, which is not a segment letter A or B}
+    13.6  {w_bad rppd_array {pattern AA join {B series}}}  {join "B series" names B, which the pattern has no segment of}
+    13.7  {w_bad rppd_array {fingers 2}}                   {unknown key fingers with value 2}
+    13.8  {w_bad rppd_array {device cap_cmim}}             {device cap_cmim is not taken by rppd_array, which takes rppd}
+    13.9  {w_bad cmim_array {fingers 2}}                   {unknown key fingers with value 2}
+    13.10 {w_bad cmim_array {pattern BAAB}}                {pattern BAAB has 2 A units for bit 0, which takes 1}
+    13.11 {w_bad cmim_array {pattern UCU/CAC/UCU}}         {pattern UCU/CAC/UCU has C units for bit 2 and no B unit for bit 1, which every higher bit needs}
+    13.12 {cmim_array3 cmim_array {}}                      {cell name cmim_array3 is the name of a hand-drawn schematic}
+    13.13 {rppd_array_pp rppd_array {}}                    {cell name rppd_array_pp is the name of a hand-drawn schematic}
+}
+foreach {number arguments message} $cases {
+    test schematic-$number "wrapper refuses [lrange $arguments 0 end]" {
+        set path [file join $directory w_bad.sch]
+        file delete $path
+        lassign $arguments cell generator overrides
+        set case [expr {$generator eq "cmim_array" ? [cmim_case {*}$overrides] : [rppd_case {*}$overrides]}]
+        list [refusal {lubra::schematic::wrapper $path $cell $generator $case}] [file exists $path]
+    } [list [list {LUBRA REFUSED} "lubra: $message"] 0]
+}
+
+# Export of each bank and resistor array, without dummies
+set cases {
+    14.1 cmim_array {}
+        {x1 top b0 b1 b2 body cmim_array3 W=3 L=3 MA=1 MB=2 MC=4}
+        {{XCA top b0 cap_cmim w='W*1u' l='L*1u' m='MA'}
+         {XCB top b1 cap_cmim w='W*1u' l='L*1u' m='MB'}
+         {XCC top b2 cap_cmim w='W*1u' l='L*1u' m='MC'}}
+    14.2 cmim_array {pattern UEDEDEU/ECEDECE/DEBABED/ECEDECE/UEDEDEU}
+        {x1 top b0 b1 b2 b3 b4 body cmim_array5 W=3 L=3 MA=1 MB=2 MC=4 MD=8 ME=16}
+        {{XCA top b0 cap_cmim w='W*1u' l='L*1u' m='MA'}
+         {XCB top b1 cap_cmim w='W*1u' l='L*1u' m='MB'}
+         {XCC top b2 cap_cmim w='W*1u' l='L*1u' m='MC'}
+         {XCD top b3 cap_cmim w='W*1u' l='L*1u' m='MD'}
+         {XCE top b4 cap_cmim w='W*1u' l='L*1u' m='ME'}}
+    14.3 rppd_array {pattern AAA}
+        {x1 a1 a2 body rppd_array_s W=1 L=4 MA=3}
+        {{XRA a1 a2 body rppd w='W*1u' l='L*MA*1u' m=1 b=0}}
+    14.4 rppd_array {pattern AAA join {A parallel}}
+        {x1 a1 a2 body rppd_array_p W=1 L=4 MA=3}
+        {{XRA a1 a2 body rppd w='W*1u' l='L*1u' m='MA' b=0}}
+    14.5 rppd_array {}
+        {x1 a1 a2 b1 b2 body rppd_array_ss W=1 L=4 MA=2 MB=2}
+        {{XRA a1 a2 body rppd w='W*1u' l='L*MA*1u' m=1 b=0}
+         {XRB b1 b2 body rppd w='W*1u' l='L*MB*1u' m=1 b=0}}
+    14.6 rppd_array {join {B parallel}}
+        {x1 a1 a2 b1 b2 body rppd_array_sp W=1 L=4 MA=2 MB=2}
+        {{XRA a1 a2 body rppd w='W*1u' l='L*MA*1u' m=1 b=0}
+         {XRB b1 b2 body rppd w='W*1u' l='L*1u' m='MB' b=0}}
+    14.7 rppd_array {join {A parallel}}
+        {x1 a1 a2 b1 b2 body rppd_array_ps W=1 L=4 MA=2 MB=2}
+        {{XRA a1 a2 body rppd w='W*1u' l='L*1u' m='MA' b=0}
+         {XRB b1 b2 body rppd w='W*1u' l='L*MB*1u' m=1 b=0}}
+    14.8 rppd_array {join {A parallel B parallel}}
+        {x1 a1 a2 b1 b2 body rppd_array_pp W=1 L=4 MA=2 MB=2}
+        {{XRA a1 a2 body rppd w='W*1u' l='L*1u' m='MA' b=0}
+         {XRB b1 b2 body rppd w='W*1u' l='L*1u' m='MB' b=0}}
+}
+foreach {number generator overrides instance devices} $cases {
+    set cell e_[string map {. _} $number]
+    set at [lsearch -regexp $instance {^(cmim|rppd)_array}]
+    set ports [lrange $instance 1 $at-1]
+    test schematic-$number "[lindex $instance $at] exports its pins and devices" {
+        set builder [expr {$generator eq "cmim_array" ? "cmim_case" : "rppd_case"}]
+        set lines [exported $cell $generator [$builder {*}$overrides]]
+        list [lindex $lines 1] [lsearch -inline -all -glob $lines x1*] [lsearch -inline -all -regexp $lines {^X}]
+    } [list ".subckt $cell $ports" [list $instance] [list {*}$devices]]
+}
+test schematic-14.9 {driver writes the netlist of a bank case} {
+    set case [write_file bank_t.tcl "cmim_array {\n    name bank_t\n    device cap_cmim\n    w 2.0\n    l 2.0\n    pattern UCB/CAC/BCU\n}\n"]
+    set build [file join $directory build]
+    exec [info nameofexecutable] [file join $root tcl netlist_cell.tcl] $case $build
+    set lines [file_lines [file join $build netlist bank_t.spice]]
+    list [lindex $lines 1] [lsearch -inline -all -glob $lines x1*]
+} {{.subckt bank_t top b0 b1 b2 body} {{x1 top b0 b1 b2 body cmim_array3 W=2.0 L=2.0 MA=1 MB=2 MC=4}}}
+test schematic-14.10 {driver writes the netlist of a resistor case} {
+    set case [write_file res_t.tcl "rppd_array {\n    name res_t\n    device rppd\n    w 0.5\n    l 2.0\n    pattern ABBA/BAAB\n    join {A parallel B parallel}\n}\n"]
+    set build [file join $directory build]
+    exec [info nameofexecutable] [file join $root tcl netlist_cell.tcl] $case $build
+    set lines [file_lines [file join $build netlist res_t.spice]]
+    list [lindex $lines 1] [lsearch -inline -all -glob $lines x1*]
+} {{.subckt res_t a1 a2 b1 b2 body} {{x1 a1 a2 b1 b2 body rppd_array_pp W=0.5 L=2.0 MA=4 MB=4}}}
 
 removeDirectory schematic_files
 cleanupTests

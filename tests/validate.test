@@ -393,6 +393,98 @@ test validate-14.3 {ring port and an unknown generator} {
     list [lubra::Ports guard_ring {}] [catch {lubra::Ports mirror {}} message] $message
 } {body 1 {lubra: generator mirror is not known}}
 
+# Capacitor arrays
+set bank {name bank_t device cap_cmim w 3 l 3 pattern UEDEDEU/ECEDECE/DEBABED/ECEDECE/UEDEDEU}
+test validate-15.1 {a 5-bit bank takes the defaults of a passive array} {
+    lubra::validate cmim_array $bank
+} {name bank_t device cap_cmim w 3 l 3 pattern UEDEDEU/ECEDECE/DEBABED/ECEDECE/UEDEDEU dummies 1 ring ptap}
+test validate-15.2 {banks of one to five bits, at the kit's smallest and largest sides} {
+    lmap {pattern w} {A 2.0 BAB 30 UCB/CAC/BCU 2.01 DCDBD/DCACD/DBDCD 29.99} {
+        dict get [lubra::validate cmim_array [dict merge $bank [list pattern $pattern w $w]]] pattern
+    }
+} {A BAB UCB/CAC/BCU DCDBD/DCACD/DBDCD}
+set cases {
+    15.3 {pattern UCB/CAC/BCC} pattern UCB/CAC/BCC {lubra: pattern UCB/CAC/BCC has 5 C units for bit 2, which takes 4}
+    15.4 {pattern BAAB} pattern BAAB {lubra: pattern BAAB has 2 A units for bit 0, which takes 1}
+    15.5 {pattern CAC} pattern CAC {lubra: pattern CAC has C units for bit 2 and no B unit for bit 1, which every higher bit needs}
+    15.6 {pattern UBAB} pattern UBAB {lubra: pattern UBAB puts the centroid of A 0.5 columns and 0 rows away from the centre of the array}
+    15.7 {pattern BAB/UUU} pattern BAB/UUU {lubra: pattern BAB/UUU puts the centroid of A 0 columns and -0.5 rows away from the centre of the array}
+    15.8 {pattern BFAFB} pattern BFAFB {lubra: pattern BFAFB has letter F, which has no role in cmim_array (letters A, B, C, D, E, U)}
+    15.9 {pattern UUU} pattern UUU {lubra: pattern UUU has no A unit, which cmim_array needs}
+    15.10 {w 1.99} w 1.99 {lubra: w 1.99 is below the cap_cmim minimum of 2.0 um}
+    15.11 {l 30.01} l 30.01 {lubra: l 30.01 is above the cap_cmim maximum of 30.0 um}
+    15.12 {w 2.005} w 2.005 {lubra: w 2.005 is not a multiple of 10 nm, which the kit's generator needs, because it draws each half from the device's centre and rounds it up onto the 5 nm grid}
+    15.13 {l 2.0025} l 2.0025 {lubra: l 2.0025 is off the 5 nm grid}
+    15.14 {w 0x3} w 0x3 {lubra: w 0x3 is not a number}
+    15.15 {fingers 2} fingers 2 {lubra: unknown key fingers with value 2}
+    15.16 {device sg13_hv_nmos} device sg13_hv_nmos {lubra: device sg13_hv_nmos is not taken by cmim_array, which takes cap_cmim}
+    15.17 {device nokit_cmim} device nokit_cmim {lubra: device nokit_cmim is not a known device}
+    15.18 {ring ntap} ring ntap {lubra: ring ntap does not suit cap_cmim, which takes ptap or none}
+    15.19 {dummies 0} dummies 0 {lubra: dummies 0 leaves the rows without the dummy unit that must end each of them}
+    15.20 {tap_pitch 0.2} tap_pitch 0.2 {lubra: tap_pitch 0.2 is below the densest contact pitch of 0.34 um}
+    15.21 {pattern UCB/CAC/BC} pattern UCB/CAC/BC {lubra: pattern UCB/CAC/BC has rows of unequal length}
+    15.22 {join {A series}} join {A series} {lubra: unknown key join with value "A series"}
+}
+foreach {number change key value expected} $cases {
+    test validate-$number "refuse cmim_array $change" {
+        refusal cmim_array [dict merge $bank $change] $key $value
+    } [list {LUBRA REFUSED} $expected]
+}
+set number 30
+foreach key {name device w l pattern} {
+    test validate-15.[incr number] "refuse a bank without $key" {
+        refusal cmim_array [dict remove $bank $key] $key
+    } [list {LUBRA REFUSED} "lubra: missing key $key, no value given"]
+}
+
+# Resistor arrays
+set resistor {name res_t device rppd w 0.5 l 2 pattern ABBA}
+test validate-16.1 {joins default to series for every letter present} {
+    list [dict get [lubra::validate rppd_array $resistor] join] \
+        [dict get [lubra::validate rppd_array [dict merge $resistor {pattern A}]] join] \
+        [dict get [lubra::validate rppd_array [dict merge $resistor {join {B parallel}}]] join]
+} {{A series B series} {A series} {A series B parallel}}
+test validate-16.2 {the kit's smallest segment} {
+    dict get [lubra::validate rppd_array [dict merge $resistor {w 0.5 l 0.5}]] l
+} 0.5
+set cases {
+    16.3 {join {A both}} join {A both} {lubra: join "A both" gives A the join both, which is not one of series parallel}
+    16.4 {join {A}} join A {lubra: join A is not a list of letters and joins}
+    16.5 {join {C series}} join {C series} {lubra: join "C series" names C, which is not a segment letter A or B}
+    16.6 {join {A series A parallel}} join {A series A parallel} {lubra: join "A series A parallel" names A twice}
+    16.7 {pattern A join {B series}} join {B series} {lubra: join "B series" names B, which the pattern has no segment of}
+    16.8 {w 0.49} w 0.49 {lubra: w 0.49 is below the rppd minimum of 0.5 um}
+    16.9 {l 0.495} l 0.495 {lubra: l 0.495 is below the rppd minimum of 0.5 um}
+    16.10 {l 2.005} l 2.005 {lubra: l 2.005 is not a multiple of 10 nm, which the kit's generator needs, because it draws each half from the device's centre and rounds it up onto the 5 nm grid}
+    16.11 {pattern ABBC} pattern ABBC {lubra: pattern ABBC has letter C, which has no role in rppd_array (letters A, B)}
+    16.12 {pattern AB} pattern AB {lubra: pattern AB puts the centroid of A -0.5 columns and 0 rows away from the centre of the array}
+    16.13 {pattern BB} pattern BB {lubra: pattern BB has no A unit, which rppd_array needs}
+    16.14 {device cap_cmim} device cap_cmim {lubra: device cap_cmim is not taken by rppd_array, which takes rppd}
+    16.15 {ring ntap} ring ntap {lubra: ring ntap does not suit rppd, which takes ptap or none}
+    16.16 {fingers 1} fingers 1 {lubra: unknown key fingers with value 1}
+    16.17 {dummies -1} dummies -1 {lubra: dummies -1 is not a non-negative integer}
+}
+foreach {number change key value expected} $cases {
+    if {$number eq "16.7"} {
+        set change [list pattern A {*}$change]
+    }
+    test validate-$number "refuse rppd_array $change" {
+        refusal rppd_array [dict merge $resistor $change] $key $value
+    } [list {LUBRA REFUSED} $expected]
+}
+set number 30
+foreach key {name device w l pattern} {
+    test validate-16.[incr number] "refuse a resistor array without $key" {
+        refusal rppd_array [dict remove $resistor $key] $key
+    } [list {LUBRA REFUSED} "lubra: missing key $key, no value given"]
+}
+test validate-16.40 {array ports follow the bits and the letters} {
+    list [lubra::Ports cmim_array [lubra::validate cmim_array $bank]] \
+        [lubra::Ports cmim_array [lubra::validate cmim_array [dict merge $bank {pattern UCB/CAC/BCU}]]] \
+        [lubra::Ports rppd_array [lubra::validate rppd_array $resistor]] \
+        [lubra::Ports rppd_array [lubra::validate rppd_array [dict merge $resistor {pattern A}]]]
+} {{top b0 b1 b2 b3 b4 body} {top b0 b1 b2 body} {a1 a2 b1 b2 body} {a1 a2 body}}
+
 # Purity
 test validate-10.1 {validate writes no file and opens no channel} -setup {
     set directory [makeDirectory validate_pure]

@@ -1,0 +1,34 @@
+v {xschem version=3.4.7 file_version=1.2
+* Binary-weighted MIM capacitor bank, 3 bits
+* The defaults are quoted on purpose. netgen evaluates the device
+* expressions with plain numeric .subckt defaults as it reads the file,
+* so the values of the calling instance would never reach LVS.
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname W=@W L=@L MA=@MA MB=@MB MC=@MC"
+template="name=x1 W='3' L='3' MA='1' MB='2' MC='4'"
+}
+V {}
+S {}
+E {}
+L 4 -80 0 -60 0 {}
+L 4 60 -40 80 -40 {}
+L 4 60 0 80 0 {}
+L 4 60 40 80 40 {}
+L 4 0 80 0 100 {}
+B 4 -60 -80 60 80 {fill=false}
+B 5 -82.5 -2.5 -77.5 2.5 {name=top dir=inout}
+B 5 77.5 -42.5 82.5 -37.5 {name=b0 dir=inout}
+B 5 77.5 -2.5 82.5 2.5 {name=b1 dir=inout}
+B 5 77.5 37.5 82.5 42.5 {name=b2 dir=inout}
+B 5 -2.5 97.5 2.5 102.5 {name=body dir=inout}
+T {@symname} 0 -70 0 0 0.25 0.25 {hcenter=true}
+T {@name} -60 -100 0 0 0.2 0.2 {}
+T {top} -55 -7.5 0 0 0.2 0.2 {}
+T {b0} 55 -47.5 0 1 0.2 0.2 {}
+T {b1} 55 -7.5 0 1 0.2 0.2 {}
+T {b2} 55 32.5 0 1 0.2 0.2 {}
+T {body} 0 60 0 0 0.2 0.2 {hcenter=true}
+T {W=@W L=@L} 65 75 0 0 0.2 0.2 {layer=13}
+T {MA=@MA MB=@MB MC=@MC} 65 95 0 0 0.2 0.2 {layer=13}

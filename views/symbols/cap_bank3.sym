@@ -1,0 +1,27 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -60 -40 60 40 {fill=0}
+L 4 -90 -20 -60 -20 {}
+B 5 -92.5 -22.5 -87.5 -17.5 {name=top dir=inout}
+T {top} -55 -26 0 0 0.2 0.2 {}
+L 4 -90 0 -60 0 {}
+B 5 -92.5 -2.5 -87.5 2.5 {name=b0 dir=inout}
+T {b0} -55 -6 0 0 0.2 0.2 {}
+L 4 -90 20 -60 20 {}
+B 5 -92.5 17.5 -87.5 22.5 {name=b1 dir=inout}
+T {b1} -55 14 0 0 0.2 0.2 {}
+L 4 90 -10 60 -10 {}
+B 5 87.5 -12.5 92.5 -7.5 {name=b2 dir=inout}
+T {b2} 55 -16 0 1 0.2 0.2 {}
+L 4 90 10 60 10 {}
+B 5 87.5 7.5 92.5 12.5 {name=body dir=inout}
+T {body} 55 4 0 1 0.2 0.2 {}
+T {@symname} -60 -65 0 0 0.2 0.2 {}
+T {@name} -60 45 0 0 0.2 0.2 {}
