@@ -116,8 +116,11 @@ before their fix was adopted.
        and ``make check-layout`` fails it in every CI run. The unit tests in
        tests/check.test pass a ``ring none`` dict on a layout without a ring, and
        fail a ring with a gap of one tap, a ring tied to another net, a ring of
-       the other kind and a device outside the ring. No cap_cmim case exists
-       yet, so the cap_cmim part of this case is still open.
+       the other kind and a device outside the ring. The capacitor banks
+       ``cap_bank5`` and ``cap_bank3`` and the resistor arrays have a ptap ring tied
+       to ``body``, and ``make check-layout`` holds each cap_cmim and rppd device to
+       a ptap ring around it in every CI run (tests/check_array.test for the unit
+       tests).
    * - R8
      - Inputs below the kit minimum (cap_cmim 1 um, rppd 0.35 um), per-finger
        widths off the grid, and misspelt keys. Magic's generator clamps without
@@ -132,6 +135,10 @@ before their fix was adopted.
        refuses each bad case in ``tests/cases/refused/`` with one line and writes no
        file (``tests/build.test``). ``lubra::gencell`` treats any message that the
        kit's generator writes to stderr as a refusal (``tests/gencell.test``).
+       The cap_cmim side (2.0 to 30 um) and the rppd width and length (0.5 um)
+       are refused below the minimum in ``tests/validate.test``, and through the
+       Magic build in ``tests/build.test`` (``cap_not_binary``,
+       ``res_below_minimum`` and two other cases).
    * - R9
      - The first CI time budget rested on a 17 s DC run of one device, while a
        120-transistor transient proxy took 253 s per 100 ns.
@@ -153,8 +160,11 @@ before their fix was adopted.
        GDS has no EXTBlock (111/0).
      - medium
      - Draw with ``bar 0``. The build adds EXTBlock over every rppd body.
-     - Not built yet, because no rppd cell exists. When built,
-       ``signoff run signoff/primitives.toml`` on the first rppd case.
+     - Built. The resistor arrays draw with ``bar 0``, and the build runs
+       klayout/extblock.py on each GDS, which covers every rppd body by 0.18 um
+       of EXTBlock. ``signoff run signoff/primitives.toml`` holds ``res_xrz``,
+       ``res_series`` and ``res_parallel`` DRC and LVS clean in every CI run, first
+       at commit 4130d2e.
    * - R11
      - If ``make test`` ran every configuration, CI would run the 45-corner PVT
        set.

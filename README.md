@@ -1,7 +1,7 @@
 # lubra-tiles
 
 lubra-tiles is a Tcl library that draws matched layout primitives for the IHP SG13G2
-thick-oxide devices (sg13_hv_nmos, sg13_hv_pmos, and later cap_cmim and rppd), and from
+thick-oxide devices (sg13_hv_nmos, sg13_hv_pmos) and for cap_cmim and rppd, and from
 them a 3.3 V charge pump with PFD. You describe a cell as one Tcl dict, and the library
 draws it with the kit's own Magic device generator, wires it, closes a guard ring around
 it and writes every view that a designer needs: layout, GDS, an RC-extracted netlist, LEF,
@@ -42,20 +42,22 @@ cascode_mirror {
 | Key | Meaning | Default |
 |---|---|---|
 | `name` | Cell name, also the file name of the .mag | required |
-| `device` | `sg13_hv_nmos` or `sg13_hv_pmos` | required |
-| `w`, `l` | Width of one unit over all its fingers, and length, in um | required |
-| `fingers` | Fingers of one unit | 1 |
+| `device` | `sg13_hv_nmos` or `sg13_hv_pmos`, `cap_cmim` for the capacitor array, `rppd` for the resistor array | required |
+| `w`, `l` | Width of one unit over all its fingers, and length, in um; for cap_cmim the two sides of a unit, for rppd the width and length of a segment | required |
+| `fingers` | Fingers of one unit (MOS generators only) | 1 |
 | `pattern` | One letter a unit, rows separated by `/` (`ABBA`, `ABBA/BAAB`), with the letters of the generator | required |
 | `dummies` | Dummy units at each row end, at least 1 | 1 |
 | `ring` | `ptap`, `ntap` or `none` | `ptap` for NMOS, `ntap` for PMOS |
 | `tap_pitch` | Largest distance in um between ring contacts, 0.34 to 12 | densest legal |
 | `cascode_w`, `cascode_l`, `cascode_fingers` | Mirror only: width, length and fingers of each cascode unit | the mirror's `w`, `l` and `fingers` |
 | `sources` | Pair only: `common` or `split` | `common` |
+| `join` | Resistor array only: `series` or `parallel` for each letter, as a list (`A series B parallel`) | `series` for every letter |
 
 A dict is refused before anything is drawn, with one line that names the key and value,
 and no file is written. The generator refuses an unknown key, an unknown device, a size
 below the kit minimum (L 0.45 um for NMOS, 0.40 um for PMOS, 0.30 um of width per
-finger) for the devices or the cascodes, a width per finger or a length that is not a
+finger, 2.0 um for a cap_cmim side and 0.5 um for an rppd width or length) for the
+devices or the cascodes, a cap_cmim side above the kit's 30 um, a width per finger or a length that is not a
 multiple of 10 nm, non-positive `fingers` or `cascode_fingers`, `dummies` of 0, `sources` other than
 `common` or `split`, a `tap_pitch` below 0.34 um or above 12 um (beyond 12 um the tap
 diffusion between two contacts lies more than 6 um from both, which fails LU.d1), a
@@ -159,6 +161,131 @@ the two gates never share a track. The schematics are `pair_n_common`, `pair_n_s
 `pair_p_common` and `pair_p_split` under cells/, with the parameters `W`, `L`, `NF`, `MA`
 and `MB`.
 
+## Capacitor array
+
+The generator `cmim_array` draws a binary-weighted bank of cap_cmim units in common
+centroid. Letters `A` to `E` are bits 0 to 4 and must have exactly 1, 2, 4, 8 and 16
+units, and `U` marks an unused unit, drawn as a dummy. Bits start at A and leave no gap,
+so a 3-bit bank uses A, B and C. The centroid of every bit must lie on the centre of the
+array, unused units included, so a bit of one unit needs an odd number of rows and
+columns. Every row ends in `dummies` dummy units, and a dummy has both plates on
+`body`.
+
+```tcl
+cmim_array {
+    name    cap_bank5
+    device  cap_cmim
+    w       3.0
+    l       3.0
+    pattern UEEEEEU/DEDEDED/CBCACBC/DEDEDED/UEEEEEU
+}
+```
+
+| Port | Connection |
+|---|---|
+| `top` | Common top plate of every unit, on TopMetal1 |
+| `b0` to `b4` | Bottom plate of the units of each bit present, on Metal2 |
+| `body` | Dummies and the ptap guard ring (vss) |
+
+Each unit is the kit's cap_cmim from its Magic generator: the MIM over its own Metal5
+bottom plate, 0.6 um larger on every side, with the top plate reached through the MIM
+contact on TopMetal1. The units sit on one pitch, with 0.6 um between bottom plates. A
+Metal5 tab drops from every bottom plate through Via4 and a Metal4 stub to a Metal3
+track in the channel below its row. Every unit has a track of its own, which runs left
+to the Metal2 strap of its bit, with a `body` track between every two tracks and a
+`body` strap between every two straps. Each top plate rises on TopMetal1 to a track
+above its row, and a TopMetal1 strap on the right joins the rows. A dummy's top plate
+goes down instead, through TopVia1 onto its own tab, because TopMetal1 must keep 1.64 um
+from the top-plate comb.
+
+The layout follows the capacitive DAC of Monolithic Wireless Transceiver Design,
+section 2.2 (Fig. 2.5 (c)), as far as the text describes it: unit capacitors in one
+array, one common top plate, and one bottom-plate net per bit. The text copy has only
+the figure's caption, and the section's remarks on routing: routing and switch
+parasitics come to about 20 to 25 % of the DAC's largest capacitance, and grow with the
+bits, and wiring both supplies to every element is awkward. The bank departs from the
+thesis in two ways. The switches and the pull-up or pull-down of Fig. 2.5 (a) and (b)
+are not in the cell, so every bottom plate is wired out to a port, and that wiring is
+part of the node that an open switch leaves floating. The bits are placed and wired so
+that this wiring grows with each bit's weight.
+
+- A track of its own for every unit makes each bit's track length the sum over its units
+  of their distance to the strap. A bit's centroid is on the centre column, so that sum
+  is the bit's unit count times the distance of the centre.
+- Bits A, B and C fill the middle row (`CBCACBC`), D and E the others, so the straps of D
+  and E span the rows in equal measure per unit and those of A, B and C span none.
+- The `body` tracks between the bit tracks keep one floating bit net from coupling into
+  another, which made the weights depend on each other.
+
+At 3 um the unit is 13.98 fF by the kit's coefficients, where the extracted wiring of one
+unit is about 5 fF. The recorded attempts below show the cost of each choice, on the
+extracted `cap_bank5` at tt_3v3_27 with `signoff sim` (attempt 4 also at the other
+corners by the sign-off run).
+
+| Attempt | Bottom-plate wiring | DNL (LSB) | Least step (LSB) | Code 0 (fF) |
+|---|---|---|---|---|
+| 1 | One track per bit and row, 0.6 um pitch, no shields, pattern `UEDEDEU/ECEDECE/DEBABED/ECEDECE/UEDEDEU` | 1.68 | 0.10 | 70.9 |
+| 2 | As 1, with a `body` track between bit tracks | 1.96 | 0.57 | 164.8 |
+| 3 | As 2, 0.9 um pitch | 1.27 | 0.69 | 125.1 |
+| 4 | A track of its own for every unit, 0.9 um pitch | 0.66 | 0.62 | 164.7 |
+| 5 | As 4, with A, B and C in the middle row (the case above) | 0.39 | 0.61 | 158.6 |
+
+With the tracks at 0.6 um pitch, attempt 5 gave 0.41 LSB and a bank of 53.8 by 90.4 um,
+but code 0 rose to 209 fF and the LSB fell from 10.4 to 8.7 fF, so the 0.9 um pitch was
+kept.
+
+The schematics are `cmim_array1` to `cmim_array5` under cells/, one per bit count, with
+the parameters `W`, `L` and the counts `MA` to `ME`. Each bit is one cap_cmim with its
+top plate first, as LVS wants. The dummies are shorted devices, which LVS drops, so the
+schematic has none and its `body` pin reaches no device.
+
+## Resistor array
+
+The generator `rppd_array` draws rppd segments `A` and `B` of width `w` and length `l`
+side by side in rows, with a dummy segment at each row end whose two ends are on `body`.
+The key `join` sets, for each letter, whether its segments are joined in series, as one
+string from `a1` to `a2`, or in parallel. A and B must share the centre of the array,
+and B may be left out. A single segment of A serves as the pump's zero resistor XRZ
+(W 0.5 um, L 19 um, about 10 kohm at the typical sheet resistance of 260 ohm).
+
+```tcl
+rppd_array {
+    name    res_series
+    device  rppd
+    w       1.0
+    l       4.0
+    pattern ABBAABBA
+    join    {A series B series}
+}
+```
+
+| Port | Connection |
+|---|---|
+| `a1`, `a2` | Ends of the A segments, of the string or of every parallel segment |
+| `b1`, `b2` | The same for B, only when the pattern has B |
+| `body` | Dummies, the bulk of every segment, and the ptap guard ring (vss) |
+
+The kit's generator draws each segment with `bar 0`, because its contact bar fails
+CntB.h1, and without a guard ring of its own. Metal2 stubs drop from both ends of every
+segment to Metal3 tracks above and below the row. Inner nets of a string whose spans do
+not overlap share a level, and every port and every net that reaches more than one row
+has a Metal2 strap left of the segments. Magic writes no EXTBlock (111/0) over rppd,
+and without it neither the kit's DRC deck nor Magic's GDS reader sees a resistor, so
+the build runs klayout/extblock.py on every GDS after Magic writes it. The script
+covers the poly of each segment that lies under salicide block and pSD by 0.18 um
+(Rppd.d) and merges blocks less than 0.31 um apart (EXTB.b). Magic also leaves rppd
+bodies out of its extraction once `gds write` has run in the same session, so the build
+extracts before it writes the GDS.
+
+The schematics are `rppd_array_s` and `rppd_array_p` for A alone and `rppd_array_ss`,
+`_sp`, `_ps` and `_pp` for both letters, with the parameters `W`, `L`, `MA` and `MB`.
+Each letter is one rppd: a string of MA segments is drawn as one device of length
+`L*MA`, and MA parallel segments as one device with `m=MA`. Signoff's LVS merges the
+drawn segments the same way before it compares their sizes. A simulation of the
+schematic gives a string the two contact heads of one long segment rather than those of
+every segment, which for the four 1 by 4 um segments of `res_series` is a few percent
+low.
+
 ## Guard ring
 
 The generator `guard_ring` draws a closed ring of ptap or ntap around a clear opening,
@@ -218,7 +345,7 @@ check-layout mirror_n_abba: PASS in 0.40 s
 
 | Rule | What it reads | Fails when |
 |---|---|---|
-| Centroid | Each device's gate shape in the .mag, found at the point that the .ext gives, and its letter from its terminal nets | The area-weighted centroids of two matched letters differ by more than one grid (0.005 um) in x or y, among devices that share a gate net (the mirror's devices and its cascodes are held apart), or among all devices of a pair, whose letters have gates of their own |
+| Centroid | Each device's gate shape in the .mag (for cap_cmim the MIM, for rppd the resistor body), found at the point that the .ext gives, and its letter from its terminal nets | The area-weighted centroids of two matched letters differ by more than one grid (0.005 um) in x or y, among devices that share a gate net (the mirror's devices and its cascodes are held apart), or among all devices of a pair, whose letters have gates of their own. In a capacitor or resistor array, the centroid of any letter lies more than one grid from the centre of the array, the middle of the span of every unit's centre, dummies included |
 | Dummies | Devices grouped into rows by the height of their gates, split into units of `fingers` devices (`cascode_fingers` in a row on the mirror's `vcas`) from left to right, and the dict's `dummies` | The first or last `dummies` units of a row hold a device with a gate, source or drain off `body`, or an end unit is not where the row's pitch puts it, or differs from the row's units in size |
 | Ring | Tap and n-well shapes in the .mag, joined where they touch; the nets that the taps reach through contacts, vias and metal, named by the labels and ports | The dict asks for a ring and no closed loop of tap of that kind exists, a closed ring has no drawn path to the `body` port or reaches another label, an ntap ring does not lie wholly inside n-well or a ptap ring overlaps n-well, or a device is not inside a sound ring of its own kind (ptap for NMOS and passives, ntap for PMOS). A PMOS device must also sit in a well that the ntap ring around it lies in, and an NMOS device outside every n-well. A `ring none` dict passes |
 | Nets | Every label, and the groups of shapes joined by drawn material | One label name lies on two or more groups that no drawn shape joins |
@@ -238,7 +365,10 @@ the nearest inner unit's, within one grid.
 
 A device's letter comes from the port on its source or drain and passes to the devices
 that share an inner net with it. For the mirror `iin` marks A, `iout` B, `iout2` C and
-`iout3` D. For the pair `da` and `sa` mark A, `db` and `sb` B, so a unit of a split
+`iout3` D. For the capacitor array `b0` to `b4` mark A to E, and for the resistor array
+`a1` and `a2` mark A and `b1` and `b2` B, so the inner nets of a string pass its letter
+along. In a capacitor array the count of dummies must equal the row ends and the `U`
+units of the pattern. For the pair `da` and `sa` mark A, `db` and `sb` B, so a unit of a split
 pair wired between `da` and `sb` reaches two letters and is the centroid rule's error. A device with
 its gate on `body`, or with its source and drain on `body`, conducts into no letter and
 counts as a dummy for the centroid, so a miswired end dummy is reported by the dummies
@@ -254,6 +384,12 @@ matched letters, how its devices form tiers, the key that sets the fingers of th
 on a gate net where it is not `fingers`, and whether its rows end in dummies, in
 `::lubra::generators` (tcl/validate.tcl). `::lubra::Ports` gives the ports of one case,
 which the extraction must match.
+
+Its unit tests of the arrays, in tests/check_array.test, draw small banks and resistor
+strings in Tcl. They move bit 0 by one grid and just past it in x and in y, give two
+letters unequal offsets in both orders, wire an unused unit as a bit and a bit as a
+dummy, end a row with a bit or with a dummy whose top plate is on `top`, cut or leave
+out the ring, and give a resistor line without its body node.
 
 On the fifteen cases of tests/cases, `make check-layout` took 3.5 to 4.9 CPU seconds in
 six runs on the build machine at commit b0ad040, and at most 0.84 s a cell (`mirror_n_sink`, 116 devices). Its unit tests in tests/check.test draw
@@ -281,6 +417,46 @@ specification on the RC-extracted netlists.
 |---|---|---|
 | `ratio_error_pct` | abs(Iout / (N Iin) - 1) at 1.65 V on the output | 2 %, the charge pump's mismatch limit |
 | `sink_drift_pct` | largest change of an NMOS mirror's output current from its value at 1.65 V, output from 0.4 to 2.9 V | 5 %, the charge pump's down-flatness limit |
+
+## Capacitor bank characterisation
+
+The testbench benches/cap_bank.sp steps the 5-bit bank `cap_bank5` through every code
+from 0 to 31 in one AC analysis at 100 MHz, with one copy of the bank per code and the
+top plate at vdd, the DC level of a tank fed through its centre tap. A selected bit's
+bottom plate is grounded. An unselected bit is left as an ideal open switch would leave
+it, with only 1 Gohm to ground so that the node has a DC level. The cell holds no switch,
+and the off capacitance of a real switch depends on the switch of the second phase,
+which will be sized for each bit, so the bench measures the bank itself in its least
+forgiving state: an open bit's units sit in series with the parasitics of their own
+bottom-plate wiring. The post script benches/cap_bank_post.tcl reduces the 32
+capacitances with `lubra::measure::dnl`.
+
+| Figure | Meaning | Limit |
+|---|---|---|
+| `dnl_lsb` | Largest abs(step / LSB - 1) over the 31 steps, the LSB being the average step from code 0 to code 31 | 0.5 LSB (stretch row `cap_dnl`) |
+| `min_step_lsb` | Least step over the LSB, negative for a bank that is not monotonic | at least 0.5 LSB (stretch row `cap_monotonic`) |
+| `unit_ff` | Capacitance from `top` to `b0` alone with every bottom plate grounded, from the current that `b0` returns | 12.58 to 15.38 fF at tt_3v3_27 (own row `cap_unit`) |
+| `lsb_ff`, `c0_ff`, `c31_ff` | The LSB and the capacitance at codes 0 and 31 | printed only |
+
+The row `cap_unit` holds the bank's unit to a hand calculation within 10 %. The kit's
+model cmim_core has an area coefficient of 1.5 fF/um2 and a perimeter coefficient of
+0.04 fF/um at the typical corner, so a 3 by 3 um unit is 1.5 x 9 + 2 x 0.04 x 6 = 13.98
+fF. The extracted unit adds its own wiring from top to `b0`. The LSB of the bank is less
+than the unit, because an open bit still adds its units in series with its wiring.
+
+The figures of the sign-off run `signoff run signoff/primitives.toml` at commit
+4130d2e, on the RC-extracted `cap_bank5`:
+
+| Corner | DNL (LSB) | Least step (LSB) | LSB (fF) | Unit (fF) | Code 0 (fF) | Code 31 (fF) |
+|---|---|---|---|---|---|---|
+| tt_3v3_27 | 0.391 | 0.609 | 10.38 | 14.47 | 158.6 | 480.3 |
+| ss_3v0_125 | 0.367 | 0.633 | 11.63 | 15.83 | 161.7 | 522.3 |
+| ff_3v6_m40 | 0.417 | 0.583 | 9.14 | 13.12 | 155.0 | 438.3 |
+| sf_3v0_m40 | 0.391 | 0.609 | 10.37 | 14.47 | 158.6 | 480.2 |
+| fs_3v6_125 | 0.391 | 0.609 | 10.38 | 14.48 | 158.6 | 480.4 |
+
+Code 0 is 33 % of code 31, above the thesis's 20 to 25 %, because the bank's top-plate
+comb and every open bit's wiring count in it. One run of the deck took 0.7 CPU seconds.
 
 ## Known limitations
 
@@ -325,6 +501,25 @@ In a cell whose rows each hold one inner unit (pattern `A/B/B/A`), end dummies m
 by the same amount at every row end pass. The unit test check-3.34 holds this case and is
 skipped as a listed miss.
 
+The arrays are far from dense. The unit's own track and the shields between tracks
+set the height of each row, so the 5-bit bank is 23 times its MIM area. The areas are
+those of the sign-off run at commit 4130d2e; the factor is the cell's area over the
+summed MIM area or resistor body area (width times length) of its units, dummies
+excluded.
+
+| Case | Dict | Area (um2) | MIM or body area (um2) | Factor |
+|---|---|---|---|---|
+| `cap_bank5` | 3 x 3 um units, 5 bits, 31 units in 5 rows of 7 | 6411.9 | 279 | 23.0 |
+| `cap_bank3` | 2 x 2 um units, 3 bits, 7 units in 3 rows of 3 | 1276.2 | 28 | 45.6 |
+| `res_xrz` | one segment, W 0.5 um, L 19 um | 179.3 | 9.5 | 18.9 |
+| `res_series` | 1 x 4 um segments, four in each string, `ABBAABBA` | 300.6 | 32 | 9.4 |
+| `res_parallel` | 0.5 x 2 um segments, four in parallel each, `ABBA/BAAB` | 203.5 | 8 | 25.4 |
+
+In a row of three inner units, a middle unit moved by just over one grid sets the row's
+pitch through the lower median of only two spacings, and the end dummies of that row
+then fail the dummies rule as well as the centroid rule. The unit test check-array-1.17
+holds this case and is skipped as a listed miss.
+
 The guard ring cells `ring_ptap` and `ring_ntap` are DRC clean, but `signoff` fails their
 LVS with "the schematic holds no device": a ring holds no device, and the LVS reads the
 kit's `ptap1` and `ntap1` as wires. Both stay in signoff/pending with a reason that
@@ -363,7 +558,7 @@ signoff/pending, which `make test` prints at the end.
 | `signoff/cp_pfd.toml` | `cp_pfd`, schematic only until the layout exists, at the five corners of the specification | `make test`, so every CI run |
 | `signoff/cp_pfd_pvt.toml` | `cp_pfd` at all 45 corners of the full-PVT limits | `make characterise`, never CI |
 
-signoff/primitives.toml plants nine faults, each in a copy of the project. A metal
+signoff/primitives.toml plants eleven faults, each in a copy of the project. A metal
 spacing error must fail DRC, cascodes drawn at the size of the mirror devices must fail
 LVS, and each of the others must make `make check-layout` print the failing line named
 in its entry.
@@ -379,6 +574,8 @@ in its entry.
 | `dummy_moved` | The right end dummy of `mirror_p_min`'s lower mirror row 2 um to the right, inside a ring widened to match | dummies rule |
 | `pair_source_swapped` | The first A unit of the split pair `pair_p_fold` with its source on `sb` | centroid rule (an error: one device reaches the ports of A and B) |
 | `cascode_size_ignored` | Every mirror's cascodes at the size of its mirror devices | LVS (`mirror_n_sink`, `mirror_p_three`) |
+| `cap_unit_moved` | The bit 0 unit of `cap_bank3` 0.2 um to the right, with its tab and top-plate tooth | centroid rule (and dummies rule) |
+| `res_dummy_on_port` | The first end dummy of `res_xrz` with its upper end on `a1` | dummies rule (and a centroid error) |
 
 Each of the four checker faults after `centroid_unit_moved` was also run alone through
 `signoff run signoff/primitives.toml --only drc,lvs` in a scratch copy of commit f0c2c87
@@ -407,7 +604,7 @@ are never edited here.
 | Magic | 8.3.629 | layout, GDS, LEF and RC extraction, batch mode with the kit's magicrc |
 | xschem | 3.4.7 | schematics, symbols and netlist export with the kit's xschemrc |
 | ngspice | 45 | simulation with the kit's models |
-| KLayout | 0.30.8 | DRC, run through `signoff` |
+| KLayout | 0.30.8 | DRC, run through `signoff`, and klayout/extblock.py through the Python of `$PYTHON_EXE` (or `python3`) with the klayout module |
 | OpenVAF | OpenVAF-reloaded | the plan names OpenVAF 23.5, which is not served here, so the `openvaf` on PATH (OpenVAF-reloaded) is the nearest one; no model is compiled yet |
 | tcllib | 2.0 (Debian package) | tcltest and the Tcl library |
 | signoff | 1.6c | the project's sign-off |
