@@ -811,15 +811,8 @@ proc ::lubra::check::Centroid {case declaration ports placed} {
             lassign [Centre $placed] cx cy
             foreach a $matched {
                 lassign [dict get $centres $a] ax ay
-                set dx [expr {abs($ax - $cx)}]
-                set dy [expr {abs($ay - $cy)}]
-                if {max($dx, $dy) > max([lindex $worst 0], [lindex $worst 1])} {
-                    set worst [list $dx $dy "$a and the array centre" $tier]
-                }
-                if {$dx > $grid_um + 1e-9 || $dy > $grid_um + 1e-9} {
-                    lappend failures [format "%s is off the array centre by %.4f um in x and %.4f um in y, more than one grid of %.3f um" \
-                        $a $dx $dy $grid_um]
-                }
+                lappend failures {*}[Offset worst $tier "$a and the array centre" "$a is off the array centre" \
+                    [expr {abs($ax - $cx)}] [expr {abs($ay - $cy)}]]
             }
             continue
         }
@@ -830,15 +823,8 @@ proc ::lubra::check::Centroid {case declaration ports placed} {
                 }
                 lassign [dict get $centres $a] ax ay
                 lassign [dict get $centres $b] bx by
-                set dx [expr {abs($ax - $bx)}]
-                set dy [expr {abs($ay - $by)}]
-                if {max($dx, $dy) > max([lindex $worst 0], [lindex $worst 1])} {
-                    set worst [list $dx $dy "$a and $b" $tier]
-                }
-                if {$dx > $grid_um + 1e-9 || $dy > $grid_um + 1e-9} {
-                    lappend failures [format "%s and %s in the tier of gate %s differ by %.4f um in x and %.4f um in y, more than one grid of %.3f um" \
-                        $a $b $tier $dx $dy $grid_um]
-                }
+                lappend failures {*}[Offset worst $tier "$a and $b" "$a and $b in the tier of gate $tier differ" \
+                    [expr {abs($ax - $bx)}] [expr {abs($ay - $by)}]]
             }
         }
     }
@@ -850,6 +836,19 @@ proc ::lubra::check::Centroid {case declaration ports placed} {
         return [list pass "no matched letters"]
     }
     list pass [format "largest offset %.4f um in x and %.4f um in y (%s, tier of gate %s), within %.3f um" $dx $dy $pair $tier $grid_um]
+}
+
+# Keep the largest offset in WORST, and return the failure where it passes one grid
+proc ::lubra::check::Offset {worstName tier pair failure dx dy} {
+    variable grid_um
+    upvar 1 $worstName worst
+    if {max($dx, $dy) > max([lindex $worst 0], [lindex $worst 1])} {
+        set worst [list $dx $dy $pair $tier]
+    }
+    if {$dx > $grid_um + 1e-9 || $dy > $grid_um + 1e-9} {
+        return [list [format "%s by %.4f um in x and %.4f um in y, more than one grid of %.3f um" $failure $dx $dy $grid_um]]
+    }
+    return {}
 }
 
 # Centre of the array: the middle of the span of every unit's centre, dummies included

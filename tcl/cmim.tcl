@@ -237,36 +237,16 @@ proc lubra::cmim::build {case} {
     file mkdir $scratch
     try {
         # Generate the unit and read its shapes from a scratch copy
-        box values 0 0 0 0
-        set unit [lubra::gencell cap_cmim [list w [dict get $case w] l [dict get $case l] nx 1 ny 1]]
-        load $unit
-        save [file join $scratch $unit]
+        set unit [lubra::mirror::unit $scratch cap_cmim [list w [dict get $case w] l [dict get $case l] nx 1 ny 1]]
         set geometry [unit_geometry [file join $scratch $unit.mag]]
         addpath $scratch
 
-        # Draw, ring and flatten
+        # Draw, ring, flatten and label
         load ${name}_draft -silent
         units internal
         set frame [draw $case $unit $geometry]
-        set body_port [lubra::mirror::ring $case $frame]
-        select top cell
-        flatten -nolabels $name
-        load $name
-        units internal
+        lubra::mirror::finish $case $frame $ports {top metal6}
     } finally {
         file delete -force $scratch
     }
-
-    # Label ports on metal
-    set index 1
-    foreach net [lrange $ports 0 end-1] {
-        box values {*}[dict get $frame ports $net]
-        label $net c [expr {$net eq "top" ? "metal6" : "metal2"}]
-        port make $index
-        incr index
-    }
-    box values {*}$body_port
-    label body c metal2
-    port make $index
-    return $ports
 }

@@ -330,6 +330,37 @@ proc lubra::mirror::reach {case frame} {
     }
 }
 
+# Generate one kit device, save it in the scratch folder and return its cell name
+proc lubra::mirror::unit {scratch device parameters} {
+    box values 0 0 0 0
+    set unit [lubra::gencell $device $parameters]
+    load $unit
+    save [file join $scratch $unit]
+    return $unit
+}
+
+# Ring the drawn draft, flatten it into cell NAME and label its ports on metal, on
+# Metal2 unless LAYERS names another layer for a port
+proc lubra::mirror::finish {case frame ports {layers {}}} {
+    set body_port [ring $case $frame]
+    select top cell
+    flatten -nolabels [dict get $case name]
+    load [dict get $case name]
+    units internal
+
+    set index 1
+    foreach net [lrange $ports 0 end-1] {
+        box values {*}[dict get $frame ports $net]
+        label $net c [expr {[dict exists $layers $net] ? [dict get $layers $net] : "metal2"}]
+        port make $index
+        incr index
+    }
+    box values {*}$body_port
+    label body c metal2
+    port make $index
+    return $ports
+}
+
 # Draw a whole case of unit rows as cell NAME and label its ports
 proc lubra::mirror::assemble {case kinds layout straps ports} {
     set name [dict get $case name]
@@ -344,43 +375,23 @@ proc lubra::mirror::assemble {case kinds layout straps ports} {
         dict for {kind size} $kinds {
             if {![dict exists $made $size]} {
                 lassign $size w l fingers
-                box values 0 0 0 0
-                set unit [lubra::gencell $device [list w [format %.3f [expr {$w / double($fingers)}]] l $l \
+                set unit [unit $scratch $device [list w [format %.3f [expr {$w / double($fingers)}]] l $l \
                     nf $fingers m 1 guard 0 topc 1 botc 0 full_metal 1 conn_gates 1 viasrc 0 viadrn 0 viagate 0]]
-                load $unit
-                save [file join $scratch $unit]
                 dict set made $size [dict create unit $unit geometry [unit_geometry [file join $scratch $unit.mag] $device]]
             }
             dict set units $kind [dict get $made $size]
         }
         addpath $scratch
 
-        # Draw, ring and flatten
+        # Draw, ring, flatten and label
         load ${name}_draft -silent
         units internal
         set frame [draw $layout $units $straps]
         reach $case $frame
-        set body_port [ring $case $frame]
-        select top cell
-        flatten -nolabels $name
-        load $name
-        units internal
+        finish $case $frame $ports
     } finally {
         file delete -force $scratch
     }
-
-    # Label ports on metal
-    set index 1
-    foreach net [lrange $ports 0 end-1] {
-        box values {*}[dict get $frame ports $net]
-        label $net c metal2
-        port make $index
-        incr index
-    }
-    box values {*}$body_port
-    label body c metal2
-    port make $index
-    return $ports
 }
 
 # Draw a mirror case: mirror rows below, cascode rows above, one stack per unit

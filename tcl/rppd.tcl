@@ -280,36 +280,16 @@ proc lubra::rppd::build {case} {
     file mkdir $scratch
     try {
         # Generate the segment with the contact row that CntB.h1 allows and no guard ring of its own
-        box values 0 0 0 0
-        set unit [lubra::gencell rppd [list w [dict get $case w] l [dict get $case l] m 1 nx 1 guard 0 bar 0]]
-        load $unit
-        save [file join $scratch $unit]
+        set unit [lubra::mirror::unit $scratch rppd [list w [dict get $case w] l [dict get $case l] m 1 nx 1 guard 0 bar 0]]
         set geometry [unit_geometry [file join $scratch $unit.mag]]
         addpath $scratch
 
-        # Draw, ring and flatten
+        # Draw, ring, flatten and label
         load ${name}_draft -silent
         units internal
         set frame [draw $case $unit $geometry]
-        set body_port [lubra::mirror::ring $case $frame]
-        select top cell
-        flatten -nolabels $name
-        load $name
-        units internal
+        lubra::mirror::finish $case $frame $ports
     } finally {
         file delete -force $scratch
     }
-
-    # Label ports on metal
-    set index 1
-    foreach net [lrange $ports 0 end-1] {
-        box values {*}[dict get $frame ports $net]
-        label $net c metal2
-        port make $index
-        incr index
-    }
-    box values {*}$body_port
-    label body c metal2
-    port make $index
-    return $ports
 }
