@@ -91,15 +91,9 @@ proc lubra::cmim::draw {case unit geometry} {
     set straps [lsort [lsearch -all -inline -not -exact [lsort -unique $used] body]]
 
     # Place the bit straps left of the units, a body strap after each as a shield
-    set strap_x [dict create]
-    set shields {}
-    set index 0
-    foreach net $straps {
-        dict set strap_x $net [expr {$index * $track_pitch}]
-        lappend shields [expr {($index + 1) * $track_pitch}]
-        incr index 2
-    }
-    set left_edge [expr {$index * $track_pitch + $margin}]
+    set strap_x [lubra::mirror::place_straps $straps [expr {2 * $track_pitch}]]
+    set shields [lmap x [dict values $strap_x] {expr {$x + $track_pitch}}]
+    set left_edge [expr {2 * [llength $straps] * $track_pitch + $margin}]
     set columns [llength [lindex $rows 0]]
     set last_mim [expr {$left_edge + ($columns - 1) * $pitch - $px1 + $mx2}]
     set top_x [expr {$last_mim + $top_space}]
@@ -193,19 +187,8 @@ proc lubra::cmim::draw {case unit geometry} {
         set y [expr {$level + $top_width + $margin}]
     }
 
-    # Join the bit tracks with straps, long enough for the metal2 area rule
-    set ports [dict create]
-    foreach net $straps {
-        set x [dict get $strap_x $net]
-        set levels [lsort -integer [dict get $tracks $net]]
-        set low [expr {[lindex $levels 0] - $track_width / 2}]
-        set high [expr {[lindex $levels end] + $track_width + $track_width / 2}]
-        lubra::mirror::paint_rect metal2 $x $low [expr {$x + $track_width}] $high
-        foreach ty $levels {
-            lubra::mirror::paint_rect via2 [expr {$x + 10}] [expr {$ty + 10}] [expr {$x + 10 + $via_size}] [expr {$ty + 10 + $via_size}]
-        }
-        dict set ports $net [list $x [lindex $levels end] [expr {$x + $track_width}] [expr {[lindex $levels end] + $track_width}]]
-    }
+    # Join the bit tracks with straps
+    set ports [lubra::mirror::join_straps $straps $strap_x $tracks]
 
     # Tie the shields to every body track
     set levels [lsort -integer [dict get $tracks body]]

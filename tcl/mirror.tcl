@@ -109,13 +109,8 @@ proc lubra::mirror::draw {layout units straps} {
     set pitch [expr {$widest + $margin}]
 
     # Place straps left of the units
-    set strap_x [dict create]
-    set index 0
-    foreach net $straps {
-        dict set strap_x $net [expr {$index * $track_pitch}]
-        incr index
-    }
-    set left_edge [expr {$index * $track_pitch + $margin}]
+    set strap_x [place_straps $straps]
+    set left_edge [expr {[llength $straps] * $track_pitch + $margin}]
     set columns [llength [dict get [lindex $layout 0] letters]]
     set right [expr {$left_edge + ($columns - 1) * $pitch + $widest + $margin}]
 
@@ -221,7 +216,34 @@ proc lubra::mirror::draw {layout units straps} {
         set y [expr {$level - $track_pitch + $track_width + $margin}]
     }
 
-    # Join tracks of each net with a strap, long enough for the metal2 area rule
+    set ports [join_straps $straps $strap_x $tracks]
+
+    set body_levels [lsort -integer [dict get $tracks body]]
+    return [dict create left [expr {-$margin - $track_width}] right [expr {$right + $track_width}] \
+        bottom [expr {-$margin}] top [expr {$y}] body $body_levels ports $ports diffusion $diffusion]
+}
+
+# Give each strap its x, one track pitch apart from 0
+proc lubra::mirror::place_straps {straps {pitch ""}} {
+    variable track_pitch
+    if {$pitch eq ""} {
+        set pitch $track_pitch
+    }
+    set strap_x [dict create]
+    set index 0
+    foreach net $straps {
+        dict set strap_x $net [expr {$index * $pitch}]
+        incr index
+    }
+    return $strap_x
+}
+
+# Join the track levels of each strapped net with a strap, long enough for the metal2
+# area rule, and return the pad of each at its top track
+proc lubra::mirror::join_straps {straps strap_x tracks} {
+    variable track_width
+    variable via_size
+    set ports [dict create]
     foreach net $straps {
         set x [dict get $strap_x $net]
         set levels [lsort -integer [dict get $tracks $net]]
@@ -231,13 +253,9 @@ proc lubra::mirror::draw {layout units straps} {
         foreach ty $levels {
             paint_rect via2 [expr {$x + 10}] [expr {$ty + 10}] [expr {$x + 10 + $via_size}] [expr {$ty + 10 + $via_size}]
         }
-        box values $x [lindex $levels end] [expr {$x + $track_width}] [expr {[lindex $levels end] + $track_width}]
-        dict set ports $net [box values]
+        dict set ports $net [list $x [lindex $levels end] [expr {$x + $track_width}] [expr {[lindex $levels end] + $track_width}]]
     }
-
-    set body_levels [lsort -integer [dict get $tracks body]]
-    return [dict create left [expr {-$margin - $track_width}] right [expr {$right + $track_width}] \
-        bottom [expr {-$margin}] top [expr {$y}] body $body_levels ports $ports diffusion $diffusion]
+    return $ports
 }
 
 proc lubra::mirror::extend {varName net x} {

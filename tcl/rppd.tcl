@@ -148,13 +148,8 @@ proc lubra::rppd::draw {case unit geometry} {
             lappend straps $net
         }
     }
-    set strap_x [dict create]
-    set index 0
-    foreach net $straps {
-        dict set strap_x $net [expr {$index * $track_pitch}]
-        incr index
-    }
-    set left_edge [expr {$index * $track_pitch + $margin}]
+    set strap_x [lubra::mirror::place_straps $straps]
+    set left_edge [expr {[llength $straps] * $track_pitch + $margin}]
     set columns [llength [lindex $layout 0]]
     set right [expr {$left_edge + ($columns - 1) * $pitch + $bx2 - $bx1 + $margin}]
 
@@ -252,19 +247,7 @@ proc lubra::rppd::draw {case unit geometry} {
         set y [expr {$upper_base + ($upper_count - 1) * $track_pitch + $track_width + $margin}]
     }
 
-    # Join the tracks of each strapped net, long enough for the metal2 area rule
-    set ports [dict create]
-    foreach net $straps {
-        set x [dict get $strap_x $net]
-        set levels [lsort -integer [dict get $tracks $net]]
-        set low [expr {[lindex $levels 0] - $track_width / 2}]
-        set high [expr {[lindex $levels end] + $track_width + $track_width / 2}]
-        lubra::mirror::paint_rect metal2 $x $low [expr {$x + $track_width}] $high
-        foreach ty $levels {
-            lubra::mirror::paint_rect via2 [expr {$x + 10}] [expr {$ty + 10}] [expr {$x + 10 + $via_size}] [expr {$ty + 10 + $via_size}]
-        }
-        dict set ports $net [list $x [lindex $levels end] [expr {$x + $track_width}] [expr {[lindex $levels end] + $track_width}]]
-    }
+    set ports [lubra::mirror::join_straps $straps $strap_x $tracks]
 
     dict create left [expr {-$margin - $track_width}] right [expr {$right + $track_width}] \
         bottom [expr {-$margin}] top $y body [lsort -integer $body] ports $ports diffusion {}
