@@ -6,13 +6,13 @@ garbled.txt, nan.txt, short.txt, gap.txt, empty.txt and blank.txt, and
 column layout of ngspice's `wrdata`.
 
 The cap_bank files are in the layout that `benches/cap_bank.sp` writes (code, then
-capacitance in fF, one row per code). ngspice-45, with numdgt set to 10 as signoff sets
-it, wrote cap_bank_typ.txt, running that deck with the kit's cap_typ models and a
-schematic-level cap_bank5 of 31 cap_cmim units (3.0 x 3.0 um) placed in front of it. It
-wrote cap_bank_flawed.txt the same way, with a bank that lacks one unit of bit 4 and has
-2 fF per unit from each bottom plate and 5 fF from the top plate to body, so the step
-from code 15 to 16 is negative. The others were edited by hand from cap_bank_typ.txt, as
-follows.
+capacitance in fF, one row per code). `tclsh make_cap_bank.tcl` in this folder writes
+all six. It runs that deck with ngspice-45, the kit's cap_typ models and wrdata at 10
+digits as signoff sets them, in front of a schematic-level cap_bank5 of 31 cap_cmim
+units (3.0 x 3.0 um) for cap_bank_typ.txt, and of a bank that lacks one unit of bit 4
+and has 2 fF per unit from each bottom plate and 5 fF from the top plate to body for
+cap_bank_flawed.txt, whose step from code 15 to 16 is negative. The other four are
+copies of cap_bank_typ.txt with one change each.
 
 | file | change |
 | --- | --- |
