@@ -14,44 +14,26 @@ namespace eval lubra::cmim {
     variable track_pitch 180
 }
 
-# Read the boxes of one generated unit in internal units, as getcell will place it
+# Read the plate, the MIM and the placement box of one generated unit
 proc lubra::cmim::unit_geometry {path} {
-    set in [open $path r]
-    set text [read $in]
-    close $in
-
-    # Files without magscale hold lambda, two internal units
-    set scale 2
-    if {[regexp -line {^magscale (\d+) (\d+)$} $text -> a b]} {
-        set scale [expr {2 * $a / $b}]
-    }
-    set boxes [dict create]
-    set fixed {}
-    set layer ""
-    foreach line [split $text \n] {
-        if {[regexp {^<< (\S+) >>$} $line -> layer]} {
-            continue
-        }
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
-            set rect [lmap value [list $x1 $y1 $x2 $y2] {expr {$value * $scale}}]
-            dict set boxes $layer [lubra::mirror::union [expr {[dict exists $boxes $layer] ? [dict get $boxes $layer] : {}}] $rect]
-            if {$layer ni {labels properties}} {
-                dict set boxes all [lubra::mirror::union [expr {[dict exists $boxes all] ? [dict get $boxes all] : {}}] $rect]
-            }
-        }
-        if {[regexp {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
-            set fixed [lmap value [list $x1 $y1 $x2 $y2] {expr {$value * $scale}}]
-        }
-    }
+    set rects [lubra::mirror::mag_rects $path]
     foreach layer {metal5 mimcap mimcapcontact} {
-        if {![dict exists $boxes $layer]} {
+        if {![dict exists $rects $layer]} {
             error "lubra: unit $path has no $layer"
         }
+    }
+    set boxes [dict create]
+    foreach layer {metal5 mimcap mimcapcontact} {
+        set box {}
+        foreach rect [dict get $rects $layer] {
+            set box [lubra::mirror::union $box $rect]
+        }
+        dict set boxes $layer $box
     }
     dict create \
         plate [dict get $boxes metal5] \
         mim [lubra::mirror::union [dict get $boxes mimcap] [dict get $boxes mimcapcontact]] \
-        full [expr {$fixed ne "" ? $fixed : [dict get $boxes all]}]
+        full [lubra::mirror::placed_box $rects]
 }
 
 # Draw the units, their plates' wiring and the top-plate comb into the edit cell
@@ -105,8 +87,7 @@ proc lubra::cmim::draw {case unit geometry} {
     # row takes as many levels as the busiest, so that the rows keep one pitch.
     set levels 0
     foreach nets $rows {
-        set units [llength [lsearch -all -not -exact $nets body]]
-        set levels [expr {max($levels, 2 * $units + 1)}]
+        set levels [expr {max($levels, 2 * [llength [lsearch -all -not -exact $nets body]] + 1)}]
     }
 
     set tracks [dict create]
@@ -115,8 +96,8 @@ proc lubra::cmim::draw {case unit geometry} {
     foreach nets $rows {
         # Lay a track for each unit of the row below it, the nearest for the leftmost unit
         set track_y [dict create]
-        set body_levels [list $y]
         set track_level [expr {$y + 2 * [llength [lsearch -all -not -exact $nets body]] * $track_pitch}]
+        set body_levels [list $y $track_level]
         set column 0
         foreach net $nets {
             if {$net eq "body"} {
@@ -130,7 +111,6 @@ proc lubra::cmim::draw {case unit geometry} {
             }
             incr column
         }
-        lappend body_levels [expr {$y + 2 * [llength [lsearch -all -not -exact $nets body]] * $track_pitch}]
         set body_levels [lsort -integer -unique $body_levels]
         set tracks_top [expr {$y + ($levels - 1) * $track_pitch + $track_width}]
 
@@ -191,13 +171,8 @@ proc lubra::cmim::draw {case unit geometry} {
     set ports [lubra::mirror::join_straps $straps $strap_x $tracks]
 
     # Tie the shields to every body track
-    set levels [lsort -integer [dict get $tracks body]]
     foreach x $shields {
-        lubra::mirror::paint_rect metal2 $x [expr {[lindex $levels 0] - $track_width / 2}] [expr {$x + $track_width}] \
-            [expr {[lindex $levels end] + $track_width + $track_width / 2}]
-        foreach ty $levels {
-            lubra::mirror::paint_rect via2 [expr {$x + 10}] [expr {$ty + 10}] [expr {$x + 10 + $via_size}] [expr {$ty + 10 + $via_size}]
-        }
+        lubra::mirror::strap $x [dict get $tracks body]
     }
 
     # Join the top tracks with a TopMetal1 strap right of the units
@@ -216,20 +191,5 @@ proc lubra::cmim::build {case} {
     set ports [lubra::Ports cmim_array $case]
     puts "build: $name (cmim_array, [dict get $case w] x [dict get $case l] um units, pattern [dict get $case pattern])"
 
-    set scratch [file normalize [file join /tmp lubra-[pid]]]
-    file mkdir $scratch
-    try {
-        # Generate the unit and read its shapes from a scratch copy
-        set unit [lubra::mirror::unit $scratch cap_cmim [list w [dict get $case w] l [dict get $case l] nx 1 ny 1]]
-        set geometry [unit_geometry [file join $scratch $unit.mag]]
-        addpath $scratch
-
-        # Draw, ring, flatten and label
-        load ${name}_draft -silent
-        units internal
-        set frame [draw $case $unit $geometry]
-        lubra::mirror::finish $case $frame $ports {top metal6}
-    } finally {
-        file delete -force $scratch
-    }
+    lubra::mirror::array $case cap_cmim [list w [dict get $case w] l [dict get $case l] nx 1 ny 1] lubra::cmim $ports {top metal6}
 }

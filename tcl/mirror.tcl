@@ -16,21 +16,41 @@ namespace eval lubra::mirror {
     }
 }
 
-# Read rectangles per layer from a saved .mag file
+# Read rectangles per layer from a saved .mag file, in internal units
 proc lubra::mirror::mag_rects {path} {
     set in [open $path r]
     set text [read $in]
     close $in
+
+    # Files without magscale hold lambda, two internal units
+    set scale 2
+    if {[regexp -line {^magscale (\d+) (\d+)$} $text -> a b]} {
+        set scale [expr {2 * $a / $b}]
+    }
     set rects [dict create]
     set layer ""
     foreach line [split $text \n] {
         if {[regexp {^<< (\S+) >>$} $line -> name]} {
             set layer $name
         } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
-            dict lappend rects $layer [list $x1 $y1 $x2 $y2]
+            dict lappend rects $layer [lmap value [list $x1 $y1 $x2 $y2] {expr {$value * $scale}}]
         }
     }
     return $rects
+}
+
+# Bound a generated cell as getcell places it: every layer but its checkpaint
+proc lubra::mirror::placed_box {rects} {
+    set box {}
+    dict for {layer list} $rects {
+        if {$layer in {labels properties checkpaint}} {
+            continue
+        }
+        foreach rect $list {
+            set box [union $box $rect]
+        }
+    }
+    return $box
 }
 
 # Find contacts, gate contacts and extent of one unit device
@@ -242,20 +262,28 @@ proc lubra::mirror::place_straps {straps {pitch ""}} {
 # area rule, and return the pad of each at its top track
 proc lubra::mirror::join_straps {straps strap_x tracks} {
     variable track_width
-    variable via_size
     set ports [dict create]
     foreach net $straps {
         set x [dict get $strap_x $net]
-        set levels [lsort -integer [dict get $tracks $net]]
-        set low [expr {[lindex $levels 0] - $track_width / 2}]
-        set high [expr {[lindex $levels end] + $track_width + $track_width / 2}]
-        paint_rect metal2 $x $low [expr {$x + $track_width}] $high
-        foreach ty $levels {
-            paint_rect via2 [expr {$x + 10}] [expr {$ty + 10}] [expr {$x + 10 + $via_size}] [expr {$ty + 10 + $via_size}]
-        }
+        set levels [strap $x [dict get $tracks $net]]
         dict set ports $net [list $x [lindex $levels end] [expr {$x + $track_width}] [expr {[lindex $levels end] + $track_width}]]
     }
     return $ports
+}
+
+# Draw one metal2 strap at x through the given track levels, with a via at each, and
+# return the levels in order
+proc lubra::mirror::strap {x levels} {
+    variable track_width
+    variable via_size
+    set levels [lsort -integer $levels]
+    set low [expr {[lindex $levels 0] - $track_width / 2}]
+    set high [expr {[lindex $levels end] + $track_width + $track_width / 2}]
+    paint_rect metal2 $x $low [expr {$x + $track_width}] $high
+    foreach ty $levels {
+        paint_rect via2 [expr {$x + 10}] [expr {$ty + 10}] [expr {$x + 10 + $via_size}] [expr {$ty + 10 + $via_size}]
+    }
+    return $levels
 }
 
 proc lubra::mirror::extend {varName net x} {
@@ -377,6 +405,26 @@ proc lubra::mirror::finish {case frame ports {layers {}}} {
     label body c metal2
     port make $index
     return $ports
+}
+
+# Draw an array case of one kind of unit as cell NAME with the procedures of its
+# namespace, unit_geometry and draw, and label its ports
+proc lubra::mirror::array {case device parameters namespace ports {layers {}}} {
+    set name [dict get $case name]
+    set scratch [file normalize [file join /tmp lubra-[pid]]]
+    file mkdir $scratch
+    try {
+        set unit [unit $scratch $device $parameters]
+        set geometry [${namespace}::unit_geometry [file join $scratch $unit.mag]]
+        addpath $scratch
+
+        load ${name}_draft -silent
+        units internal
+        set frame [${namespace}::draw $case $unit $geometry]
+        finish $case $frame $ports $layers
+    } finally {
+        file delete -force $scratch
+    }
 }
 
 # Draw a whole case of unit rows as cell NAME and label its ports

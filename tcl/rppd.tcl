@@ -15,16 +15,6 @@ proc lubra::rppd::unit_geometry {path} {
             error "lubra: unit $path has no $layer"
         }
     }
-    # Bound the segment as getcell places it, without its checkpaint
-    set box {}
-    dict for {layer list} $rects {
-        if {$layer in {labels properties checkpaint}} {
-            continue
-        }
-        foreach rect $list {
-            set box [lubra::mirror::union $box $rect]
-        }
-    }
 
     # Split the pads into the upper (R1) and lower (R2) ends
     set upper {}
@@ -40,7 +30,7 @@ proc lubra::rppd::unit_geometry {path} {
     if {$upper eq "" || $lower eq ""} {
         error "lubra: unit $path has no pad at one of its ends"
     }
-    dict create box $box upper $upper lower $lower
+    dict create box [lubra::mirror::placed_box $rects] upper $upper lower $lower
 }
 
 # Name the upper and lower net of every segment of each letter, in order along the rows
@@ -53,7 +43,7 @@ proc lubra::rppd::nets {case rows} {
         }
     }
 
-    set ends [dict create]
+    set ends {}
     set seen [dict create]
     foreach row $rows {
         set nets {}
@@ -84,7 +74,6 @@ proc lubra::rppd::nets {case rows} {
 # Give each net of one side its track level, packing inner nets whose spans do not meet
 proc lubra::rppd::levels {spans strapped gap} {
     set order [lsort -integer -index 1 [lmap {net span} $spans {list $net {*}$span}]]
-    set levels {}
     set ends {}
     set result [dict create]
     foreach entry [concat [lsearch -all -inline -exact -index 0 $order body] \
@@ -121,7 +110,7 @@ proc lubra::rppd::draw {case unit geometry} {
 
     lassign [dict get $geometry box] bx1 by1 bx2 by2
     lassign [dict get $geometry upper] ux1 uy1 ux2 uy2
-    lassign [dict get $geometry lower] lx1 ly1 lx2 ly2
+    lassign [dict get $geometry lower] - ly1 - ly2
     set pitch [expr {$bx2 - $bx1 + $segment_space}]
 
     # Name the nets of every segment, dummies on body
@@ -191,7 +180,6 @@ proc lubra::rppd::draw {case unit geometry} {
 
     set tracks [dict create]
     set body {}
-    set boxes {}
     set y 0
     foreach nets $layout placed $packed {
         # Lay the lower tracks, the segments, then the upper tracks
@@ -211,7 +199,6 @@ proc lubra::rppd::draw {case unit geometry} {
         foreach pair $nets ox $xs {
             box values [expr {$ox + $bx1}] [expr {$oy + $by1}] [expr {$ox + $bx1}] [expr {$oy + $by1}]
             getcell $unit
-            lappend boxes [list [expr {$ox + $bx1}] [expr {$oy + $by1}] [expr {$ox + $bx2}] [expr {$oy + $by2}]]
 
             # Drop a metal2 stub from each pad to its track
             lassign $pair upper_net lower_net
@@ -259,20 +246,6 @@ proc lubra::rppd::build {case} {
     set ports [lubra::Ports rppd_array $case]
     puts "build: $name (rppd_array, w [dict get $case w] l [dict get $case l], [dict get $case join], pattern [dict get $case pattern])"
 
-    set scratch [file normalize [file join /tmp lubra-[pid]]]
-    file mkdir $scratch
-    try {
-        # Generate the segment with the contact row that CntB.h1 allows and no guard ring of its own
-        set unit [lubra::mirror::unit $scratch rppd [list w [dict get $case w] l [dict get $case l] m 1 nx 1 guard 0 bar 0]]
-        set geometry [unit_geometry [file join $scratch $unit.mag]]
-        addpath $scratch
-
-        # Draw, ring, flatten and label
-        load ${name}_draft -silent
-        units internal
-        set frame [draw $case $unit $geometry]
-        lubra::mirror::finish $case $frame $ports
-    } finally {
-        file delete -force $scratch
-    }
+    # Draw each segment with the contact row that CntB.h1 allows and no guard ring of its own
+    lubra::mirror::array $case rppd [list w [dict get $case w] l [dict get $case l] m 1 nx 1 guard 0 bar 0] lubra::rppd $ports
 }

@@ -342,6 +342,8 @@ proc ::lubra::CheckBits {pattern rows} {
 
 # Check how the segments of each letter are joined, series by default
 proc ::lubra::CheckJoin {result rows} {
+    variable generators
+    set segments [dict get $generators rppd_array letters]
     set join [expr {[dict exists $result join] ? [dict get $result join] : {}}]
     if {![string is list $join] || [llength $join] % 2} {
         Refuse "join [Show $join] is not a list of letters and joins"
@@ -349,8 +351,8 @@ proc ::lubra::CheckJoin {result rows} {
     set letters [lsort -unique [concat {*}$rows]]
     set seen {}
     foreach {letter kind} $join {
-        if {$letter ni {A B}} {
-            Refuse "join [Show $join] names [Show $letter], which is not a segment letter A or B"
+        if {$letter ni $segments} {
+            Refuse "join [Show $join] names [Show $letter], which is not a segment letter [join $segments { or }]"
         }
         if {$letter in $seen} {
             Refuse "join [Show $join] names $letter twice"
