@@ -191,5 +191,5 @@ proc lubra::cmim::build {case} {
     set ports [lubra::Ports cmim_array $case]
     puts "build: $name (cmim_array, [dict get $case w] x [dict get $case l] um units, pattern [dict get $case pattern])"
 
-    lubra::mirror::array $case cap_cmim [list w [dict get $case w] l [dict get $case l] nx 1 ny 1] lubra::cmim $ports {top metal6}
+    lubra::mirror::unit_array $case cap_cmim [list w [dict get $case w] l [dict get $case l] nx 1 ny 1] lubra::cmim $ports {top metal6}
 }

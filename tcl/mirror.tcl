@@ -409,7 +409,7 @@ proc lubra::mirror::finish {case frame ports {layers {}}} {
 
 # Draw an array case of one kind of unit as cell NAME with the procedures of its
 # namespace, unit_geometry and draw, and label its ports
-proc lubra::mirror::array {case device parameters namespace ports {layers {}}} {
+proc lubra::mirror::unit_array {case device parameters namespace ports {layers {}}} {
     set name [dict get $case name]
     set scratch [file normalize [file join /tmp lubra-[pid]]]
     file mkdir $scratch

@@ -247,5 +247,5 @@ proc lubra::rppd::build {case} {
     puts "build: $name (rppd_array, w [dict get $case w] l [dict get $case l], [dict get $case join], pattern [dict get $case pattern])"
 
     # Draw each segment with the contact row that CntB.h1 allows and no guard ring of its own
-    lubra::mirror::array $case rppd [list w [dict get $case w] l [dict get $case l] m 1 nx 1 guard 0 bar 0] lubra::rppd $ports
+    lubra::mirror::unit_array $case rppd [list w [dict get $case w] l [dict get $case l] m 1 nx 1 guard 0 bar 0] lubra::rppd $ports
 }
