@@ -39,6 +39,12 @@ namespace eval ::lubra::check {
 
     # Tap planes of each ring kind
     variable taps {ptap ntap}
+
+    # Active layers of each MOS device, merged into the regions that latch-up reach is measured from
+    variable active {
+        sg13_hv_nmos {hvndiff hvndiffc hvnmos}
+        sg13_hv_pmos {hvpdiff hvpdiffc hvpmos}
+    }
 }
 
 # Read a flattened .mag file
@@ -377,7 +383,7 @@ proc ::lubra::check::Connect {mag} {
         dict set groups $text [lsort -unique -integer $list]
     }
     set wells [expr {[dict exists $mag rects nwell] ? [dict get $mag rects nwell] : {}}]
-    dict create shapes $shapes roots $roots nets $nets ports $ports groups $groups wells [Wells $wells]
+    dict create shapes $shapes roots $roots nets $nets ports $ports groups $groups wells [Wells $wells] unit [dict get $mag unit]
 }
 
 # Join n-well shapes into wells
@@ -395,6 +401,39 @@ proc ::lubra::check::Pieces {rects} {
         for {set b [expr {$a + 1}]} {$b < $count} {incr b} {
             if {[Touch [lindex $rects $a] [lindex $rects $b]]} {
                 Union parent $a $b
+            }
+        }
+    }
+    set roots {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend roots [Find parent $k]
+    }
+    return $roots
+}
+
+# Give each rect the root of its piece of touching rects, comparing only rects that share a bin
+proc ::lubra::check::BinnedPieces {rects} {
+    set bin 400
+    set count [llength $rects]
+    for {set k 0} {$k < $count} {incr k} {
+        set parent($k) $k
+        lassign [lindex $rects $k] x1 y1 x2 y2
+        for {set bx [expr {$x1 / $bin}]} {$bx <= $x2 / $bin} {incr bx} {
+            for {set by [expr {$y1 / $bin}]} {$by <= $y2 / $bin} {incr by} {
+                lappend bins([list $bx $by]) $k
+            }
+        }
+    }
+    foreach key [array names bins] {
+        set members $bins($key)
+        set size [llength $members]
+        for {set i 0} {$i < $size} {incr i} {
+            set a [lindex $members $i]
+            for {set j [expr {$i + 1}]} {$j < $size} {incr j} {
+                set b [lindex $members $j]
+                if {[Touch [lindex $rects $a] [lindex $rects $b]]} {
+                    Union parent $a $b
+                }
             }
         }
     }
@@ -859,8 +898,10 @@ proc ::lubra::check::Centre {placed} {
         [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]
 }
 
-# Rule: every row starts and ends with dummy units tied to body, of the row's unit size and at its pitch
-proc ::lubra::check::Dummies {case declaration placed} {
+# Rule: every row starts and ends with dummy units tied to body, of the unit size and
+# gate geometry of most of the row's inner units and at the row's pitch. TAPS lists the
+# tap rects in um, so that a gap that holds an inner tap strip does not count as pitch.
+proc ::lubra::check::Dummies {case declaration placed {taps {}}} {
     variable grid_um
     set dummies [dict get $case dummies]
     set limit [expr {$grid_um + 1e-9}]
@@ -915,50 +956,43 @@ proc ::lubra::check::Dummies {case declaration placed} {
         for {set k 0} {$k < $count} {incr k $per_unit} {
             lappend units [lrange $row $k [expr {$k + $per_unit - 1}]]
         }
-        lappend whole [list $y $units]
+        lappend whole [list $y $units [StripGaps $units $taps]]
     }
 
-    # Measure each row's unit spacings, and pool them by unit size, inner units apart from all
+    # Pool the unit spacings of the rows by unit size, inner units apart from all, leaving out strip gaps
     set measured {}
     set inner_pool [dict create]
     set all_pool [dict create]
     foreach entry $whole {
-        lassign $entry y units
+        lassign $entry y units gaps
         set count [llength $units]
         set inner [expr {$count > 2 * $dummies}]
         set size [UnitSize [lindex $units [expr {$inner ? $dummies : 0}]]]
-        set spacings {}
         for {set k 0} {$k < $count - 1} {incr k} {
+            if {$k in $gaps} {
+                continue
+            }
             set spacing [expr {[UnitLeft [lindex $units $k+1]] - [UnitLeft [lindex $units $k]]}]
             dict lappend all_pool $size $spacing
             if {$k >= $dummies && $k + 1 < $count - $dummies} {
                 dict lappend inner_pool $size $spacing
-                lappend spacings $spacing
             }
         }
-        lappend measured [list $y $units $inner $size $spacings]
+        lappend measured [list $y $units $gaps $inner $size]
     }
 
-    # Hold each end unit to the row's pitch, line and unit size
+    # Hold each end unit to the pitch of its unit size, and to the geometry of most inner units
     foreach entry $measured {
-        lassign $entry y units inner size spacings
+        lassign $entry y units gaps inner size
         set count [llength $units]
-        if {[llength $spacings] > 0} {
-            set pitch [LowerMedian $spacings]
-        } elseif {[dict exists $inner_pool $size]} {
+        if {[dict exists $inner_pool $size]} {
             set pitch [LowerMedian [dict get $inner_pool $size]]
         } else {
             set pitch [LowerMedian [dict get $all_pool $size]]
         }
-
-        # Anchor the row's pitch on its inner units, or on all where it has none
-        set anchors {}
         set first [expr {$inner ? $dummies : 0}]
         set last [expr {$inner ? $count - $dummies - 1 : $count - 1}]
-        for {set k $first} {$k <= $last} {incr k} {
-            lappend anchors [expr {[UnitLeft [lindex $units $k]] - $k * $pitch}]
-        }
-        set anchor [LowerMedian $anchors]
+        set shapes [CommonShapes [lrange $units $first $last]]
 
         for {set k 0} {$k < $count} {incr k} {
             if {$k >= $dummies && $k < $count - $dummies} {
@@ -967,23 +1001,50 @@ proc ::lubra::check::Dummies {case declaration placed} {
             set side [expr {$k < $dummies ? "start" : "end"}]
             set unit [lindex $units $k]
             set left [UnitLeft $unit]
-            set off [expr {$left - $anchor - $k * $pitch}]
+
+            # Anchor the pitch on the inner units that no strip parts from this end
+            set segment [Segment $k $gaps $count]
+            set anchors {}
+            for {set j [lindex $segment 0]} {$j <= [lindex $segment 1]} {incr j} {
+                if {$j >= $first && $j <= $last} {
+                    lappend anchors [expr {[UnitLeft [lindex $units $j]] - $j * $pitch}]
+                }
+            }
+            if {[llength $anchors] == 0} {
+                lappend failures [format "the row at y %s um %ss with a dummy unit at x %.4f um that a tap column parts from the row's inner units" $y $side $left]
+                continue
+            }
+            set off [expr {$left - [LowerMedian $anchors] - $k * $pitch}]
             if {abs($off) > $limit} {
                 lappend failures [format "the row at y %s um %ss with a dummy unit at x %.4f um, %.4f um off the row's unit pitch of %.4f um" \
                     $y $side $left $off $pitch]
                 continue
             }
-            set reference [lindex $units [expr {!$inner ? 0 : ($k < $dummies ? $dummies : $count - $dummies - 1)}]]
-            set reference_left [UnitLeft $reference]
-            foreach device $unit other $reference {
-                set place [expr {([dict get $device left] - $left) - ([dict get $other left] - $reference_left)}]
-                set width [expr {([dict get $device right] - [dict get $device left]) - ([dict get $other right] - [dict get $other left])}]
-                set low [expr {[dict get $device low] - [dict get $other low]}]
-                set high [expr {[dict get $device high] - [dict get $other high]}]
-                if {max(abs($place), abs($width), abs($low), abs($high)) > $limit} {
-                    lappend failures "the row at y $y um ${side}s with a dummy unit whose gate [Where $device] differs from the row's units by more than one grid in size or place"
+
+            # Compare its gates with those of most inner units
+            set own [Shape $unit]
+            set matched 0
+            set differs ""
+            foreach shape $shapes {
+                set differs ""
+                foreach mine $own theirs $shape device $unit {
+                    foreach a $mine b $theirs {
+                        if {$a eq "" || $b eq "" || abs($a - $b) > $limit} {
+                            set differs $device
+                            break
+                        }
+                    }
+                    if {$differs ne ""} {
+                        break
+                    }
+                }
+                if {$differs eq ""} {
+                    set matched 1
                     break
                 }
+            }
+            if {!$matched} {
+                lappend failures "the row at y $y um ${side}s with a dummy unit whose gate [Where $differs] differs from the row's units by more than one grid in size or place"
             }
         }
     }
@@ -991,6 +1052,68 @@ proc ::lubra::check::Dummies {case declaration placed} {
         return [list fail [join $failures "; "]]
     }
     list pass "[llength $rows] rows, each ends in $dummies dummy unit(s) of [join [lsort -integer -unique $sizes] { or }] device(s) tied to body, at the row's pitch and unit size"
+}
+
+# List the gaps of a row of units, by the index of the unit before each, that hold a
+# tap rect spanning the height of both units
+proc ::lubra::check::StripGaps {units taps} {
+    variable grid_um
+    set gaps {}
+    for {set k 0} {$k < [llength $units] - 1} {incr k} {
+        set before [lindex $units $k]
+        set after [lindex $units $k+1]
+        set x1 [tcl::mathfunc::max {*}[lmap device $before {dict get $device right}]]
+        set x2 [tcl::mathfunc::min {*}[lmap device $after {dict get $device left}]]
+        set low [tcl::mathfunc::min {*}[lmap device [concat $before $after] {dict get $device low}]]
+        set high [tcl::mathfunc::max {*}[lmap device [concat $before $after] {dict get $device high}]]
+        foreach tap $taps {
+            lassign $tap tx1 ty1 tx2 ty2
+            if {$tx1 >= $x1 - 1e-9 && $tx2 <= $x2 + 1e-9 && $ty1 <= $low + 1e-9 && $ty2 >= $high - 1e-9} {
+                lappend gaps $k
+                break
+            }
+        }
+    }
+    return $gaps
+}
+
+# First and last unit of the run between strip gaps that holds unit K
+proc ::lubra::check::Segment {k gaps count} {
+    set from 0
+    set to [expr {$count - 1}]
+    foreach gap $gaps {
+        if {$gap < $k} {
+            set from [expr {max($from, $gap + 1)}]
+        } else {
+            set to [expr {min($to, $gap)}]
+        }
+    }
+    list $from $to
+}
+
+# Gate geometry of a unit in um: each device's place from the unit's left, its width, its low and high edges
+proc ::lubra::check::Shape {unit} {
+    set left [UnitLeft $unit]
+    lmap device $unit {
+        list [expr {[dict get $device left] - $left}] [expr {[dict get $device right] - [dict get $device left]}] \
+            [dict get $device low] [dict get $device high]
+    }
+}
+
+# Gate geometries shared by the most units, in grids, as shapes in um
+proc ::lubra::check::CommonShapes {units} {
+    variable grid_um
+    set counts [dict create]
+    foreach unit $units {
+        set shape [Shape $unit]
+        set key [lmap device $shape {lmap value $device {expr {round($value / $grid_um)}}}]
+        if {![dict exists $counts $key]} {
+            dict set counts $key [list 0 $shape]
+        }
+        dict set counts $key [list [expr {[lindex [dict get $counts $key] 0] + 1}] $shape]
+    }
+    set most [tcl::mathfunc::max {*}[lmap {key entry} $counts {lindex $entry 0}]]
+    lmap {key entry} $counts {expr {[lindex $entry 0] == $most ? [lindex $entry 1] : [continue]}}
 }
 
 # Devices of one unit on any of the given gate nets: the key that the generator names for the net, or fingers
@@ -1050,6 +1173,32 @@ proc ::lubra::check::Ring {case placed connection} {
     set failures {}
     foreach ring $closed {
         lappend failures {*}[dict get $ring faults]
+    }
+
+    # Hold every other piece of tap inside a closed ring to body, as an inner strip of its tie
+    set unit [dict get $connection unit]
+    foreach ring $rings {
+        if {[dict get $ring kind] ne $kind || [dict get $ring inside enclosed] > 0} {
+            continue
+        }
+        set box {}
+        foreach rect [dict get $ring rects] {
+            set box [expr {$box eq "" ? $rect : [list [expr {min([lindex $box 0], [lindex $rect 0])}] [expr {min([lindex $box 1], [lindex $rect 1])}] \
+                [expr {max([lindex $box 2], [lindex $rect 2])}] [expr {max([lindex $box 3], [lindex $rect 3])}]]}]
+        }
+        lassign $box x1 y1 x2 y2
+        set within 0
+        foreach other $closed {
+            if {[Encloses [dict get $other inside] [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]} {
+                set within 1
+            }
+        }
+        set names [dict get $ring nets]
+        if {$within && ("body" ni [dict get $ring ports] || $names ne "body")} {
+            set shown [expr {$names eq "" ? "no port" : [join $names { and }]}]
+            lappend failures [format "an inner %s strip from %.4f, %.4f to %.4f, %.4f um is tied to %s, not body" \
+                $kind [expr {$x1 * $unit}] [expr {$y1 * $unit}] [expr {$x2 * $unit}] [expr {$y2 * $unit}] $shown]
+        }
     }
 
     # Require each device inside a sound ring of its kind, PMOS in that ring's well
@@ -1138,6 +1287,236 @@ proc ::lubra::check::RingFaults {ring} {
     return $faults
 }
 
+# Rule: every MOS active region lies within reach of a body-tied tap of its ring kind,
+# NMOS by its nearest point (LU.b) and PMOS by every point (LU.a)
+proc ::lubra::check::Reach {case placed connection} {
+    variable devices
+    variable active
+    variable grid_um
+    set limit $lubra::mirror::latchup_reach
+    if {[dict get $case ring] eq "none"} {
+        return [list pass "the dict asks for no ring"]
+    }
+    set unit [dict get $connection unit]
+    set shapes [dict get $connection shapes]
+    set roots [dict get $connection roots]
+    set ports [dict get $connection ports]
+
+    # Gather the body-tied taps of each kind
+    set tied [dict create ptap {} ntap {}]
+    for {set k 0} {$k < [llength $shapes]} {incr k} {
+        lassign [lindex $shapes $k] layer rect planes
+        set root [lindex $roots $k]
+        foreach kind {ptap ntap} {
+            if {$kind in $planes && [dict exists $ports $root] && "body" in [dict get $ports $root]} {
+                dict lappend tied $kind $rect
+            }
+        }
+    }
+
+    dict for {kind rects} $tied {
+        dict set tied $kind [MergeRects $rects]
+    }
+
+    # Merge the active shapes of each device type into regions, and keep those that hold a device
+    set regions {}
+    dict for {type layers} $active {
+        set rects {}
+        foreach shape $shapes {
+            if {[lindex $shape 0] in $layers} {
+                lappend rects [lindex $shape 1]
+            }
+        }
+        set pieces [dict create]
+        set owners [BinnedPieces $rects]
+        foreach rect $rects root $owners {
+            dict lappend pieces $root $rect
+        }
+        set seen [dict create]
+        foreach device $placed {
+            if {[dict get $device type] ne $type} {
+                continue
+            }
+            set mx [dict get $device mx]
+            set my [dict get $device my]
+            foreach rect $rects root $owners {
+                lassign $rect x1 y1 x2 y2
+                if {$mx >= $x1 && $mx <= $x2 && $my >= $y1 && $my <= $y2} {
+                    if {![dict exists $seen $root]} {
+                        dict set seen $root 1
+                        lappend regions [list $device [dict get $pieces $root]]
+                    }
+                    break
+                }
+            }
+        }
+    }
+
+    # Measure each region to its nearest tied tap, and keep the farthest of each type
+    set failures {}
+    set worst [dict create]
+    foreach entry $regions {
+        lassign $entry device members
+        set type [dict get $device type]
+        set kind [dict get $devices $type kind]
+        set taps [dict get $tied $kind]
+        if {[llength $taps] == 0} {
+            lappend failures "device [Where $device] has no $kind tap tied to body"
+            continue
+        }
+        if {$type eq "sg13_hv_pmos"} {
+            set distance 0
+            foreach rect $members {
+                set distance [Deepest $rect $taps $distance [expr {$grid_um / $unit}]]
+            }
+            set rule LU.a
+        } else {
+            set distance ""
+            foreach rect $members {
+                foreach tap $taps {
+                    set gap [Gap $rect $tap]
+                    if {$distance eq "" || $gap < $distance} {
+                        set distance $gap
+                    }
+                }
+            }
+            set rule LU.b
+        }
+        set distance [expr {$distance * $unit}]
+        if {![dict exists $worst $type] || $distance > [lindex [dict get $worst $type] 0]} {
+            dict set worst $type [list $distance $rule $kind]
+        }
+        if {$distance > $limit + 1e-9} {
+            lappend failures [format "the active region of %s lies %.3f um from the nearest %s tap tied to body, beyond the %g um of %s" \
+                [Where $device] $distance $kind $limit $rule]
+        }
+    }
+    if {[llength $failures] > 0} {
+        return [list fail [join $failures "; "]]
+    }
+    if {[dict size $worst] == 0} {
+        return [list pass "no MOS device"]
+    }
+    set parts {}
+    dict for {type entry} $worst {
+        lassign $entry distance rule kind
+        lappend parts [format "%s within %.3f um of a %s tap tied to body (%s, %g um)" $type $distance $kind $rule $limit]
+    }
+    list pass [join $parts "; "]
+}
+
+# Join rects that share a whole side into larger ones, as a tap cut into bands by its
+# contacts, so that distances are taken to few rects
+proc ::lubra::check::MergeRects {rects} {
+    set changed 1
+    while {$changed} {
+        set changed 0
+        foreach {low high} {1 3 0 2} {
+            # Sort on the span held equal, then join neighbours that touch along the other axis
+            set along [expr {$low == 1 ? 0 : 1}]
+            set sorted [lsort -integer -index $low [lsort -integer -index $high [lsort -integer -index $along $rects]]]
+            set joined {}
+            foreach rect $sorted {
+                set last [lindex $joined end]
+                if {$last ne "" && [lindex $last $low] == [lindex $rect $low] && [lindex $last $high] == [lindex $rect $high]
+                    && [lindex $last [expr {$along + 2}]] >= [lindex $rect $along]} {
+                    lset joined end [expr {$along + 2}] [expr {max([lindex $last [expr {$along + 2}]], [lindex $rect [expr {$along + 2}]])}]
+                    set changed 1
+                } else {
+                    lappend joined $rect
+                }
+            }
+            set rects $joined
+        }
+    }
+    return $rects
+}
+
+# Euclidean gap between two rects
+proc ::lubra::check::Gap {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    set dx [expr {max(0, $bx1 - $ax2, $ax1 - $bx2)}]
+    set dy [expr {max(0, $by1 - $ay2, $ay1 - $by2)}]
+    expr {hypot($dx, $dy)}
+}
+
+# Largest distance from a point of RECT to the nearest tap, at least FLOOR, found to
+# within TOLERANCE by splitting the rect where a corner bound still exceeds the best
+proc ::lubra::check::Deepest {rect taps floor tolerance} {
+    set best $floor
+
+    # Keep the taps that can be the nearest to some point of the rect
+    set reach [Bound $rect $taps]
+    set taps [lmap tap $taps {expr {[Gap $rect $tap] <= $reach ? $tap : [continue]}}]
+    set stack [list $rect]
+    while {[llength $stack] > 0} {
+        set box [lindex $stack end]
+        set stack [lrange $stack 0 end-1]
+        if {[Bound $box $taps] <= $best + $tolerance} {
+            continue
+        }
+
+        # Measure the corners and the centre
+        lassign $box x1 y1 x2 y2
+        set cx [expr {($x1 + $x2) / 2.0}]
+        set cy [expr {($y1 + $y2) / 2.0}]
+        foreach point [list [list $x1 $y1] [list $x1 $y2] [list $x2 $y1] [list $x2 $y2] [list $cx $cy]] {
+            set best [expr {max($best, [Nearest $point $taps])}]
+        }
+
+        # Split across the side whose halves bound lower, so that a box along a ridge
+        # between two taps is cut only across the ridge
+        set wide [list [list $x1 $y1 $cx $y2] [list $cx $y1 $x2 $y2]]
+        set tall [list [list $x1 $y1 $x2 $cy] [list $x1 $cy $x2 $y2]]
+        set across [tcl::mathfunc::max {*}[lmap half $wide {Bound $half $taps}]]
+        set along [tcl::mathfunc::max {*}[lmap half $tall {Bound $half $taps}]]
+        if {$across < $along || ($across == $along && $x2 - $x1 >= $y2 - $y1)} {
+            set halves $wide
+        } else {
+            set halves $tall
+        }
+        foreach half $halves {
+            if {[Bound $half $taps] > $best + $tolerance} {
+                lappend stack $half
+            }
+        }
+    }
+    return $best
+}
+
+# Distance from a point to the nearest tap
+proc ::lubra::check::Nearest {point taps} {
+    lassign $point x y
+    set near ""
+    foreach tap $taps {
+        lassign $tap tx1 ty1 tx2 ty2
+        set gap [expr {hypot(max(0, $tx1 - $x, $x - $tx2), max(0, $ty1 - $y, $y - $ty2))}]
+        if {$near eq "" || $gap < $near} {
+            set near $gap
+        }
+    }
+    return $near
+}
+
+# Bound a box's distance to the nearest tap by each tap's farthest corner, since the
+# distance to a rect is convex
+proc ::lubra::check::Bound {box taps} {
+    lassign $box x1 y1 x2 y2
+    set bound ""
+    foreach tap $taps {
+        # The farthest corner lies on the far side in each axis
+        lassign $tap tx1 ty1 tx2 ty2
+        set dx [expr {max(abs(max(0, $tx1 - $x1, $x1 - $tx2)), abs(max(0, $tx1 - $x2, $x2 - $tx2)))}]
+        set dy [expr {max(abs(max(0, $ty1 - $y1, $y1 - $ty2)), abs(max(0, $ty1 - $y2, $y2 - $ty2)))}]
+        set far [expr {hypot($dx, $dy)}]
+        if {$bound eq "" || $far < $bound} {
+            set bound $far
+        }
+    }
+    return $bound
+}
+
 # Rule: each label lies on one group of joined shapes
 proc ::lubra::check::Nets {connection} {
     set failures {}
@@ -1152,8 +1531,26 @@ proc ::lubra::check::Nets {connection} {
     list pass "[dict size [dict get $connection groups]] label name(s), each on one group of joined shapes"
 }
 
+# Tap rects of either kind in um, joined where they share a whole side
+proc ::lubra::check::Taps {connection} {
+    variable taps
+    set unit [dict get $connection unit]
+    set found {}
+    foreach shape [dict get $connection shapes] {
+        lassign $shape layer rect planes
+        foreach kind $taps {
+            if {$kind in $planes} {
+                lappend found $rect
+                break
+            }
+        }
+    }
+    lmap rect [MergeRects $found] {lmap value $rect {expr {$value * $unit}}}
+}
+
 # Check one case against its layout and extraction
 proc ::lubra::check::run {case_path ext_path mag_path} {
+    variable devices
     lassign [lubra::case::read $case_path] generator parameters
     set case [lubra::validate $generator $parameters]
     set declaration [dict get $::lubra::generators $generator]
@@ -1202,9 +1599,17 @@ proc ::lubra::check::run {case_path ext_path mag_path} {
         lappend rules centroid [list Centroid $case $declaration $ports $placed]
     }
     if {[dict get $declaration rows]} {
-        lappend rules dummies [list Dummies $case $declaration $placed]
+        lappend rules dummies [list Dummies $case $declaration $placed [Taps $connection]]
     }
-    lappend rules ring [list Ring $case $placed $connection] nets [list Nets $connection]
+    lappend rules ring [list Ring $case $placed $connection]
+    set mos 0
+    foreach type [expr {[dict exists $declaration devices] ? [dict get $declaration devices] : {}}] {
+        set mos [expr {$mos || [dict get $devices $type mos]}]
+    }
+    if {$mos} {
+        lappend rules reach [list Reach $case $placed $connection]
+    }
+    lappend rules nets [list Nets $connection]
     set results {}
     foreach {rule command} $rules {
         try {

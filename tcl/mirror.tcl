@@ -7,8 +7,16 @@ namespace eval lubra::mirror {
     variable margin 120
     variable via_size 40
 
-    # Largest distance in um from diffusion to its ring's tap
+    # Largest distance in um from diffusion to its nearest tap
     variable latchup_reach 20
+
+    # Space that an inner tap strip adds between two rows or columns: the ring's
+    # clearance on both sides and the tap, less the margin it replaces
+    variable strip_clearance [expr {$margin + $track_width / 2 - $lubra::ring::tap_width / 2}]
+    variable strip_space [expr {2 * $strip_clearance + $lubra::ring::tap_width - $margin}]
+
+    # Set while tap strips are planned, so that draw only measures
+    variable dry 0
 
     variable layers {
         sg13_hv_nmos {diff hvndiff contact hvndiffc gate hvnmos}
@@ -107,18 +115,28 @@ proc lubra::mirror::union {box rect} {
 }
 
 proc lubra::mirror::paint_rect {layer x1 y1 x2 y2} {
+    variable dry
+    if {$dry} {
+        return
+    }
     box values $x1 $y1 $x2 $y2
     paint $layer
 }
 
 # Draw rows of units into the edit cell. Each row gives its unit kind, its letters
 # with dummies, the nets of its tracks below and of its gate tracks above, and the
-# source, drain and gate of each letter.
-proc lubra::mirror::draw {layout units straps} {
+# source, drain and gate of each letter. STRIPS lists the row gaps and column gaps
+# that get an inner tap strip, a gap by the index of the row or column before it.
+proc lubra::mirror::draw {layout units straps {strips {}}} {
     variable track_width
     variable track_pitch
     variable margin
     variable via_size
+    variable dry
+    variable strip_clearance
+    variable strip_space
+    set strip_rows [expr {[dict exists $strips rows] ? [dict get $strips rows] : {}}]
+    set strip_columns [expr {[dict exists $strips columns] ? [dict get $strips columns] : {}}]
 
     # Centre every kind of unit on one column pitch
     set widest 0
@@ -132,11 +150,26 @@ proc lubra::mirror::draw {layout units straps} {
     set strap_x [place_straps $straps]
     set left_edge [expr {[llength $straps] * $track_pitch + $margin}]
     set columns [llength [dict get [lindex $layout 0] letters]]
-    set right [expr {$left_edge + ($columns - 1) * $pitch + $widest + $margin}]
+
+    # Shift each column past the tap strips before it
+    set shifts {}
+    set shift 0
+    set strip_x {}
+    for {set column 0} {$column < $columns} {incr column} {
+        lappend shifts $shift
+        if {$column in $strip_columns && $column < $columns - 1} {
+            lappend strip_x [expr {$left_edge + $column * $pitch + $shift + $widest + $strip_clearance + $lubra::ring::tap_width / 2}]
+            incr shift $strip_space
+        }
+    }
+    set right [expr {$left_edge + ($columns - 1) * $pitch + $shift + $widest + $margin}]
 
     set tracks [dict create]
     set y 0
     set diffusion {}
+    set placed {}
+    set strip_y {}
+    set row_index 0
     foreach row $layout {
         set unit [dict get $units [dict get $row kind] unit]
         set geometry [dict get $units [dict get $row kind] geometry]
@@ -170,10 +203,13 @@ proc lubra::mirror::draw {layout units straps} {
         set extent [dict create]
         set column 0
         foreach letter [dict get $row letters] {
-            set ox [expr {$first_unit + $column * $pitch}]
-            box values [expr {$ox + $fx1}] [expr {$oy + $fy1}] [expr {$ox + $fx1}] [expr {$oy + $fy1}]
-            getcell $unit
+            set ox [expr {$first_unit + $column * $pitch + [lindex $shifts $column]}]
+            if {!$dry} {
+                box values [expr {$ox + $fx1}] [expr {$oy + $fy1}] [expr {$ox + $fx1}] [expr {$oy + $fy1}]
+                getcell $unit
+            }
             lappend diffusion [list [expr {$ox + $dx1}] [expr {$oy + $dy1}] [expr {$ox + $dx2}] [expr {$oy + $dy2}]]
+            lappend placed [list [dict get $row kind] $letter [expr {2 * $ox + $dx1 + $dx2}] [expr {2 * $oy + $dy1 + $dy2}]]
             if {$letter eq "dummy"} {
                 lassign {body body body} source drain gate
             } else {
@@ -234,13 +270,21 @@ proc lubra::mirror::draw {layout units straps} {
             dict lappend tracks $net $ty
         }
         set y [expr {$level - $track_pitch + $track_width + $margin}]
+
+        # Leave room for a tap strip where the ring would be
+        if {$row_index in $strip_rows && $row_index < [llength $layout] - 1} {
+            lappend strip_y [expr {$y + $track_width / 2}]
+            incr y $strip_space
+        }
+        incr row_index
     }
 
     set ports [join_straps $straps $strap_x $tracks]
 
     set body_levels [lsort -integer [dict get $tracks body]]
     return [dict create left [expr {-$margin - $track_width}] right [expr {$right + $track_width}] \
-        bottom [expr {-$margin}] top [expr {$y}] body $body_levels ports $ports diffusion $diffusion]
+        bottom [expr {-$margin}] top [expr {$y}] body $body_levels ports $ports diffusion $diffusion \
+        placed $placed strips $strip_y columns $strip_x]
 }
 
 # Give each strap its x, one track pitch apart from 0
@@ -331,6 +375,14 @@ proc lubra::mirror::ring {case frame} {
     set pitch [expr {[dict exists $case tap_pitch] ? [dict get $case tap_pitch] : ""}]
     lubra::ring::draw $kind $left $bottom $right $top $pitch
 
+    # Run inner tap strips from side to side of the ring
+    foreach y [expr {[dict exists $frame strips] ? [dict get $frame strips] : {}}] {
+        lubra::ring::strip $kind $left $y $right $y $pitch
+    }
+    foreach x [expr {[dict exists $frame columns] ? [dict get $frame columns] : {}}] {
+        lubra::ring::strip $kind $x $bottom $x $top $pitch
+    }
+
     # Stitch the body straps down to the ring
     foreach x [list $left $right] {
         paint_rect via1 [expr {$x - $via_size / 2}] [expr {$bottom}] [expr {$x + $via_size / 2}] [expr {$top}]
@@ -338,22 +390,41 @@ proc lubra::mirror::ring {case frame} {
     return $port
 }
 
-# Refuse a ring too far from the diffusion of the units (LU.a, LU.b)
+# Refuse diffusion beyond the reach of its nearest tap (LU.a, LU.b)
 proc lubra::mirror::reach {case frame} {
     variable latchup_reach
-    variable track_width
     if {[dict get $case ring] eq "none"} {
         return
     }
+    set worst [farthest $case $frame]
+    if {$worst > $latchup_reach} {
+        set pmos [expr {[dict get $case device] eq "sg13_hv_pmos"}]
+        lubra::Refuse [format "pattern %s with w %s and fingers %s puts diffusion %.3f um from the nearest %s tap, beyond the %g um of %s" \
+            [dict get $case pattern] [dict get $case w] [dict get $case fingers] $worst [dict get $case ring] $latchup_reach \
+            [expr {$pmos ? "LU.a" : "LU.b"}]]
+    }
+}
 
-    # Measure to the inner edge of the ring's tap
-    set inset [expr {$track_width / 2 + $lubra::ring::tap_width / 2}]
-    set left [expr {[dict get $frame left] + $inset}]
-    set right [expr {[dict get $frame right] - $inset}]
-    set bottom [expr {[dict get $frame bottom] - $track_width / 2 + $lubra::ring::tap_width / 2}]
-    set top [expr {[dict get $frame top] + $track_width / 2 - $lubra::ring::tap_width / 2}]
-    set centre_x [expr {($left + $right) / 2.0}]
-    set centre_y [expr {($bottom + $top) / 2.0}]
+# Distance in um from the farthest diffusion to its nearest tap. The ring's sides
+# and the inner strips run from side to side, so x and y are measured apart.
+proc lubra::mirror::farthest {case frame} {
+    variable track_width
+    set half [expr {$lubra::ring::tap_width / 2}]
+
+    # List the taps as spans across the frame, the ring's sides first
+    set inset [expr {$track_width / 2}]
+    set across [list [list [expr {[dict get $frame left] + $inset - $half}] [expr {[dict get $frame left] + $inset + $half}]] \
+        [list [expr {[dict get $frame right] - $inset - $half}] [expr {[dict get $frame right] - $inset + $half}]]]
+    set along [list [list [expr {[dict get $frame bottom] - $inset - $half}] [expr {[dict get $frame bottom] - $inset + $half}]] \
+        [list [expr {[dict get $frame top] + $inset - $half}] [expr {[dict get $frame top] + $inset + $half}]]]
+    foreach x [expr {[dict exists $frame columns] ? [dict get $frame columns] : {}}] {
+        lappend across [list [expr {$x - $half}] [expr {$x + $half}]]
+    }
+    foreach y [expr {[dict exists $frame strips] ? [dict get $frame strips] : {}}] {
+        lappend along [list [expr {$y - $half}] [expr {$y + $half}]]
+    }
+    set across [lsort -integer -index 0 $across]
+    set along [lsort -integer -index 0 $along]
 
     # PMOS needs every point within reach of the ntap (LU.a), NMOS some point of each unit (LU.b)
     set pmos [expr {[dict get $case device] eq "sg13_hv_pmos"}]
@@ -361,19 +432,160 @@ proc lubra::mirror::reach {case frame} {
     foreach box [dict get $frame diffusion] {
         lassign $box x1 y1 x2 y2
         if {$pmos} {
-            set x [expr {min(max($centre_x, $x1), $x2)}]
-            set y [expr {min(max($centre_y, $y1), $y2)}]
-            set distance [expr {min(min($x - $left, $right - $x), min($y - $bottom, $top - $y))}]
+            set distance [expr {min([Farthest $x1 $x2 $across], [Farthest $y1 $y2 $along])}]
         } else {
-            set distance [expr {min(min($x1 - $left, $right - $x2), min($y1 - $bottom, $top - $y2))}]
+            set distance [expr {min([Nearest $x1 $x2 $across], [Nearest $y1 $y2 $along])}]
         }
         set worst [expr {max($worst, $distance * 0.005)}]
     }
-    if {$worst > $latchup_reach} {
-        lubra::Refuse [format "pattern %s with w %s and fingers %s puts diffusion %.3f um from the %s ring, beyond the %g um of %s" \
-            [dict get $case pattern] [dict get $case w] [dict get $case fingers] $worst [dict get $case ring] $latchup_reach \
-            [expr {$pmos ? "LU.a" : "LU.b"}]]
+    return $worst
+}
+
+# Gap from a span to the nearest of sorted tap spans
+proc lubra::mirror::Nearest {low high taps} {
+    set best ""
+    foreach tap $taps {
+        lassign $tap a b
+        set gap [expr {max(0, $a - $high, $low - $b)}]
+        if {$best eq "" || $gap < $best} {
+            set best $gap
+        }
     }
+    return $best
+}
+
+# Largest distance from a point of a span to the nearest of sorted tap spans: at an
+# end of the span or at the middle of a gap between two taps
+proc lubra::mirror::Farthest {low high taps} {
+    set points [list $low $high]
+    foreach before [lrange $taps 0 end-1] after [lrange $taps 1 end] {
+        set middle [expr {([lindex $before 1] + [lindex $after 0]) / 2.0}]
+        lappend points [expr {min(max($middle, $low), $high)}]
+    }
+    set worst 0
+    foreach point $points {
+        set worst [expr {max($worst, [Nearest $point $point $taps])}]
+    }
+    return $worst
+}
+
+# Tell whether the letters of each unit kind still share one centroid
+proc lubra::mirror::centred {frame} {
+    set sums [dict create]
+    foreach unit [dict get $frame placed] {
+        lassign $unit kind letter x y
+        if {$letter eq "dummy"} {
+            continue
+        }
+        if {![dict exists $sums $kind $letter]} {
+            dict set sums $kind $letter {0 0 0}
+        }
+        lassign [dict get $sums $kind $letter] sx sy count
+        dict set sums $kind $letter [list [expr {$sx + $x}] [expr {$sy + $y}] [expr {$count + 1}]]
+    }
+
+    # Compare sums across counts, in whole units
+    dict for {kind letters} $sums {
+        set first ""
+        dict for {letter sum} $letters {
+            if {$first eq ""} {
+                set first $sum
+                continue
+            }
+            lassign $first ax ay an
+            lassign $sum bx by bn
+            if {$ax * $bn != $bx * $an || $ay * $bn != $by * $an} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+# Pick C of the N - 1 gaps between N places, spread evenly and symmetric about the
+# middle, or return nothing where no such choice exists
+proc lubra::mirror::spread {count places} {
+    if {$count == 0} {
+        return {}
+    }
+    if {$count % 2 == 1 && $places % 2 == 1} {
+        return -code error none
+    }
+    set gaps {}
+    for {set j 1} {2 * $j <= $count} {incr j} {
+        set boundary [expr {int(round(double($j) * $places / ($count + 1)))}]
+        lappend gaps [expr {$boundary - 1}] [expr {$places - $boundary - 1}]
+    }
+    if {$count % 2 == 1} {
+        lappend gaps [expr {$places / 2 - 1}]
+    }
+    set gaps [lsort -integer -unique $gaps]
+    if {[llength $gaps] != $count || [lindex $gaps 0] < 0 || [lindex $gaps end] > $places - 2} {
+        return -code error none
+    }
+    return $gaps
+}
+
+# Choose the inner tap strips that bring every unit within reach of a tap and keep
+# every centroid, the least added area first, and refuse where none does. Return the
+# strips and the reach in um without them.
+proc lubra::mirror::taps {case layout units straps} {
+    variable latchup_reach
+    variable dry
+    if {[dict get $case ring] eq "none"} {
+        return {{} 0}
+    }
+
+    set dry 1
+    try {
+        set frame [draw $layout $units $straps]
+        set worst [farthest $case $frame]
+        if {$worst <= $latchup_reach} {
+            return [list {} $worst]
+        }
+
+        # Gaps between rows, and between inner columns past the dummies
+        set rows [llength $layout]
+        set dummies [dict get $case dummies]
+        set inner [expr {[llength [dict get [lindex $layout 0] letters]] - 2 * $dummies}]
+        set width [expr {[dict get $frame right] - [dict get $frame left]}]
+        set height [expr {[dict get $frame top] - [dict get $frame bottom]}]
+        set choices {}
+        for {set across 0} {$across < $rows} {incr across} {
+            if {[catch {spread $across $rows} row_gaps]} {
+                continue
+            }
+            for {set along 0} {$along < $inner} {incr along} {
+                if {[catch {spread $along $inner} column_gaps]} {
+                    continue
+                }
+                set column_gaps [lmap gap $column_gaps {expr {$gap + $dummies}}]
+                set cost [expr {$across * $width + $along * $height}]
+                lappend choices [list $cost [list rows $row_gaps columns $column_gaps]]
+            }
+        }
+
+        # Take the cheapest choice that reaches every unit with its centroids in place
+        set best $worst
+        foreach choice [lsort -integer -index 0 $choices] {
+            set strips [lindex $choice 1]
+            set frame [draw $layout $units $straps $strips]
+            if {![centred $frame]} {
+                continue
+            }
+            set distance [farthest $case $frame]
+            if {$distance <= $latchup_reach} {
+                return [list $strips $worst]
+            }
+            set best [expr {min($best, $distance)}]
+        }
+    } finally {
+        set dry 0
+    }
+    set pmos [expr {[dict get $case device] eq "sg13_hv_pmos"}]
+    lubra::Refuse [format "pattern %s with w %s and fingers %s puts diffusion %.3f um from the nearest %s tap with every choice of inner tap strips that keeps its centroids, beyond the %g um of %s" \
+        [dict get $case pattern] [dict get $case w] [dict get $case fingers] $best [dict get $case ring] $latchup_reach \
+        [expr {$pmos ? "LU.a" : "LU.b"}]]
 }
 
 # Generate one kit device, save it in the scratch folder and return its cell name
@@ -449,11 +661,16 @@ proc lubra::mirror::assemble {case kinds layout straps ports} {
         }
         addpath $scratch
 
-        # Draw, ring, flatten and label
+        # Place tap strips, then draw, ring, flatten and label
+        lassign [taps $case $layout $units $straps] strips bare
         load ${name}_draft -silent
         units internal
-        set frame [draw $layout $units $straps]
+        set frame [draw $layout $units $straps $strips]
         reach $case $frame
+        if {[dict get $case ring] ne "none"} {
+            puts [format "build: %s has %d tap strip(s) between rows and %d between columns, and its farthest diffusion lies %.3f um from a tap (%.3f um without inner strips)" \
+                $name [llength [dict get $frame strips]] [llength [dict get $frame columns]] [farthest $case $frame] $bare]
+        }
         finish $case $frame $ports
     } finally {
         file delete -force $scratch

@@ -41,6 +41,27 @@ proc lubra::ring::draw {kind left bottom right top {pitch ""}} {
     }
 }
 
+# Draw an inner tap strip on a centre line from one side of a ring to the other, its
+# contacts kept clear of those of the sides
+proc lubra::ring::strip {kind x1 y1 x2 y2 {pitch ""}} {
+    variable layers
+    variable tap_width
+    variable metal_width
+    variable contact_size
+
+    set names [dict get $layers $kind]
+    foreach {layer width} [list [dict get $names tap] $tap_width metal1 $metal_width] {
+        set h [expr {$width / 2}]
+        Paint $layer [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]
+    }
+    set inset [expr {$tap_width + $contact_size}]
+    if {$y1 == $y2} {
+        Contacts [dict get $names contact] $pitch [expr {$x1 + $inset}] $y1 [expr {$x2 - $inset}] $y2
+    } else {
+        Contacts [dict get $names contact] $pitch $x1 [expr {$y1 + $inset}] $x2 [expr {$y2 - $inset}]
+    }
+}
+
 proc lubra::ring::Paint {layer x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2
     paint $layer

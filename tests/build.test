@@ -38,7 +38,6 @@ set refusals {
     ring_none      {lubra: ring none asks guard_ring for no ring, which takes ptap or ntap}
     ring_below_minimum {lubra: inner_h 0.55 is below the guard_ring minimum of 0.6 um}
     ring_device_key {lubra: unknown key device with value sg13_hv_nmos}
-    ring_too_far   {lubra: pattern ABBA/BAAB with w 48 and fingers 8 puts diffusion 20.100 um from the ntap ring, beyond the 20 um of LU.a}
     pair_centroid  {lubra: pattern ABAB puts the centroid of B 1 columns and 0 rows away from that of A}
     pair_sources   {lubra: sources both is not one of common split}
     cascode_below_minimum {lubra: cascode_l 0.4 is below the sg13_hv_nmos minimum of 0.45 um}
@@ -60,6 +59,32 @@ dict for {name message} $refusals {
 test build-refused-missing-case {a missing case file is refused} {
     lrange [build_case [file join $here cases refused no_such_case.tcl]] 0 0
 } 1
+
+# Inner tap strips: the build reports the strips it placed and the reach with and without them
+proc build_reach {path} {
+    global env root rc
+    set out [file join [temporaryDirectory] build-reach]
+    file delete -force $out
+    set env(LUBRA_CASE) $path
+    set env(LUBRA_BUILD) $out
+    set code [catch {exec magic -dnull -noconsole -rcfile $rc [file join $root tcl build_cell.tcl] </dev/null 2>@1} output]
+    array unset env LUBRA_*
+    file delete -force $out
+    set lines [lsearch -all -inline [split $output \n] "*tap strip*"]
+    list $code [lmap line $lines {regsub {^build: \S+ } $line {}}]
+}
+test build-reach-1 {two rows of wide PMOS units, once refused at 20.100 um, get the cheaper ntap column, not a strip across the longer side} {
+    build_reach [file join $here cases reach ring_far.tcl]
+} {0 {{has 0 tap strip(s) between rows and 1 between columns, and its farthest diffusion lies 19.980 um from a tap (20.100 um without inner strips)}}}
+test build-reach-2 {three rows of PMOS units at 18.12 um need no strip} {
+    build_reach [file join $here cases reach three_rows.tcl]
+} {0 {{has 0 tap strip(s) between rows and 0 between columns, and its farthest diffusion lies 18.120 um from a tap (18.120 um without inner strips)}}}
+test build-reach-3 {four rows of PMOS units, 21.330 um from the ring alone, get one ntap strip} {
+    build_reach [file join $here cases mirror_p_strip.tcl]
+} {0 {{has 1 tap strip(s) between rows and 0 between columns, and its farthest diffusion lies 18.500 um from a tap (21.330 um without inner strips)}}}
+test build-reach-4 {a cell without a ring gets no strip and no reach line} {
+    build_reach [file join $here cases reach ring_none.tcl]
+} {0 {}}
 
 # A good case writes every view
 proc build_views {name} {

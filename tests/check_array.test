@@ -203,13 +203,15 @@ test check-array-1.3 {bit 0 one grid off the centre passes} {
 test check-array-1.4 {bit 0 just past one grid off the centre fails} {
     list [lindex [check [cap_file] [fixture $good shift {1 2 3 0}]] 0] [message [cap_file] [fixture $good shift {1 2 3 0}] centroid]
 } {{centroid fail} {A is off the array centre by 0.0075 um in x and 0.0000 um in y, more than one grid of 0.005 um}}
+test check-array-1.18 {bit 0 just past one grid left of the centre fails} {
+    list [lindex [check [cap_file] [fixture $good shift {1 2 -3 0}]] 0] [message [cap_file] [fixture $good shift {1 2 -3 0}] centroid]
+} {{centroid fail} {A is off the array centre by 0.0075 um in x and 0.0000 um in y, more than one grid of 0.005 um}}
 
-# Listed miss: the row's pitch is the lower median of its inner spacings, so in a row of
-# three inner units a middle unit moved by 3 units sets the pitch and the end dummies fail
-testConstraint missFewInnerUnits 0
-test check-array-1.17 {a middle unit moved in a row of three inner units leaves the dummies passing} -constraints missFewInnerUnits -body {
+# The pitch comes from the inner spacings of every row of the unit size, so a middle
+# unit moved in a row of three inner units does not set it
+test check-array-1.17 {a middle unit moved in a row of three inner units leaves the dummies passing} {
     lindex [check [cap_file] [fixture $good shift {1 2 3 0}]] 1
-} -result {dummies pass}
+} {dummies pass}
 test check-array-1.5 {bit 0 off the centre in y fails} {
     message [cap_file] [fixture $good shift {1 2 0 -3}] centroid
 } {A is off the array centre by 0.0000 um in x and 0.0075 um in y, more than one grid of 0.005 um}

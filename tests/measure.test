@@ -131,6 +131,18 @@ test measure-2.23 {a sample written just below 0.4 V, inside the 1 uV slack, sti
 test measure-2.24 {a sample 2 uV below 0.4 V is outside the window} {
     rounded [mismatch {0.399998 1.65} {102.1 100.0} {100.0 100.0} 100]
 } {mismatch_pct 0.0000 signed_pct 0.0000}
+test measure-2.25 {a sample 0.99 uV above 2.9 V still counts} {
+    rounded [mismatch {1.65 2.90000099} {100.0 102.1} {100.0 100.0} 100]
+} {mismatch_pct 2.1000 signed_pct 2.1000}
+test measure-2.26 {a sample 1.01 uV above 2.9 V is outside the window} {
+    rounded [mismatch {1.65 2.90000101} {100.0 102.1} {100.0 100.0} 100]
+} {mismatch_pct 0.0000 signed_pct 0.0000}
+test measure-2.27 {a sample 0.99 uV below 0.4 V still counts} {
+    rounded [mismatch {0.39999901 1.65} {102.1 100.0} {100.0 100.0} 100]
+} {mismatch_pct 2.1000 signed_pct 2.1000}
+test measure-2.28 {a sample 1.01 uV below 0.4 V is outside the window} {
+    rounded [mismatch {0.39999899 1.65} {102.1 100.0} {100.0 100.0} 100]
+} {mismatch_pct 0.0000 signed_pct 0.0000}
 test measure-2.10 {a narrower window given by the caller} {
     rounded [mismatch $vout [flat $points 100.0 0 105.0 30 101.0] $idn 100 1.0 2.0]
 } {mismatch_pct 1.0000 signed_pct 1.0000}
@@ -289,6 +301,10 @@ test measure-5.14 {INL of a parabola over 0 to 4 ns worked by hand} {
     # 100 x + 1.5 x^2 over five points leaves residuals of 3, -1.5 and -3 fC
     rounded [inl {0 1 2 3 4} [parabola {0 1 2 3 4} 1.5] 100]
 } 1.5000
+test measure-5.15 {INL of a largest residual below the line} {
+    # The fitted line of 0, -1 and 0 fC is flat at -1/3 fC, so the middle residual of -2/3 fC is the largest
+    rounded [inl {0 1 2} {0 -1 0} 1 2]
+} 33.3333
 test measure-5.8 {refuse two points} {
     refusal {inl {-1 1} {-100 100} 100}
 } {{LUBRA REFUSED} {lubra: inl phase has 2 values, at least 3 needed}}

@@ -1,0 +1,27 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -60 -40 60 40 {fill=0}
+L 4 -90 -20 -60 -20 {}
+B 5 -92.5 -22.5 -87.5 -17.5 {name=iin dir=inout}
+T {iin} -55 -26 0 0 0.2 0.2 {}
+L 4 -90 0 -60 0 {}
+B 5 -92.5 -2.5 -87.5 2.5 {name=iout dir=inout}
+T {iout} -55 -6 0 0 0.2 0.2 {}
+L 4 -90 20 -60 20 {}
+B 5 -92.5 17.5 -87.5 22.5 {name=iout2 dir=inout}
+T {iout2} -55 14 0 0 0.2 0.2 {}
+L 4 90 -10 60 -10 {}
+B 5 87.5 -12.5 92.5 -7.5 {name=vcas dir=inout}
+T {vcas} 55 -16 0 1 0.2 0.2 {}
+L 4 90 10 60 10 {}
+B 5 87.5 7.5 92.5 12.5 {name=body dir=inout}
+T {body} 55 4 0 1 0.2 0.2 {}
+T {@symname} -60 -65 0 0 0.2 0.2 {}
+T {@name} -60 45 0 0 0.2 0.2 {}

@@ -73,13 +73,37 @@ a probe of 35 legal dicts, L 0.405 um came out 0.41 um and 0.915 um of W on thre
 came out 0.93 um, so LVS failed. Where the error stayed under about 1 % (L 0.505 um
 drawn 0.51 um), LVS passed, and the wrong size would have reached the extracted netlist.
 
-One refusal comes after the units are drawn in memory, because it needs their size, but
-still before any file is written. The ring of a mirror must lie within 20 um of its
-diffusion: of every point of it for PMOS (LU.a), of some point of each unit for NMOS
-(LU.b). Two probes of PMOS mirrors with pattern `ABBA/BAAB`, L 1 um and 8 fingers agree
-with the kit's DRC deck: at W 44 um the farthest diffusion lies 19.10 um from the ring
-and DRC passes, at W 48 um it lies 20.10 um away, LU.a fails and the generator refuses
-the dict.
+### Latch-up reach and inner tap strips
+
+Every unit of a mirror or pair must lie within 20 um of a tap tied to `body`: every
+point of its diffusion for PMOS (LU.a), some point of it for NMOS (LU.b). Two probes of
+PMOS mirrors with pattern `ABBA/BAAB`, L 1 um and 8 fingers agree with the kit's DRC
+deck: at W 44 um the farthest diffusion lies 19.10 um from the ring and DRC passes, at W
+48 um it lies 20.10 um away and LU.a fails.
+
+Where the ring alone does not reach every unit, the generator places tap strips of the
+ring's kind inside the group, across it between two rows of units or up it between two
+inner columns, and joins each one to the ring at both ends in tap and Metal1, so it
+shares the ring's tie to `body`. A strip keeps the ring's own clearance on both sides and
+adds 0.9 um to the group. The strips are spread evenly and placed symmetric about the
+middle of the group, and a set is taken only when the centroid of every letter of each
+tier stays where it was. Of those sets, the generator takes the one that adds the least
+area and reaches every unit. A strip never goes between a row's end dummy and its first
+unit, so every row keeps its end dummies as they were. The build log names the strips
+and the reach with and without them:
+
+```
+build: mirror_n_sink3 has 1 tap strip(s) between rows and 0 between columns, and its farthest diffusion lies 13.940 um from a tap (20.510 um without inner strips)
+```
+
+The pump's sink group as three rows of nine (`mirror_n_sink3`) gets one ptap strip
+between its mirror and cascode tiers. Four rows of PMOS units (`mirror_p_strip`, W 16 um,
+L 1 um, 4 fingers) lie 21.33 um from the ring alone and get one ntap strip. One row of
+tall PMOS units (`pair_p_tall`, 42 um a finger) gets one ntap column in the middle. A
+cell with `ring none` gets no strip and is not measured. The kit's generator refuses a
+unit wider and taller than about 30 um, so a strip on every side of every unit always
+reaches it, and the refusal for a unit that no set of strips reaches is kept only as a
+guard.
 
 ## Cascoded current mirror
 
@@ -330,7 +354,8 @@ below 0.6 um or off the grid, a missing key, and a `tap_pitch` outside 0.34 to 1
 
 Extraction sees neither a missing guard ring nor a moved unit, and it joins shapes that
 carry equal labels whether or not any drawn shape joins them. `make check-layout`
-therefore holds four rules on every case of tests/cases. It reads the case dict, Magic's
+therefore holds five rules on every case of tests/cases (four on the arrays, which hold
+no MOS device). It reads the case dict, Magic's
 extraction build/rc/CELL.ext (device positions, sizes and terminal nets, port boxes) and
 the flattened build/mag/CELL.mag (shapes, wells and labels), and prints one line per
 rule and a verdict per cell:
@@ -339,15 +364,17 @@ rule and a verdict per cell:
 check-layout mirror_n_abba: centroid: PASS largest offset 0.0000 um in x and 0.0000 um in y (A and B, tier of gate iin), within 0.005 um
 check-layout mirror_n_abba: dummies: PASS 2 rows, each ends in 1 dummy unit(s) of 4 device(s) tied to body, at the row's pitch and unit size
 check-layout mirror_n_abba: ring: PASS 1 closed ptap ring(s) tied to body, enclosing 48 devices
+check-layout mirror_n_abba: reach: PASS sg13_hv_nmos within 3.400 um of a ptap tap tied to body (LU.b, 20 um)
 check-layout mirror_n_abba: nets: PASS 4 label name(s), each on one group of joined shapes
-check-layout mirror_n_abba: PASS in 0.40 s
+check-layout mirror_n_abba: PASS in 0.54 s
 ```
 
 | Rule | What it reads | Fails when |
 |---|---|---|
 | Centroid | Each device's gate shape in the .mag (for cap_cmim the MIM, for rppd the resistor body), found at the point that the .ext gives, and its letter from its terminal nets | The area-weighted centroids of two matched letters differ by more than one grid (0.005 um) in x or y, among devices that share a gate net (the mirror's devices and its cascodes are held apart), or among all devices of a pair, whose letters have gates of their own. In a capacitor or resistor array, the centroid of any letter lies more than one grid from the centre of the array, the middle of the span of every unit's centre, dummies included |
-| Dummies | Devices grouped into rows by the height of their gates, split into units of `fingers` devices (`cascode_fingers` in a row on the mirror's `vcas`) from left to right, and the dict's `dummies` | The first or last `dummies` units of a row hold a device with a gate, source or drain off `body`, or an end unit is not where the row's pitch puts it, or differs from the row's units in size |
-| Ring | Tap and n-well shapes in the .mag, joined where they touch; the nets that the taps reach through contacts, vias and metal, named by the labels and ports | The dict asks for a ring and no closed loop of tap of that kind exists, a closed ring has no drawn path to the `body` port or reaches another label, an ntap ring does not lie wholly inside n-well or a ptap ring overlaps n-well, or a device is not inside a sound ring of its own kind (ptap for NMOS and passives, ntap for PMOS). A PMOS device must also sit in a well that the ntap ring around it lies in, and an NMOS device outside every n-well. A `ring none` dict passes |
+| Dummies | Devices grouped into rows by the height of their gates, split into units of `fingers` devices (`cascode_fingers` in a row on the mirror's `vcas`) from left to right, the tap shapes between units, and the dict's `dummies` | The first or last `dummies` units of a row hold a device with a gate, source or drain off `body`, or an end unit is not where the pitch of its unit size puts it, or differs in gate geometry from most of the row's inner units, or a tap column parts it from every inner unit |
+| Ring | Tap and n-well shapes in the .mag, joined where they touch; the nets that the taps reach through contacts, vias and metal, named by the labels and ports | The dict asks for a ring and no closed loop of tap of that kind exists, a closed ring has no drawn path to the `body` port or reaches another label, an ntap ring does not lie wholly inside n-well or a ptap ring overlaps n-well, or a device is not inside a sound ring of its own kind (ptap for NMOS and passives, ntap for PMOS), or a piece of tap of the ring's kind inside it, such as an inner strip, has no drawn path to `body` of its own or through the ring. A PMOS device must also sit in a well that the ntap ring around it lies in, and an NMOS device outside every n-well. A `ring none` dict passes |
+| Reach | Active regions of MOS devices (diffusion, contacts and gates joined where they touch) and the tap shapes that reach the `body` port | The nearest point of an NMOS region (LU.b), or the farthest point of a PMOS region (LU.a), lies more than 20 um from every body-tied tap of its kind. Run only for the mirror and the pair; a `ring none` dict passes |
 | Nets | Every label, and the groups of shapes joined by drawn material | One label name lies on two or more groups that no drawn shape joins |
 
 A ring is tied to `body` only when drawn shapes join it to the shape that carries the
@@ -355,13 +382,16 @@ port `body`. A plain `body` label on the ring does not tie it, because Magic's e
 merges nodes of equal name and the .ext would show the ring on `body` with no wire to it.
 
 An end dummy must give the end unit the same neighbour that the units inside the row
-have. The row's pitch is the lower median of the spacings between its inner units. A row
-with only one inner unit takes it from the inner spacings of the rows of the same unit
-size, or from all their spacings, dummies included, where no such row has two. The row's
-units are anchored on the lower median of their offsets from that pitch, so a moved
-inner unit is left to the centroid rule. Each end unit must sit within one grid of its
-place on that pitch, with every gate of the same width, height and offset in the unit as
-the nearest inner unit's, within one grid.
+have. The pitch is the lower median of the spacings between inner units over every row
+of the same unit size, or of all their spacings, dummies included, where no row of that
+size has two inner units. A gap that holds a tap spanning both units' height is an inner
+strip and no spacing. The end units are anchored on the lower median of the offsets of
+the inner units from that pitch, counted only up to the first strip from that end, so a
+moved inner unit is left to the centroid rule. Each end unit must sit within one grid of
+its place on that pitch, with every gate of the same width, height and offset in the unit
+as the gate geometry that most inner units of the row share, within one grid. An inner
+unit raised or moved is thus reported by the centroid rule alone, and the dummy beside
+it passes.
 
 A device's letter comes from the port on its source or drain and passes to the devices
 that share an inner net with it. For the mirror `iin` marks A, `iout` B, `iout2` C and
@@ -401,7 +431,15 @@ a unit that is not a dummy. For the pair and the extended mirror they draw pairs
 sources, a split pair with one unit wired across to the other source, a 16:4 group with
 a unit of either letter moved just within and just past one grid, mirrors with a second
 and a third output, and cascode rows whose fingers differ from the mirror rows', checked
-against a case that gives the right count and one that gives the other.
+against a case that gives the right count and one that gives the other. For inner strips
+they draw a ptap strip joined to the ring, one left loose, one tied by Metal1 alone, one
+tied to a signal port and one shorted to one, a loose ntap strip in a PMOS well, a tap
+column between inner units with and without the column, one that parts a dummy from the
+units, and an inner unit raised by three grids beside an end dummy. The reach rule is
+tested on single gates and taps, with an NMOS gate and a PMOS gate at 20 um and one unit
+past it to the left, right, below, above and on the diagonal of a tap, a PMOS gate whose
+farthest point lies midway between two taps and off its own corners and centre, the
+farthest gate first and last, a tap tied to no port and a tap of the other kind.
 
 ## Mirror characterisation
 
@@ -491,10 +529,19 @@ beyond the ring), and the same cells built with `ring none` in a scratch folder.
 | `pair_n_inter` | 533.4 | 80 | 6.67 | |
 | `mirror_n_abba` | 1423.0 | 320 | 4.45 | |
 | `mirror_p_three` | 1306.7 | 48 | 27.2 | |
+| `mirror_n_sink3` | 3275.5 | 405 | 8.09 | |
+| `mirror_p_strip` | 3471.4 | 512 | 6.78 | |
+| `pair_p_tall` | 2197.4 | 672 | 3.27 | |
 
-The sink group is one row of 27 units, 112.7 um long. Drawn as three rows of nine, its
-middle units lie 20.51 um from the ptap ring, beyond the 20 um of LU.b, and the
-generator refuses it.
+The last three rows, the cases with inner tap strips, come from `signoff run
+signoff/primitives.toml` on the working tree of the inner-strip change; the layouts of
+the other cases came out the same as before it, timestamps aside, so their areas stand.
+The sink group as one row of 27 units (`mirror_n_sink`) is 112.7 um long and 2728.3 um2.
+As three rows of nine with one ptap strip between its tiers (`mirror_n_sink3`) it is
+46.3 by 69.4 um and 3275.5 um2, 20 % more, because each of its six rows of units carries
+its own tracks and the strip adds 0.9 um. Without the strip its middle units would lie
+20.51 um from the ring, beyond LU.b. The three-row form suits a block whose floorplan
+has no room for a 113 um row; it is not the denser one.
 
 The dummies rule needs a row with two inner units of the same size to learn the pitch.
 In a cell whose rows each hold one inner unit (pattern `A/B/B/A`), end dummies moved out
@@ -514,11 +561,6 @@ excluded.
 | `res_xrz` | one segment, W 0.5 um, L 19 um | 179.3 | 9.5 | 18.9 |
 | `res_series` | 1 x 4 um segments, four in each string, `ABBAABBA` | 300.6 | 32 | 9.4 |
 | `res_parallel` | 0.5 x 2 um segments, four in parallel each, `ABBA/BAAB` | 203.5 | 8 | 25.4 |
-
-In a row of three inner units, a middle unit moved by just over one grid sets the row's
-pitch through the lower median of only two spacings, and the end dummies of that row
-then fail the dummies rule as well as the centroid rule. The unit test check-array-1.17
-holds this case and is skipped as a listed miss.
 
 The guard ring cells `ring_ptap` and `ring_ntap` are DRC clean, but `signoff` fails their
 LVS with "the schematic holds no device": a ring holds no device, and the LVS reads the
@@ -558,7 +600,7 @@ signoff/pending, which `make test` prints at the end.
 | `signoff/cp_pfd.toml` | `cp_pfd`, schematic only until the layout exists, at the five corners of the specification | `make test`, so every CI run |
 | `signoff/cp_pfd_pvt.toml` | `cp_pfd` at all 45 corners of the full-PVT limits | `make characterise`, never CI |
 
-signoff/primitives.toml plants eleven faults, each in a copy of the project. A metal
+signoff/primitives.toml plants twelve faults, each in a copy of the project. A metal
 spacing error must fail DRC, cascodes drawn at the size of the mirror devices must fail
 LVS, and each of the others must make `make check-layout` print the failing line named
 in its entry.
@@ -576,6 +618,7 @@ in its entry.
 | `cascode_size_ignored` | Every mirror's cascodes at the size of its mirror devices | LVS (`mirror_n_sink`, `mirror_p_three`) |
 | `cap_unit_moved` | The bit 0 unit of `cap_bank3` 0.2 um to the right, with its tab and top-plate tooth | centroid rule (and dummies rule) |
 | `res_dummy_on_port` | The first end dummy of `res_xrz` with its upper end on `a1` | dummies rule (and a centroid error) |
+| `strip_tie_removed` | The ptap strip of `mirror_n_sink3` drawn 2 um short of the ring at both ends, tied to nothing | ring rule |
 
 Each of the four checker faults after `centroid_unit_moved` was also run alone through
 `signoff run signoff/primitives.toml --only drc,lvs` in a scratch copy of commit f0c2c87
@@ -583,6 +626,11 @@ with its patch applied. `ring_label_tie` and `dummy_gate_signal` fail LVS only,
 `ntap_well_removed` fails DRC only (NW.e1, LU.a, LU.b, NBL.e), and `dummy_moved` and
 `centroid_unit_moved` are clean in both, so only the checker sees them. Run the same
 way at commit b0ad040, `pair_source_swapped` passes DRC and fails LVS on `pair_p_fold`.
+`strip_tie_removed`, run the same way on the working tree of the inner-strip change, is
+clean in both. In the same copy with the strip left out altogether, the kit's deck fails
+LU.b at the two units of `mirror_n_sink3` that the checker's reach rule puts at 20.01
+and 20.51 um, and the reach rule also fails `mirror_p_strip` without its strip (21.33 um,
+LU.a, which the deck that signoff runs does not check).
 The LVS of the two guard ring cells is open in signoff/pending (see Known limitations),
 so this configuration ends in `SIGNOFF OPEN`.
 
