@@ -391,35 +391,16 @@ proc ::lubra::check::Wells {rects} {
     lmap rect $rects root [Pieces $rects] {list $rect $root}
 }
 
-# Give each rect the root of the piece of touching rects that it belongs to
+# Give each rect the root of the piece of touching rects it belongs to, comparing only
+# rects that share a bin
 proc ::lubra::check::Pieces {rects} {
-    set count [llength $rects]
-    for {set k 0} {$k < $count} {incr k} {
-        set parent($k) $k
-    }
-    for {set a 0} {$a < $count} {incr a} {
-        for {set b [expr {$a + 1}]} {$b < $count} {incr b} {
-            if {[Touch [lindex $rects $a] [lindex $rects $b]]} {
-                Union parent $a $b
-            }
-        }
-    }
-    set roots {}
-    for {set k 0} {$k < $count} {incr k} {
-        lappend roots [Find parent $k]
-    }
-    return $roots
-}
-
-# Give each rect the root of its piece of touching rects, comparing only rects that share a bin
-proc ::lubra::check::BinnedPieces {rects} {
     set bin 400
     set count [llength $rects]
     for {set k 0} {$k < $count} {incr k} {
         set parent($k) $k
         lassign [lindex $rects $k] x1 y1 x2 y2
-        for {set bx [expr {$x1 / $bin}]} {$bx <= $x2 / $bin} {incr bx} {
-            for {set by [expr {$y1 / $bin}]} {$by <= $y2 / $bin} {incr by} {
+        for {set bx [expr {int(floor($x1 / $bin))}]} {$bx <= int(floor($x2 / $bin))} {incr bx} {
+            for {set by [expr {int(floor($y1 / $bin))}]} {$by <= int(floor($y2 / $bin))} {incr by} {
                 lappend bins([list $bx $by]) $k
             }
         }
@@ -1328,7 +1309,7 @@ proc ::lubra::check::Reach {case placed connection} {
             }
         }
         set pieces [dict create]
-        set owners [BinnedPieces $rects]
+        set owners [Pieces $rects]
         foreach rect $rects root $owners {
             dict lappend pieces $root $rect
         }

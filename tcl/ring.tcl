@@ -19,7 +19,6 @@ namespace eval lubra::ring {
 proc lubra::ring::draw {kind left bottom right top {pitch ""}} {
     variable layers
     variable tap_width
-    variable metal_width
     variable well_margin
 
     set names [dict get $layers $kind]
@@ -28,10 +27,7 @@ proc lubra::ring::draw {kind left bottom right top {pitch ""}} {
         [list $left $bottom $right $bottom] [list $left $top $right $top]]
     foreach side $sides {
         lassign $side x1 y1 x2 y2
-        foreach {layer width} [list [dict get $names tap] $tap_width metal1 $metal_width] {
-            set h [expr {$width / 2}]
-            Paint $layer [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]
-        }
+        Line $kind $x1 $y1 $x2 $y2
         Contacts [dict get $names contact] $pitch $x1 $y1 $x2 $y2
     }
 
@@ -46,19 +42,26 @@ proc lubra::ring::draw {kind left bottom right top {pitch ""}} {
 proc lubra::ring::strip {kind x1 y1 x2 y2 {pitch ""}} {
     variable layers
     variable tap_width
-    variable metal_width
     variable contact_size
 
     set names [dict get $layers $kind]
-    foreach {layer width} [list [dict get $names tap] $tap_width metal1 $metal_width] {
-        set h [expr {$width / 2}]
-        Paint $layer [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]
-    }
+    Line $kind $x1 $y1 $x2 $y2
     set inset [expr {$tap_width + $contact_size}]
     if {$y1 == $y2} {
         Contacts [dict get $names contact] $pitch [expr {$x1 + $inset}] $y1 [expr {$x2 - $inset}] $y2
     } else {
         Contacts [dict get $names contact] $pitch $x1 [expr {$y1 + $inset}] $x2 [expr {$y2 - $inset}]
+    }
+}
+
+# Paint tap and Metal1 on a centre line
+proc lubra::ring::Line {kind x1 y1 x2 y2} {
+    variable layers
+    variable tap_width
+    variable metal_width
+    foreach {layer width} [list [dict get $layers $kind tap] $tap_width metal1 $metal_width] {
+        set h [expr {$width / 2}]
+        Paint $layer [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]
     }
 }
 
