@@ -421,8 +421,9 @@ letters unequal offsets in both orders, wire an unused unit as a bit and a bit a
 dummy, end a row with a bit or with a dummy whose top plate is on `top`, cut or leave
 out the ring, and give a resistor line without its body node.
 
-On the fifteen cases of tests/cases, `make check-layout` took 3.5 to 4.9 CPU seconds in
-six runs on the build machine at commit b0ad040, and at most 0.84 s a cell (`mirror_n_sink`, 116 devices). Its unit tests in tests/check.test draw
+On the 23 cases of tests/cases, `make check-layout` took 9.9 to 10.5 CPU seconds in
+three runs on the build machine at commit 50e8a9d, and at most 1.96 s a cell
+(`mirror_p_strip`, 192 devices, where the reach rule measures every PMOS region). Its unit tests in tests/check.test draw
 small layouts in Tcl. They move one unit or one end dummy by one grid and just past it in
 x and in y, in both directions, grow one dummy gate, cut one tap's length out of the
 ring, tie the ring to another net or only by a plain label, take away or split the
@@ -533,15 +534,22 @@ beyond the ring), and the same cells built with `ring none` in a scratch folder.
 | `mirror_p_strip` | 3471.4 | 512 | 6.78 | |
 | `pair_p_tall` | 2197.4 | 672 | 3.27 | |
 
-The last three rows, the cases with inner tap strips, come from `signoff run
-signoff/primitives.toml` on the working tree of the inner-strip change; the layouts of
-the other cases came out the same as before it, timestamps aside, so their areas stand.
+The last three rows, the cases with inner tap strips, come from the CI run of a clean
+clone of commit a1f1499; the layouts of the other cases came out the same as before it,
+timestamps aside, so their areas stand.
 The sink group as one row of 27 units (`mirror_n_sink`) is 112.7 um long and 2728.3 um2.
 As three rows of nine with one ptap strip between its tiers (`mirror_n_sink3`) it is
 46.3 by 69.4 um and 3275.5 um2, 20 % more, because each of its six rows of units carries
 its own tracks and the strip adds 0.9 um. Without the strip its middle units would lie
 20.51 um from the ring, beyond LU.b. The three-row form suits a block whose floorplan
 has no room for a 113 um row; it is not the denser one.
+
+The three cases cost CI about 12 to 24 CPU seconds of DRC, LVS and extraction: two
+scratch runs of `signoff run --only drc,lvs,pex` on them with `mirror_n_abba` took 42.5
+and 54.1 CPU seconds, against 30.5 and 29.7 s for `mirror_n_abba` alone, all on the
+working tree of commit a1f1499. The fault `strip_tie_removed` costs one `make cells` and
+one `make check-layout` in a copy, 27.7 and 14.9 CPU seconds when timed alone on the same
+tree.
 
 The dummies rule needs a row with two inner units of the same size to learn the pitch.
 In a cell whose rows each hold one inner unit (pattern `A/B/B/A`), end dummies moved out
@@ -626,8 +634,8 @@ with its patch applied. `ring_label_tie` and `dummy_gate_signal` fail LVS only,
 `ntap_well_removed` fails DRC only (NW.e1, LU.a, LU.b, NBL.e), and `dummy_moved` and
 `centroid_unit_moved` are clean in both, so only the checker sees them. Run the same
 way at commit b0ad040, `pair_source_swapped` passes DRC and fails LVS on `pair_p_fold`.
-`strip_tie_removed`, run the same way on the working tree of the inner-strip change, is
-clean in both. In the same copy with the strip left out altogether, the kit's deck fails
+`strip_tie_removed`, run the same way in a scratch copy of the change that became commit
+a1f1499, is clean in both. In the same copy with the strip left out altogether, the kit's deck fails
 LU.b at the two units of `mirror_n_sink3` that the checker's reach rule puts at 20.01
 and 20.51 um, and the reach rule also fails `mirror_p_strip` without its strip (21.33 um,
 LU.a, which the deck that signoff runs does not check).
