@@ -880,7 +880,7 @@ proc ::lubra::check::Centre {placed} {
 }
 
 # Rule: every row starts and ends with dummy units tied to body, of the unit size and
-# gate geometry of most of the row's inner units and at the row's pitch. TAPS lists the
+# gate geometry of most of the row's inner units and at the pitch of its unit size. TAPS lists the
 # tap rects in um, so that a gap that holds an inner tap strip does not count as pitch.
 proc ::lubra::check::Dummies {case declaration placed {taps {}}} {
     variable grid_um
@@ -1038,7 +1038,6 @@ proc ::lubra::check::Dummies {case declaration placed {taps {}}} {
 # List the gaps of a row of units, by the index of the unit before each, that hold a
 # tap rect spanning the height of both units
 proc ::lubra::check::StripGaps {units taps} {
-    variable grid_um
     set gaps {}
     for {set k 0} {$k < [llength $units] - 1} {incr k} {
         set before [lindex $units $k]
