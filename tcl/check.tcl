@@ -660,7 +660,7 @@ proc ::lubra::check::Place {mag ext} {
             set area [expr {$area + $a}]
             set sx [expr {$sx + $a * ($x1 + $x2) / 2.0}]
             set sy [expr {$sy + $a * ($y1 + $y2) / 2.0}]
-            set box [expr {$box eq "" ? $rect : [list [expr {min([lindex $box 0], $x1)}] [expr {min([lindex $box 1], $y1)}] [expr {max([lindex $box 2], $x2)}] [expr {max([lindex $box 3], $y2)}]]}]
+            set box [lubra::mirror::union $box $rect]
         }
         dict set device cx [expr {$sx / $area * $unit}]
         dict set device cy [expr {$sy / $area * $unit}]
@@ -1163,8 +1163,7 @@ proc ::lubra::check::Ring {case placed connection} {
         }
         set box {}
         foreach rect [dict get $ring rects] {
-            set box [expr {$box eq "" ? $rect : [list [expr {min([lindex $box 0], [lindex $rect 0])}] [expr {min([lindex $box 1], [lindex $rect 1])}] \
-                [expr {max([lindex $box 2], [lindex $rect 2])}] [expr {max([lindex $box 3], [lindex $rect 3])}]]}]
+            set box [lubra::mirror::union $box $rect]
         }
         lassign $box x1 y1 x2 y2
         set within 0
