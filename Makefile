@@ -17,17 +17,23 @@ BLOCK_NETLIST := build/netlist/cp_pfd.spice
 # Configurations that make test signs off; make characterise runs signoff/cp_pfd_pvt.toml
 CONFIGS := signoff/primitives.toml signoff/cp_pfd.toml
 
+# Cells drawn in device rows, each from NAME_layout.tcl and NAME.spice in its folder
+ROW_CELLS := pfd rows_fingers
+ROW_FOLDER_pfd := cells
+ROW_FOLDER_rows_fingers := tests/cases/rows
+ROW_LAYOUTS := $(ROW_CELLS:%=build/gds/%.gds)
+
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-LEFS := $(CELLS:%=views/lef/%.lef)
-SYMBOLS := $(CELLS:%=views/symbols/%.sym)
+LEFS := $(CELLS:%=views/lef/%.lef) $(ROW_CELLS:%=views/lef/%.lef)
+SYMBOLS := $(CELLS:%=views/symbols/%.sym) $(ROW_CELLS:%=views/symbols/%.sym)
 
 .PHONY: all cells views test unit check-layout configs characterise clean
 .DELETE_ON_ERROR:
 
 all: cells views
 
-cells: $(LAYOUTS) $(NETLISTS) $(BLOCK_NETLIST) benches/transfer_edges.inc
+cells: $(LAYOUTS) $(NETLISTS) $(ROW_LAYOUTS) $(BLOCK_NETLIST) benches/transfer_edges.inc
 
 # Copy the small views that are committed
 views: $(LEFS) $(SYMBOLS)
@@ -48,6 +54,14 @@ build/gds/%.gds: tests/cases/%.tcl $(SOURCES) klayout/extblock.py
 		|| { grep -h "^lubra:" build/log/$*.layout.log; echo "see build/log/$*.layout.log"; exit 1; }
 	@$(PYTHON) klayout/extblock.py $@ >> build/log/$*.layout.log 2>&1 \
 		|| { tail -n 1 build/log/$*.layout.log; echo "see build/log/$*.layout.log"; exit 1; }
+
+# Draw one cell of device rows: mag, GDS, LEF and symbol
+.SECONDEXPANSION:
+$(ROW_LAYOUTS): build/gds/%.gds: $$(ROW_FOLDER_$$*)/$$*_layout.tcl $$(ROW_FOLDER_$$*)/$$*.spice $(SOURCES)
+	@mkdir -p build/log
+	@echo "layout  $*"
+	@LUBRA_ROWS=$< LUBRA_BUILD=build $(MAGIC) tcl/build_rows.tcl > build/log/$*.layout.log 2>&1 \
+		|| { grep -h "^lubra:" build/log/$*.layout.log; echo "see build/log/$*.layout.log"; exit 1; }
 
 # Export the schematic of one case, once its layout is drawn, so that a refused layout leaves no netlist
 build/netlist/%.spice: tests/cases/%.tcl build/gds/%.gds $(SOURCES) $(SCHEMATICS)

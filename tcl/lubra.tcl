@@ -35,7 +35,7 @@ proc ::lubra::ReadFile {path what} {
 
 # Source the parts
 apply {{directory} {
-    foreach part {case validate pattern netlist symbol gencell ring mirror pair cmim rppd schematic measure check} {
+    foreach part {case validate pattern netlist symbol gencell ring mirror pair cmim rppd channel rows schematic measure check} {
         set path [file join $directory $part.tcl]
         if {[file exists $path]} {
             uplevel #0 [list source $path]
