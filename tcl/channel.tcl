@@ -5,7 +5,7 @@ namespace eval lubra::channel {
     variable drop_width 40
     variable drop_pitch 84
     variable track_width 40
-    variable track_pitch 84
+    variable track_pitch 82
     variable via_size 40
 
     # Metal2 and Metal3 end past a via, and their shortest piece for the area rules

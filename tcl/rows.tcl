@@ -5,16 +5,16 @@ namespace eval lubra::rows {
     variable via_size 40
     variable patch 10
     variable metal1_space 36
-    variable gap 44
+    variable gap 42
     variable empty 200
-    variable rail_clearance 80
+    variable rail_clearance 60
     variable well_margin 124
     variable strap_width 120
     variable rail_metal 80
     variable oxide_margin 54
     variable stack_pitch 800
     variable connector_width 60
-    variable channel_margin 50
+    variable channel_margin 0
 
     # Row above the channel and row below it
     variable sides {

@@ -350,6 +350,78 @@ kit's `ptap1` or `ntap1`, which LVS reads as a wire. The dict is refused for an 
 key (a mirror key such as `device` included), `ring none` or another kind, an opening
 below 0.6 um or off the grid, a missing key, and a `tap_pitch` outside 0.34 to 12 um.
 
+## Device rows
+
+Devices that match nothing, such as those of the PFD, are drawn one by one and placed in
+two device rows with a routed channel between them. You give a SPICE subcircuit of
+`sg13_hv_pmos` and `sg13_hv_nmos` devices and a row table, and tcl/build_rows.tcl draws
+every device at its netlist size with the kit's generator, so a wiring mistake in the
+table shows up in LVS against the same netlist. The PFD is built this way from
+cells/pfd.spice and cells/pfd_layout.tcl.
+
+```tcl
+name pfd
+netlist cells/pfd.spice
+rails {top vdd bottom vss}
+ports {ref left fb left up right upb right dn right dnb right}
+pairs {{up upb} {dn dnb}}
+top {XM_up_pclk XM_up_prst XM_up_parm ...}
+bottom {XM_up_nclk XM_up_nrst {XM_up_narm flip} ...}
+```
+
+| Key | Meaning |
+|---|---|
+| `name` | Cell name, equal to the subcircuit's name |
+| `netlist` | SPICE file holding the subcircuit, from the project's root |
+| `rails` | Net of the ntap rail above the PMOS row and of the ptap rail below the NMOS row |
+| `ports` | The side, `left` or `right`, by which each port other than the rails leaves the cell |
+| `pairs` | Nets that run on neighbouring tracks and leave by the same side (optional) |
+| `top`, `bottom` | The PMOS and NMOS rows as lists of columns, left to right |
+
+A column entry is a device name, a device name and `flip`, or `-` for an empty column.
+The devices of one column share a centre line, so an inverter's two gates meet on one
+Metal2 drop. A device with `m=2` is listed twice, and `ng` gives the fingers of one
+generated device. `flip` swaps the source and drain sides of a device.
+
+The wiring follows fixed layers:
+- Metal1 inside a row, from every source or drain on the rail net to its rail.
+- A Metal2 drop from every other contact column and from the gate into the channel,
+  landed on the gate pad at the channel side.
+- One Metal3 track in the channel for each net, with a Via2 where each drop meets it.
+  Ports run on their track to their side of the cell.
+- Metal4 straps over both rails, joined to them by via stacks about 4 um apart. The rail
+  ports are labelled on their straps, the others on Metal3 at the cell edge. A rail net
+  that a drop reaches (a gate tied to the other rail) gets a track with a Metal4
+  connector to its strap.
+
+Tracks are 0.2 um wide at a 0.41 um pitch and drops 0.2 um wide at least 0.42 um apart.
+Where a drop from the top row and one from the bottom row of different nets lie closer
+than 0.42 um in x, the top row's net is given a track at least two levels above the
+other's, so that their ends keep the Metal2 space. The track order is otherwise by
+leftmost pin. A pair always takes neighbouring levels, with one empty level between them
+only where their own drops meet. The PMOS row sits in one n-well that reaches 0.62 um
+beyond its devices and its tap, and each row is covered by one thick-oxide area (Magic's
+`MASKHINTS_THKOX` property), because the oxide that Magic grows around devices of unequal
+width leaves notches narrower than TGO.f.
+
+The table and netlist are refused, with one line naming the fault, for a device or port
+that the netlist lacks, a device placed fewer or more times than its `m`, a PMOS in the
+bottom row or an NMOS in the top row, a body that is not its row's rail, a net that
+reaches one pin and no port, a port that reaches no device or has no side, rows of
+unequal length, fingers under 0.3 um or off the 10 nm grid, a length under the kit's
+least or off the 5 nm grid, and a netlist line that is not a MOS device of those two
+models with `w`, `l`, `ng` and `m`. A loop of drops that no track order can serve is
+refused too, and it names the nets, so that you move a device or flip it.
+
+The placement and channel routing (`lubra::rows::plan`, `lubra::channel::order` and
+`lubra::channel::shapes`) are plain Tcl that returns shapes in Magic's internal units of
+5 nm, and tcl/build_rows.tcl paints them in Magic. tests/rows.test runs the planner
+without Magic on stand-in device shapes, and joins the drawn Metal2, Via2 and Metal3 to
+show that each net's drops and track form one piece and no piece holds two nets.
+`make` builds the cells named in the Makefile's `ROW_CELLS`. The cell `rows_fingers`
+(tests/cases/rows) holds devices with two and three fingers, two copies, a 2 um gate and
+gates tied to the rails, and is signed off with the primitives.
+
 ## Layout checker
 
 Extraction sees neither a missing guard ring nor a moved unit, and it joins shapes that
