@@ -390,3 +390,90 @@ proc ::lubra::measure::dnl {capacitance_ff} {
     }
     dict create dnl_lsb $worst min_step_lsb $least lsb_ff $lsb
 }
+
+proc ::lubra::measure::crossings {time values level direction} {
+    set time [Numbers "crossings time" $time 2]
+    set values [Numbers "crossings values" $values]
+    SameLength crossings time $time values $values
+    Increasing crossings time $time
+    set level [Number "crossings level" $level]
+    if {$direction ni {rising falling}} {
+        lubra::Refuse "crossings direction [lubra::Show $direction] is not rising or falling"
+    }
+
+    # Interpolate where a sample below the level meets one at or above it
+    set found {}
+    set previousTime {}
+    foreach t $time v $values {
+        set above [expr {$v >= $level}]
+        if {$previousTime ne {} && $above != $previousAbove
+                && ($direction eq "rising") == $above} {
+            lappend found [expr {$previousTime + ($level - $previousValue)
+                * ($t - $previousTime) / ($v - $previousValue)}]
+        }
+        set previousTime $t
+        set previousValue $v
+        set previousAbove $above
+    }
+    return $found
+}
+
+# Take the first edge inside a window or refuse
+proc ::lubra::measure::edge_in {what edges after before} {
+    set edges [Numbers "edge_in $what" $edges 0]
+    set after [Number "edge_in after" $after]
+    set before [Number "edge_in before" $before]
+    foreach edge $edges {
+        if {$edge > $after && $edge < $before} {
+            return $edge
+        }
+    }
+    lubra::Refuse "no $what from [format %.4g [expr {$after * 1e9}]] to [format %.4g [expr {$before * 1e9}]] ns"
+}
+
+proc ::lubra::measure::overlap {rise_a fall_a rise_b fall_b} {
+    set rise_a [Number "overlap rise_a" $rise_a]
+    set fall_a [Number "overlap fall_a" $fall_a]
+    set rise_b [Number "overlap rise_b" $rise_b]
+    set fall_b [Number "overlap fall_b" $fall_b]
+    if {$fall_a <= $rise_a || $fall_b <= $rise_b} {
+        lubra::Refuse "overlap has a pulse that ends before it starts ($rise_a to $fall_a, $rise_b to $fall_b)"
+    }
+
+    # Run from the later start to the earlier end
+    set width [expr {min($fall_a, $fall_b) - max($rise_a, $rise_b)}]
+    if {$width <= 0} {
+        lubra::Refuse "overlap pulses $rise_a to $fall_a and $rise_b to $fall_b do not overlap"
+    }
+    return $width
+}
+
+# Keep the first value of largest magnitude with its sign
+proc ::lubra::measure::largest_magnitude {values} {
+    set worst {}
+    foreach value [Numbers "largest_magnitude values" $values] {
+        if {$worst eq {} || abs($value) > abs($worst)} {
+            set worst $value
+        }
+    }
+    return $worst
+}
+
+# Find the least and greatest value from t0 to t1
+proc ::lubra::measure::extremes {time values t0 t1} {
+    set time [Numbers "extremes time" $time]
+    set values [Numbers "extremes values" $values]
+    SameLength extremes time $time values $values
+    set t0 [Number "extremes t0" $t0]
+    set t1 [Number "extremes t1" $t1]
+    set window {}
+    foreach t $time v $values {
+        if {$t >= $t0 && $t <= $t1} {
+            lappend window $v
+        }
+    }
+    if {[llength $window] == 0} {
+        lubra::Refuse "extremes has no sample from $t0 to $t1"
+    }
+    list [tcl::mathfunc::min {*}$window] [tcl::mathfunc::max {*}$window]
+}

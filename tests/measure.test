@@ -563,6 +563,121 @@ test measure-12.10 {refuse a count of 0} {
     refusal {read_codes [file join $cases cap_bank_typ.txt] 0}
 } {{LUBRA REFUSED} {lubra: read_codes count 0 is not a whole number above 0}}
 
+# Threshold crossings
+set ramp {0.0 1.0 2.0 3.0 4.0 5.0 6.0}
+set wave {0.0 0.0 2.0 2.0 0.0 0.0 2.0}
+test measure-14.1 {rising crossings interpolated between samples} {
+    rounded [crossings $ramp $wave 1.0 rising]
+} {1.5000 5.5000}
+test measure-14.2 {falling crossing interpolated between samples} {
+    rounded [crossings $ramp $wave 1.0 falling]
+} 3.5000
+test measure-14.3 {a level off the middle moves the crossings} {
+    rounded [crossings $ramp $wave 1.5 rising]
+} {1.7500 5.7500}
+test measure-14.4 {a sample on the level counts as above it} {
+    list [rounded [crossings {0 1 2 3} {0.0 1.0 1.0 0.0} 1.0 rising]] \
+        [rounded [crossings {0 1 2 3} {0.0 1.0 1.0 0.0} 1.0 falling]]
+} {1.0000 2.0000}
+test measure-14.5 {a wave that starts above the level has no rising edge before it falls} {
+    list [rounded [crossings {0 1 2} {2.0 2.0 0.0} 1.0 rising]] [rounded [crossings {0 1 2} {2.0 2.0 0.0} 1.0 falling]]
+} {{} 1.5000}
+test measure-14.6 {a wave that never reaches the level has no crossing} {
+    crossings $ramp [flat 7 0.9] 1.0 rising
+} {}
+test measure-14.7 {refuse an unknown direction} {
+    refusal {crossings $ramp $wave 1.0 up}
+} {{LUBRA REFUSED} {lubra: crossings direction up is not rising or falling}}
+test measure-14.8 {refuse time that turns back} {
+    refusal {crossings {0 2 1} {0 1 2} 1.0 rising}
+} {{LUBRA REFUSED} {lubra: crossings time is not increasing at value 3 (1.0 after 2.0)}}
+test measure-14.9 {refuse a missing value} {
+    refusal {crossings $ramp [lrange $wave 1 end] 1.0 rising}
+} {{LUBRA REFUSED} {lubra: crossings values has 6 values and time has 7}}
+test measure-14.10 {refuse a garbled value} {
+    refusal {crossings {0 1 2} {0 1.6V 2} 1.0 rising}
+} {{LUBRA REFUSED} {lubra: crossings values value 2 1.6V is not a number}}
+test measure-14.11 {refuse a garbled level} {
+    refusal {crossings {0 1 2} {0 1 2} vdd/2 rising}
+} {{LUBRA REFUSED} {lubra: crossings level vdd/2 is not a number}}
+
+# First edge in a window
+test measure-15.1 {the first edge inside the window} {
+    edge_in "up rising edge" {1.0 2.5 3.5 4.5} 2.0 4.0
+} 2.5
+test measure-15.2 {edges on the window ends are outside it} {
+    edge_in "up rising edge" {2.0 3.0 4.0} 2.0 4.0
+} 3.0
+test measure-15.3 {refuse a window without an edge} {
+    refusal {edge_in "dn rising edge" {1e-9 5e-9} 2e-9 4e-9}
+} {{LUBRA REFUSED} {lubra: no dn rising edge from 2 to 4 ns}}
+test measure-15.4 {refuse an empty edge list} {
+    refusal {edge_in "dn rising edge" {} 2e-9 4e-9}
+} {{LUBRA REFUSED} {lubra: no dn rising edge from 2 to 4 ns}}
+test measure-15.5 {refuse a garbled edge} {
+    refusal {edge_in "dn rising edge" {1e-9 3ns} 2e-9 4e-9}
+} {{LUBRA REFUSED} {lubra: edge_in dn rising edge value 2 3ns is not a number}}
+
+# Overlap of two pulses
+test measure-16.1 {A rises first and B falls first} {
+    rounded [overlap 380 910 400 901]
+} 501.0000
+test measure-16.2 {B rises first and A falls first} {
+    rounded [overlap 400 901 380 910]
+} 501.0000
+test measure-16.3 {one pulse inside the other} {
+    rounded [overlap 100 1000 400 549]
+} 149.0000
+test measure-16.4 {refuse pulses that only touch} {
+    refusal {overlap 0 400 400 900}
+} {{LUBRA REFUSED} {lubra: overlap pulses 0.0 to 400.0 and 400.0 to 900.0 do not overlap}}
+test measure-16.5 {refuse pulses apart in the other order} {
+    refusal {overlap 500 900 0 400}
+} {{LUBRA REFUSED} {lubra: overlap pulses 500.0 to 900.0 and 0.0 to 400.0 do not overlap}}
+test measure-16.6 {refuse a pulse that ends before it starts} {
+    refusal {overlap 400 900 900 400}
+} {{LUBRA REFUSED} {lubra: overlap has a pulse that ends before it starts (400.0 to 900.0, 900.0 to 400.0)}}
+test measure-16.7 {refuse a missing edge} {
+    refusal {overlap 400 900 400 {}}
+} {{LUBRA REFUSED} {lubra: overlap fall_b "" is not a number}}
+
+# Largest magnitude
+test measure-17.1 {largest value first} {
+    largest_magnitude {37.0 -10.0 20.0}
+} 37.0
+test measure-17.2 {largest value last} {
+    largest_magnitude {20.0 -10.0 37.0}
+} 37.0
+test measure-17.3 {a negative value keeps its sign} {
+    largest_magnitude {10.0 -37.0 36.0}
+} -37.0
+test measure-17.4 {a positive value beside a smaller negative one} {
+    largest_magnitude {-36.0 37.0 10.0}
+} 37.0
+test measure-17.5 {refuse an empty list} {
+    refusal {largest_magnitude {}}
+} {{LUBRA REFUSED} {lubra: largest_magnitude values has 0 values, at least 1 needed}}
+test measure-17.6 {refuse a NaN} {
+    refusal {largest_magnitude {1.0 nan}}
+} {{LUBRA REFUSED} {lubra: largest_magnitude values value 2 nan is not a number}}
+
+# Least and greatest value in a window
+test measure-18.1 {extremes inside the window only} {
+    extremes {0 1 2 3 4} {5.0 -1.0 3.3 0.1 9.0} 1 3
+} {-1.0 3.3}
+test measure-18.2 {extremes of the greatest first and the least last} {
+    extremes {0 1 2 3} {3.3 1.0 2.0 -0.1} 0 3
+} {-0.1 3.3}
+test measure-18.3 {refuse a window without samples} {
+    refusal {extremes {0 1 2} {0 1 2} 1.2 1.8}
+} {{LUBRA REFUSED} {lubra: extremes has no sample from 1.2 to 1.8}}
+test measure-18.4 {refuse a missing value} {
+    refusal {extremes {0 1 2} {0 1} 0 2}
+} {{LUBRA REFUSED} {lubra: extremes values has 2 values and time has 3}}
+test measure-18.5 {refuse a garbled window end} {
+    refusal {extremes {0 1 2} {0 1 2} 0 2ns}
+} {{LUBRA REFUSED} {lubra: extremes t1 2ns is not a number}}
+
 # Capacitor bank post script
 set root [file dirname $here]
 
