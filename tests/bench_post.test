@@ -147,4 +147,331 @@ test transfer-post-1.2 {a missing waveform fails} -setup {
     removeDirectory transfer_missing
 } -result 1
 
+# PFD run: ref and fb cross mid-supply at 2.05, 22.05 and 42.05 ns. Each output
+# crosses mid-supply at the time given in ps after that, on a 20 ps ramp.
+set pfdEdges {
+    up_rise 400 up_fall 900 upb_fall 400 upb_rise 900
+    dn_rise 400 dn_fall 900 dnb_fall 400 dnb_rise 900
+}
+
+# Add the corners of one ramp centred on a crossing
+proc ramp {name crossing from to} {
+    upvar 1 points points
+    lappend points($name) [expr {$crossing - 10e-12}] $from [expr {$crossing + 10e-12}] $to
+}
+
+# Interpolate a corner list at one time
+proc corner_value {corners t} {
+    set previousTime {}
+    foreach {time value} $corners {
+        if {$t <= $time} {
+            if {$previousTime eq {}} {
+                return $value
+            }
+            return [expr {$previousValue + ($value - $previousValue) * ($t - $previousTime) / ($time - $previousTime)}]
+        }
+        set previousTime $time
+        set previousValue $value
+    }
+    return $previousValue
+}
+
+# Write pfd.txt; cycles holds changes for cycles 0 to 2, and high and low the output levels
+proc pfd_run {path {changes {}} {cycles {}} {high {}} {low {}} {vdd 3.3}} {
+    set names {ref fb up upb dn dnb}
+    foreach name $names {
+        set top($name) [expr {[dict exists $high $name] ? [dict get $high $name] : $vdd}]
+        set bottom($name) [expr {[dict exists $low $name] ? [dict get $low $name] : 0.0}]
+        set start [expr {$name in {upb dnb} ? $top($name) : $bottom($name)}]
+        set points($name) [list 0.0 $start]
+    }
+    for {set cycle 0} {$cycle < 3} {incr cycle} {
+        set clock [expr {2.05e-9 + $cycle * 20e-9}]
+        set edges [dict merge $::pfdEdges $changes [expr {[dict exists $cycles $cycle] ? [dict get $cycles $cycle] : {}}]]
+        ramp ref $clock 0.0 $vdd
+        ramp ref [expr {$clock + 10e-9}] $vdd 0.0
+        ramp fb $clock 0.0 $vdd
+        ramp fb [expr {$clock + 10e-9}] $vdd 0.0
+        foreach name {up dn} {
+            if {[dict get $edges ${name}_rise] ne "none"} {
+                ramp $name [expr {$clock + [dict get $edges ${name}_rise] * 1e-12}] $bottom($name) $top($name)
+                ramp $name [expr {$clock + [dict get $edges ${name}_fall] * 1e-12}] $top($name) $bottom($name)
+            }
+            set complement ${name}b
+            ramp $complement [expr {$clock + [dict get $edges ${complement}_fall] * 1e-12}] $top($complement) $bottom($complement)
+            ramp $complement [expr {$clock + [dict get $edges ${complement}_rise] * 1e-12}] $bottom($complement) $top($complement)
+        }
+    }
+
+    # Sample every signal on the union of the corners, as wrdata shares one time
+    # column. Round the corners to 1 fs so that equal times written alike are one.
+    set times {}
+    foreach name $names {
+        lappend points($name) 50e-9 [lindex $points($name) end]
+        foreach {t value} $points($name) {
+            lappend times [expr {round($t * 1e15) * 1e-15}]
+        }
+    }
+    set times [lsort -real -unique $times]
+    set columns {}
+    foreach name $names {
+        lappend columns $times [lmap t $times {corner_value $points($name) $t}]
+    }
+    write_table $path $columns
+}
+
+# Run the PFD post script and drop Tcl's exit note
+proc pfd_post {directory} {
+    lassign [run_post pfd_post.tcl $directory] code output
+    regsub {\nchild process exited abnormally$} $output {} output
+    list $code $output
+}
+
+proc pfd_figures {directory} {
+    lassign [pfd_post $directory] code output
+    list $code {*}[lmap name {reset_ps skew_up_ps skew_dn_ps delay_ps} {figure $output $name}]
+}
+
+test pfd-post-1.1 {aligned outputs: reset from rise to fall, no skew, delay to upb} -setup {
+    set directory [makeDirectory pfd_aligned]
+    pfd_run [file join $directory pfd.txt]
+} -body {
+    pfd_figures $directory
+} -cleanup {
+    removeDirectory pfd_aligned
+} -result {0 500.000 0.000 0.000 400.000}
+
+test pfd-post-1.2 {reset just past 500 ps, up rising first and dn falling first} -setup {
+    set directory [makeDirectory pfd_up_first]
+    pfd_run [file join $directory pfd.txt] {up_rise 380 up_fall 910 dn_rise 400 dn_fall 901}
+} -body {
+    lrange [pfd_figures $directory] 0 1
+} -cleanup {
+    removeDirectory pfd_up_first
+} -result {0 501.000}
+
+test pfd-post-1.3 {reset just past 500 ps, dn rising first and up falling first} -setup {
+    set directory [makeDirectory pfd_dn_first]
+    pfd_run [file join $directory pfd.txt] {dn_rise 380 dn_fall 910 up_rise 400 up_fall 901}
+} -body {
+    lrange [pfd_figures $directory] 0 1
+} -cleanup {
+    removeDirectory pfd_dn_first
+} -result {0 501.000}
+
+test pfd-post-1.4 {reset just under 150 ps} -setup {
+    set directory [makeDirectory pfd_short]
+    pfd_run [file join $directory pfd.txt] {up_rise 400 up_fall 549 dn_rise 390 dn_fall 560}
+} -body {
+    lrange [pfd_figures $directory] 0 1
+} -cleanup {
+    removeDirectory pfd_short
+} -result {0 149.000}
+
+test pfd-post-1.5 {reset is the mean of the measured cycles, and the first cycle is skipped} -setup {
+    set directory [makeDirectory pfd_mean]
+    pfd_run [file join $directory pfd.txt] {} {0 {dn_rise none} 1 {up_fall 880} 2 {up_fall 920 dn_fall 920}}
+} -body {
+    lrange [pfd_figures $directory] 0 1
+} -cleanup {
+    removeDirectory pfd_mean
+} -result {0 500.000}
+
+test pfd-post-2.1 {up skew just past 36 ps on the rising edge, larger than on the falling edge} -setup {
+    set directory [makeDirectory pfd_up_rising]
+    pfd_run [file join $directory pfd.txt] {upb_fall 363 upb_rise 890}
+} -body {
+    pfd_figures $directory
+} -cleanup {
+    removeDirectory pfd_up_rising
+} -result {0 500.000 37.000 0.000 363.000}
+
+test pfd-post-2.2 {up skew just past 36 ps on the falling edge, negative, larger than on the rising edge} -setup {
+    set directory [makeDirectory pfd_up_falling]
+    pfd_run [file join $directory pfd.txt] {upb_fall 390 upb_rise 937}
+} -body {
+    lrange [pfd_figures $directory] 0 2
+} -cleanup {
+    removeDirectory pfd_up_falling
+} -result {0 500.000 37.000}
+
+test pfd-post-2.3 {a negative up skew on the rising edge beside a smaller positive one} -setup {
+    set directory [makeDirectory pfd_up_negative]
+    pfd_run [file join $directory pfd.txt] {upb_fall 437 upb_rise 880}
+} -body {
+    lrange [pfd_figures $directory] 0 2
+} -cleanup {
+    removeDirectory pfd_up_negative
+} -result {0 500.000 37.000}
+
+test pfd-post-2.4 {up skew just under 36 ps} -setup {
+    set directory [makeDirectory pfd_up_inside]
+    pfd_run [file join $directory pfd.txt] {upb_fall 365 upb_rise 935}
+} -body {
+    lrange [pfd_figures $directory] 0 2
+} -cleanup {
+    removeDirectory pfd_up_inside
+} -result {0 500.000 35.000}
+
+test pfd-post-2.5 {the larger up skew in the first measured cycle} -setup {
+    set directory [makeDirectory pfd_up_cycle1]
+    pfd_run [file join $directory pfd.txt] {} {1 {upb_fall 363} 2 {upb_fall 380}}
+} -body {
+    lindex [pfd_figures $directory] 2
+} -cleanup {
+    removeDirectory pfd_up_cycle1
+} -result 37.000
+
+test pfd-post-2.6 {the larger up skew in the last measured cycle} -setup {
+    set directory [makeDirectory pfd_up_cycle2]
+    pfd_run [file join $directory pfd.txt] {} {1 {upb_fall 380} 2 {upb_fall 363}}
+} -body {
+    lindex [pfd_figures $directory] 2
+} -cleanup {
+    removeDirectory pfd_up_cycle2
+} -result 37.000
+
+test pfd-post-2.7 {a large skew in the skipped first cycle does not count} -setup {
+    set directory [makeDirectory pfd_up_cycle0]
+    pfd_run [file join $directory pfd.txt] {} {0 {upb_fall 200}}
+} -body {
+    lindex [pfd_figures $directory] 2
+} -cleanup {
+    removeDirectory pfd_up_cycle0
+} -result 0.000
+
+test pfd-post-3.1 {dn skew just past 36 ps on the rising edge, negative} -setup {
+    set directory [makeDirectory pfd_dn_rising]
+    pfd_run [file join $directory pfd.txt] {dnb_fall 437 dnb_rise 920}
+} -body {
+    pfd_figures $directory
+} -cleanup {
+    removeDirectory pfd_dn_rising
+} -result {0 500.000 0.000 37.000 400.000}
+
+test pfd-post-3.2 {dn skew just past 36 ps on the falling edge, positive} -setup {
+    set directory [makeDirectory pfd_dn_falling]
+    pfd_run [file join $directory pfd.txt] {dnb_fall 420 dnb_rise 863}
+} -body {
+    lrange [pfd_figures $directory] 2 3
+} -cleanup {
+    removeDirectory pfd_dn_falling
+} -result {0.000 37.000}
+
+test pfd-post-3.3 {dn skew just under 36 ps} -setup {
+    set directory [makeDirectory pfd_dn_inside]
+    pfd_run [file join $directory pfd.txt] {dnb_fall 365 dnb_rise 935}
+} -body {
+    lindex [pfd_figures $directory] 3
+} -cleanup {
+    removeDirectory pfd_dn_inside
+} -result 35.000
+
+test pfd-post-4.1 {a missing file fails} -setup {
+    set directory [makeDirectory pfd_missing]
+} -body {
+    lassign [pfd_post $directory] code output
+    list $code [string match "lubra: table */pfd.txt cannot be read: *" $output] [llength [split $output \n]]
+} -cleanup {
+    removeDirectory pfd_missing
+} -result {1 1 1}
+
+test pfd-post-4.2 {a garbled line fails} -setup {
+    set directory [makeDirectory pfd_garbled]
+    set path [file join $directory pfd.txt]
+    pfd_run $path
+    set in [open $path]
+    set lines [split [string trimright [read $in] \n] \n]
+    close $in
+    lset lines 9 [string map {e- E-O} [lindex $lines 9]]
+    set out [open $path w]
+    puts $out [join $lines \n]
+    close $out
+} -body {
+    lassign [pfd_post $directory] code output
+    list $code [string match "lubra: table * line 10 column * is not a number" $output]
+} -cleanup {
+    removeDirectory pfd_garbled
+} -result {1 1}
+
+test pfd-post-4.3 {a table without the dnb column fails} -setup {
+    set directory [makeDirectory pfd_columns]
+    set path [file join $directory pfd.txt]
+    pfd_run $path
+    set in [open $path]
+    set lines [lmap line [split [string trimright [read $in] \n] \n] {lrange $line 0 end-2}]
+    close $in
+    set out [open $path w]
+    puts $out [join $lines \n]
+    close $out
+} -body {
+    lassign [pfd_post $directory] code output
+    list $code [string match "lubra: table * has 10 columns, 12 needed *" $output]
+} -cleanup {
+    removeDirectory pfd_columns
+} -result {1 1}
+
+test pfd-post-4.4 {a missing dn edge in the last cycle fails} -setup {
+    set directory [makeDirectory pfd_no_edge]
+    pfd_run [file join $directory pfd.txt] {} {2 {dn_rise none}}
+} -body {
+    pfd_post $directory
+} -cleanup {
+    removeDirectory pfd_no_edge
+} -result {1 {lubra: no dn rising edge from 42.05 to 52.05 ns}}
+
+test pfd-post-4.5 {upb short of the upper rail fails} -setup {
+    set directory [makeDirectory pfd_upb_high]
+    pfd_run [file join $directory pfd.txt] {} {} {upb 2.9}
+} -body {
+    lassign [pfd_post $directory] code output
+    list $code [string match "lubra: upb swings from 0.000 to 2.900 V in the cycle at 22.05 ns, short of 10 and 90 % of vdd" $output]
+} -cleanup {
+    removeDirectory pfd_upb_high
+} -result {1 1}
+
+test pfd-post-4.6 {dn short of the lower rail fails} -setup {
+    set directory [makeDirectory pfd_dn_low]
+    pfd_run [file join $directory pfd.txt] {} {} {} {dn 0.4}
+} -body {
+    lassign [pfd_post $directory] code output
+    list $code [string match "lubra: dn swings from 0.400 to 3.300 V *" $output]
+} -cleanup {
+    removeDirectory pfd_dn_low
+} -result {1 1}
+
+test pfd-post-4.7 {up and dn pulses that do not overlap fail} -setup {
+    set directory [makeDirectory pfd_apart]
+    pfd_run [file join $directory pfd.txt] {dn_rise 1000 dn_fall 1500 dnb_fall 1000 dnb_rise 1500}
+} -body {
+    lassign [pfd_post $directory] code output
+    list $code [string match "lubra: overlap pulses * do not overlap" $output]
+} -cleanup {
+    removeDirectory pfd_apart
+} -result {1 1}
+
+test pfd-post-4.8 {a run without SIGNOFF_VDD fails} -setup {
+    set directory [makeDirectory pfd_no_vdd]
+    pfd_run [file join $directory pfd.txt]
+} -body {
+    set env(SIGNOFF_DIR) $directory
+    set code [catch {exec tclsh [file join $root benches pfd_post.tcl] 2>@1} output]
+    unset env(SIGNOFF_DIR)
+    regsub {\nchild process exited abnormally$} $output {} output
+    list $code $output
+} -cleanup {
+    removeDirectory pfd_no_vdd
+} -result {1 {lubra: SIGNOFF_VDD is not set}}
+
+test pfd-post-4.9 {a garbled SIGNOFF_VDD fails} -setup {
+    set directory [makeDirectory pfd_bad_vdd]
+    pfd_run [file join $directory pfd.txt]
+} -body {
+    lassign [run_post pfd_post.tcl $directory 3.3V] code output
+    regsub {\nchild process exited abnormally$} $output {} output
+    list $code $output
+} -cleanup {
+    removeDirectory pfd_bad_vdd
+} -result {1 {lubra: SIGNOFF_VDD 3.3V is not a number}}
+
 cleanupTests

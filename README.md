@@ -589,6 +589,7 @@ schematics. The design study, with its figures per corner, is in doc/cp_pfd_stud
 | benches/static.sp | Holds UP (then DN) with one clock edge and ramps `out` from 0 to 2.9 V in 29 us, then prints the mismatch, drift and start-up figures and the UP and DN levels. The run fails unless the held flag sits at its rail |
 | benches/transfer.sp | Steps the phase error from -2 to +2 ns at 50 MHz in one transient with `out` held at 1.65 V, and prints INL, the dead-zone ratios, supply current and the charge at 0 and +2 ns |
 | benches/charge.sp | Clears both PFDs with a common edge, then compares the charge integrated from the output source with the voltage step on 100 pF, at +2 ns |
+| benches/pfd.sp | Drives ref and fb together at 50 MHz into the PFD alone, with the gates of the pump's steering switches as its load, and prints the reset pulse width (`reset_ps`, mean of the second and third cycles), the largest skew of up against upb and of dn against dnb at mid-supply (`skew_up_ps`, `skew_dn_ps`) and the delay from ref to upb (`delay_ps`). The run fails unless every output reaches 10 and 90 % of vdd in each cycle |
 
 The post scripts (benches/*_post.tcl) reduce the waveforms with tcl/measure.tcl. The
 transfer bench runs at `reltol=1e-4`, because a 5 fC charge is not resolved at the
