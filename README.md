@@ -595,6 +595,13 @@ The post scripts (benches/*_post.tcl) reduce the waveforms with tcl/measure.tcl.
 transfer bench runs at `reltol=1e-4`, because a 5 fC charge is not resolved at the
 default tolerance (see the study, section Accuracy of the transfer bench).
 
+The PFD bench limits its time step to 20 ps, because the skews are a few tens of
+picoseconds. The deck benches/pfd_check.sp repeats its tt_3v3_27 run with gear
+integration, 1 ps steps and ngspice's own crossing search, and serves as a second
+simulation of the bench's figures. Run it from the project root with
+`ngspice -b benches/pfd_check.sp`, with `PDK_ROOT` set, and compare the printed
+`reset_ps` with that of `signoff sim signoff/cp_pfd.toml pfd --schematic --corner tt_3v3_27`.
+
 ## Sign-off
 
 The project needs the `signoff` command on PATH. It is the project's sign-off: it runs
