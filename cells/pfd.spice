@@ -11,10 +11,12 @@ XM_up_parm stateb_up arm_up vdd vdd sg13_hv_pmos w=3u l=0.4u ng=1 m=1
 XM_up_nclk stateb_up ref stack_up vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XM_up_narm stack_up arm_up vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 * Invert and hold the up state
+* The inverter is wide because state_up crosses to the reset gates, and its wiring
+* would otherwise stretch the reset pulse after layout.
 * Keep the weak keeper. With ref low and arm_up high nothing else drives
 * stateb_up, and a pulse held for microseconds would rest on stored charge.
-XM_up_pq state_up stateb_up vdd vdd sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1
-XM_up_nq state_up stateb_up vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
+XM_up_pq state_up stateb_up vdd vdd sg13_hv_pmos w=2.4u l=0.4u ng=1 m=1
+XM_up_nq state_up stateb_up vss vss sg13_hv_nmos w=2.4u l=0.45u ng=1 m=1
 XM_up_pkeep stateb_up state_up vdd vdd sg13_hv_pmos w=0.3u l=1u ng=1 m=1
 XM_up_nkeep stateb_up state_up vss vss sg13_hv_nmos w=0.3u l=1u ng=1 m=1
 * Buffer the up state for the drivers
@@ -52,10 +54,12 @@ XM_dn_parm stateb_dn arm_dn vdd vdd sg13_hv_pmos w=3u l=0.4u ng=1 m=1
 XM_dn_nclk stateb_dn fb stack_dn vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XM_dn_narm stack_dn arm_dn vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 * Invert and hold the dn state
+* The inverter is wide because state_dn crosses to the reset gates, and its wiring
+* would otherwise stretch the reset pulse after layout.
 * Keep the weak keeper. With fb low and arm_dn high nothing else drives
 * stateb_dn, and a pulse held for microseconds would rest on stored charge.
-XM_dn_pq state_dn stateb_dn vdd vdd sg13_hv_pmos w=1.2u l=0.4u ng=1 m=1
-XM_dn_nq state_dn stateb_dn vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
+XM_dn_pq state_dn stateb_dn vdd vdd sg13_hv_pmos w=2.4u l=0.4u ng=1 m=1
+XM_dn_nq state_dn stateb_dn vss vss sg13_hv_nmos w=2.4u l=0.45u ng=1 m=1
 XM_dn_pkeep stateb_dn state_dn vdd vdd sg13_hv_pmos w=0.3u l=1u ng=1 m=1
 XM_dn_nkeep stateb_dn state_dn vss vss sg13_hv_nmos w=0.3u l=1u ng=1 m=1
 * Buffer the dn state for the drivers
@@ -93,9 +97,12 @@ XM_rst_pb rstb state_dn vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1
 XM_rst_na rstb state_up nand_stack vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XM_rst_nb nand_stack state_dn vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 * Delay the reset
-* The narrow, long pull-up charging the four reset gates is the delay element.
-* The flip-flop loop supplies the rest of the minimum pulse, which must outlast
-* the driver edges so that the later of up and dn is not cut short.
-XM_del_p rst rstb vdd vdd sg13_hv_pmos w=0.4u l=1u ng=1 m=1
+* The gate capacitor on rstb is the delay element, because a delay set by a node
+* that the cell's wiring also loads stretched after layout: the former narrow, long
+* pull-up on rst (0.4/1 um) gave an extracted pulse of 0.8 to 1.8 ns against 0.37 to
+* 0.81 ns on the schematic. The pulse must still outlast the driver edges so that
+* the later of up and dn is not cut short.
+XM_del_c vss rstb vss vss sg13_hv_nmos w=2u l=2.3u ng=1 m=1
+XM_del_p rst rstb vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 m=1
 XM_del_n rst rstb vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
 .ends pfd

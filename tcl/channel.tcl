@@ -16,10 +16,12 @@ namespace eval lubra::channel {
 # Order the tracks from the top of the channel down. PINS lists {net side x}, side top
 # or bottom, at the centre of the Metal2 drop that reaches the track. Each net gets
 # exactly one track. A top drop and a bottom drop that overlap in x make the top net's
-# track lie at least two tracks above the bottom one's, so that the drop ends keep
-# their space. PAIRS lists nets that run on neighbouring tracks. Return {net level}
-# pairs, level 0 at the top, with levels left empty where two drops meet.
-proc lubra::channel::order {pins {pairs {}}} {
+# track lie at least two levels above the bottom one's, so that the drop ends keep
+# their space. PAIRS lists nets that run on neighbouring tracks. BANDS gives per net
+# the first and last band of the channel that its track crosses (default 0 0); nets
+# whose bands do not meet may take the same level. Return {net level} pairs, level 0
+# at the top.
+proc lubra::channel::order {pins {pairs {}} {bands {}}} {
     variable drop_pitch
 
     # Collect nets and the drops of each side
@@ -135,23 +137,83 @@ proc lubra::channel::order {pins {pairs {}}} {
         set waiting [lsearch -all -inline -not -exact $waiting $first]
     }
 
-    # Give levels, one empty level where a drop from above meets one from below
-    set levels {}
+    # Fill the levels from the top, in sorted order. A net takes a level only below every
+    # net that must lie above it, with one level between them, and only where no net of
+    # a band it spans holds that level. A pair holds its levels and any between them.
+    set spans [dict merge [dict map {net x} $left {list 0 0}] $bands]
+    set levels [dict create]
+    set held [dict create]
+    set waiting $sorted
     set level 0
-    foreach item $sorted {
-        set group [expr {[dict exists $members $item] ? [dict get $members $item] : [list $item]}]
-        foreach net $group {
-            foreach {placed placed_level} $levels {
-                if {$placed_level == $level - 1 && [dict exists $above [list $placed $net]]} {
-                    incr level
-                    break
-                }
+    while {[llength $waiting] > 0} {
+        set still {}
+        foreach item $waiting {
+            set group [expr {[dict exists $members $item] ? [dict get $members $item] : [list $item]}]
+            set wanted [Wanted $group $level $above $levels]
+            if {$wanted eq "" || ![Free $held $wanted $spans]} {
+                lappend still $item
+                continue
             }
-            lappend levels $net $level
-            incr level
+            set top [lindex $wanted 1]
+            set bottom [lindex $wanted end]
+            set span [Union [lmap net $group {dict get $spans $net}]]
+            for {set k $top} {$k <= $bottom} {incr k} {
+                dict lappend held $k $span
+            }
+            foreach {net net_level} $wanted {
+                dict set levels $net $net_level
+            }
         }
+        set waiting $still
+        incr level
     }
     return $levels
+}
+
+# Levels for the members of a group with its first member at LEVEL, or "" where a
+# net above one of them leaves too little room
+proc lubra::channel::Wanted {group level above levels} {
+    set wanted {}
+    set next $level
+    set previous ""
+    foreach net $group {
+        if {$previous ne "" && [dict exists $above [list $previous $net]]} {
+            incr next
+        }
+        dict for {edge where} $above {
+            lassign $edge upper lower
+            if {$lower ne $net || $upper in $group} {
+                continue
+            }
+            if {![dict exists $levels $upper] || [dict get $levels $upper] + 2 > $next} {
+                return ""
+            }
+        }
+        lappend wanted $net $next
+        set previous $net
+        incr next
+    }
+    return $wanted
+}
+
+# Whether the levels wanted are free over the bands of each net
+proc lubra::channel::Free {held wanted spans} {
+    foreach {net level} $wanted {
+        lassign [dict get $spans $net] first last
+        foreach other [expr {[dict exists $held $level] ? [dict get $held $level] : {}}] {
+            lassign $other a b
+            if {$first <= $b && $a <= $last} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+proc lubra::channel::Union {spans} {
+    set first [tcl::mathfunc::min {*}[lmap span $spans {lindex $span 0}]]
+    set last [tcl::mathfunc::max {*}[lmap span $spans {lindex $span 1}]]
+    list $first $last
 }
 
 proc lubra::channel::Leftmost {left members a b} {
@@ -170,8 +232,8 @@ proc lubra::channel::Um {value} {
 # Shapes of the channel as {layer x1 y1 x2 y2}. TOP is the y of the top of the
 # highest track, SPANS gives per net the x range its track must cover beyond its
 # pins (ports to a cell edge). Drops start at the y given with each pin, on the far
-# side of the via that joins them to the row. Return {shapes tracks} with tracks
-# as {net y} at the lower edge of each.
+# side of the via that joins them to the row. Return {shapes tracks extents} with
+# tracks as {net y} at the lower edge of each and extents as {net {x1 x2}}.
 proc lubra::channel::shapes {pins levels top {spans {}}} {
     variable drop_width
     variable drop_pitch
@@ -232,6 +294,7 @@ proc lubra::channel::shapes {pins levels top {spans {}}} {
 
     # Draw tracks over their drops and spans, long enough for the area rule
     set tracks {}
+    set extents {}
     dict for {net y} $track_y {
         set x1 [dict get $low $net]
         set x2 [dict get $high $net]
@@ -245,6 +308,7 @@ proc lubra::channel::shapes {pins levels top {spans {}}} {
         }
         lappend shapes [list metal3 $x1 $y $x2 [expr {$y + $track_width}]]
         lappend tracks $net $y
+        lappend extents $net [list $x1 $x2]
     }
-    list $shapes $tracks
+    list $shapes $tracks $extents
 }

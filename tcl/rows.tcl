@@ -107,8 +107,12 @@ proc lubra::rows::check {table netlist} {
                 lappend placed {}
                 continue
             }
+            if {$entry eq "|"} {
+                lappend placed |
+                continue
+            }
             if {![string is list $entry] || [llength $entry] ni {1 2} || ([llength $entry] == 2 && [lindex $entry 1] ne "flip")} {
-                lubra::Refuse "$side row entry [lubra::Show $entry] is not -, a device, or a device and flip"
+                lubra::Refuse "$side row entry [lubra::Show $entry] is not -, |, a device, or a device and flip"
             }
             set name [lindex $entry 0]
             if {![dict exists $devices $name]} {
@@ -128,6 +132,9 @@ proc lubra::rows::check {table netlist} {
     }
     if {[llength [dict get $columns top]] != [llength [dict get $columns bottom]]} {
         lubra::Refuse "the top row has [llength [dict get $columns top]] columns and the bottom row [llength [dict get $columns bottom]]"
+    }
+    if {[lsearch -all -exact [dict get $columns top] |] ne [lsearch -all -exact [dict get $columns bottom] |]} {
+        lubra::Refuse "the rows split their bands at columns [lsearch -all -exact [dict get $columns top] |] and [lsearch -all -exact [dict get $columns bottom] |]"
     }
 
     # Place each device as often as its multiplier, at a size the kit draws
@@ -337,12 +344,20 @@ proc lubra::rows::plan {table netlist units} {
 
     # Measure each column's reach either side of its centre
     set count [llength [dict get $columns top]]
-    set reach_left [lrepeat $count [expr {$empty / 2}]]
-    set reach_right [lrepeat $count [expr {$empty / 2}]]
+    set reach_left [lmap entry [dict get $columns top] {expr {$entry eq "|" ? 0 : $empty / 2}}]
+    set reach_right $reach_left
+    set band_of {}
+    set band 0
+    foreach entry [dict get $columns top] {
+        if {$entry eq "|"} {
+            incr band
+        }
+        lappend band_of $band
+    }
     foreach side {top bottom} {
         set index 0
         foreach entry [dict get $columns $side] {
-            if {$entry ne {}} {
+            if {$entry ni {{} |}} {
                 lassign $entry name flip
                 set geometry [dict get $units $name geometry]
                 lassign [dict get $geometry diff] dx1 - dx2 -
@@ -380,13 +395,14 @@ proc lubra::rows::plan {table netlist units} {
     set instances {}
     set shapes {}
     set drops {}
+    set drop_bands {}
     set supplies {}
     set extent [dict create top {} bottom {}]
     set diffs [dict create top {} bottom {}]
     foreach side {top bottom} {
         set index 0
         foreach entry [dict get $columns $side] {
-            if {$entry ne {}} {
+            if {$entry ni {{} |}} {
                 lassign $entry name flip
                 set unit [dict get $units $name unit]
                 set geometry [dict get $units $name geometry]
@@ -398,6 +414,7 @@ proc lubra::rows::plan {table netlist units} {
                 lassign [Pins $side [dict get $devices $name] $geometry $flip $ox $oy [dict get $rails $side]] pins metal supply
                 foreach pin $pins {
                     lappend drops [list $side {*}$pin]
+                    lappend drop_bands [lindex $band_of $index]
                 }
                 foreach rect $metal {
                     lappend shapes [list $side {*}$rect]
@@ -427,7 +444,23 @@ proc lubra::rows::plan {table netlist units} {
     if {$pins eq {}} {
         lubra::Refuse "no net crosses the channel"
     }
-    set levels [lubra::channel::order $pins [Pairs $table]]
+
+    # Give each net the bands from its first pin to its last, ports to their side
+    set bands [dict create]
+    foreach drop $drops band $drop_bands {
+        set net [lindex $drop 1]
+        if {[dict exists $bands $net]} {
+            lassign [dict get $bands $net] first last
+            dict set bands $net [list [expr {min($first, $band)}] [expr {max($last, $band)}]]
+        } else {
+            dict set bands $net [list $band $band]
+        }
+    }
+    dict for {net side} [dict get $table ports] {
+        lassign [dict get $bands $net] first last
+        dict set bands $net [expr {$side eq "left" ? [list 0 $last] : [list $first [lindex $band_of end]]}]
+    }
+    set levels [lubra::channel::order $pins [Pairs $table] $bands]
     set depth [expr {[tcl::mathfunc::max {*}[dict values $levels]] + 1}]
 
     # Lower the bottom row under the channel
@@ -510,7 +543,7 @@ proc lubra::rows::plan {table netlist units} {
             dict set spans $net [list [expr {$connector - $connector_width}] [expr {$connector + $connector_width}]]
         }
     }
-    lassign [lubra::channel::shapes $channel_pins $levels [expr {$channel_top}] $spans] routed tracks
+    lassign [lubra::channel::shapes $channel_pins $levels $channel_top $spans] routed tracks extents
     lappend placed_shapes {*}$routed
 
     # Tie rail nets in the channel to their strap
@@ -571,7 +604,7 @@ proc lubra::rows::plan {table netlist units} {
     }
 
     dict create instances $instances shapes $placed_shapes rails $rail_shapes labels $labels \
-        tracks $tracks levels $levels box $cell drops $channel_pins oxide $oxide
+        tracks $tracks extents $extents levels $levels bands $bands box $cell drops $channel_pins oxide $oxide
 }
 
 # Find an x on the track of a rail net for its Metal4 connector, clear of the drops

@@ -241,32 +241,32 @@ test pfd-post-1.1 {aligned outputs: reset from rise to fall, no skew, delay to u
     removeDirectory pfd_aligned
 } -result {0 500.000 0.000 0.000 400.000}
 
-test pfd-post-1.2 {reset just past 500 ps, up rising first and dn falling first} -setup {
+test pfd-post-1.2 {reset just past 1000 ps, up rising first and dn falling first} -setup {
     set directory [makeDirectory pfd_up_first]
-    pfd_run [file join $directory pfd.txt] {up_rise 380 up_fall 910 dn_rise 400 dn_fall 901}
+    pfd_run [file join $directory pfd.txt] {up_rise 380 up_fall 1410 dn_rise 400 dn_fall 1401}
 } -body {
     lrange [pfd_figures $directory] 0 1
 } -cleanup {
     removeDirectory pfd_up_first
-} -result {0 501.000}
+} -result {0 1001.000}
 
-test pfd-post-1.3 {reset just past 500 ps, dn rising first and up falling first} -setup {
+test pfd-post-1.3 {reset just past 1000 ps, dn rising first and up falling first} -setup {
     set directory [makeDirectory pfd_dn_first]
-    pfd_run [file join $directory pfd.txt] {dn_rise 380 dn_fall 910 up_rise 400 up_fall 901}
+    pfd_run [file join $directory pfd.txt] {dn_rise 380 dn_fall 1410 up_rise 400 up_fall 1401}
 } -body {
     lrange [pfd_figures $directory] 0 1
 } -cleanup {
     removeDirectory pfd_dn_first
-} -result {0 501.000}
+} -result {0 1001.000}
 
-test pfd-post-1.4 {reset just under 150 ps} -setup {
+test pfd-post-1.4 {reset just under 300 ps} -setup {
     set directory [makeDirectory pfd_short]
-    pfd_run [file join $directory pfd.txt] {up_rise 400 up_fall 549 dn_rise 390 dn_fall 560}
+    pfd_run [file join $directory pfd.txt] {up_rise 400 up_fall 699 dn_rise 390 dn_fall 710}
 } -body {
     lrange [pfd_figures $directory] 0 1
 } -cleanup {
     removeDirectory pfd_short
-} -result {0 149.000}
+} -result {0 299.000}
 
 test pfd-post-1.5 {reset is the mean of the measured cycles, and the first cycle is skipped} -setup {
     set directory [makeDirectory pfd_mean]
@@ -277,95 +277,95 @@ test pfd-post-1.5 {reset is the mean of the measured cycles, and the first cycle
     removeDirectory pfd_mean
 } -result {0 500.000}
 
-test pfd-post-2.1 {up skew just past 36 ps on the rising edge, larger than on the falling edge} -setup {
+test pfd-post-2.1 {up skew just past 200 ps on the rising edge, larger than on the falling edge} -setup {
     set directory [makeDirectory pfd_up_rising]
-    pfd_run [file join $directory pfd.txt] {upb_fall 363 upb_rise 890}
+    pfd_run [file join $directory pfd.txt] {upb_fall 199 upb_rise 890}
 } -body {
     pfd_figures $directory
 } -cleanup {
     removeDirectory pfd_up_rising
-} -result {0 500.000 37.000 0.000 363.000}
+} -result {0 500.000 201.000 0.000 199.000}
 
-test pfd-post-2.2 {up skew just past 36 ps on the falling edge, negative, larger than on the rising edge} -setup {
+test pfd-post-2.2 {up skew just past 200 ps on the falling edge, negative, larger than on the rising edge} -setup {
     set directory [makeDirectory pfd_up_falling]
-    pfd_run [file join $directory pfd.txt] {upb_fall 390 upb_rise 937}
+    pfd_run [file join $directory pfd.txt] {upb_fall 390 upb_rise 1101}
 } -body {
     lrange [pfd_figures $directory] 0 2
 } -cleanup {
     removeDirectory pfd_up_falling
-} -result {0 500.000 37.000}
+} -result {0 500.000 201.000}
 
 test pfd-post-2.3 {a negative up skew on the rising edge beside a smaller positive one} -setup {
     set directory [makeDirectory pfd_up_negative]
-    pfd_run [file join $directory pfd.txt] {upb_fall 437 upb_rise 880}
+    pfd_run [file join $directory pfd.txt] {upb_fall 601 upb_rise 880}
 } -body {
     lrange [pfd_figures $directory] 0 2
 } -cleanup {
     removeDirectory pfd_up_negative
-} -result {0 500.000 37.000}
+} -result {0 500.000 201.000}
 
-test pfd-post-2.4 {up skew just under 36 ps} -setup {
+test pfd-post-2.4 {up skew just under 200 ps} -setup {
     set directory [makeDirectory pfd_up_inside]
-    pfd_run [file join $directory pfd.txt] {upb_fall 365 upb_rise 935}
+    pfd_run [file join $directory pfd.txt] {upb_fall 201 upb_rise 1099}
 } -body {
     lrange [pfd_figures $directory] 0 2
 } -cleanup {
     removeDirectory pfd_up_inside
-} -result {0 500.000 35.000}
+} -result {0 500.000 199.000}
 
 test pfd-post-2.5 {the larger up skew in the first measured cycle} -setup {
     set directory [makeDirectory pfd_up_cycle1]
-    pfd_run [file join $directory pfd.txt] {} {1 {upb_fall 363} 2 {upb_fall 380}}
+    pfd_run [file join $directory pfd.txt] {} {1 {upb_fall 199} 2 {upb_fall 300}}
 } -body {
     lindex [pfd_figures $directory] 2
 } -cleanup {
     removeDirectory pfd_up_cycle1
-} -result 37.000
+} -result 201.000
 
 test pfd-post-2.6 {the larger up skew in the last measured cycle} -setup {
     set directory [makeDirectory pfd_up_cycle2]
-    pfd_run [file join $directory pfd.txt] {} {1 {upb_fall 380} 2 {upb_fall 363}}
+    pfd_run [file join $directory pfd.txt] {} {1 {upb_fall 300} 2 {upb_fall 199}}
 } -body {
     lindex [pfd_figures $directory] 2
 } -cleanup {
     removeDirectory pfd_up_cycle2
-} -result 37.000
+} -result 201.000
 
 test pfd-post-2.7 {a large skew in the skipped first cycle does not count} -setup {
     set directory [makeDirectory pfd_up_cycle0]
-    pfd_run [file join $directory pfd.txt] {} {0 {upb_fall 200}}
+    pfd_run [file join $directory pfd.txt] {} {0 {upb_fall 100}}
 } -body {
     lindex [pfd_figures $directory] 2
 } -cleanup {
     removeDirectory pfd_up_cycle0
 } -result 0.000
 
-test pfd-post-3.1 {dn skew just past 36 ps on the rising edge, negative} -setup {
+test pfd-post-3.1 {dn skew just past 200 ps on the rising edge, negative} -setup {
     set directory [makeDirectory pfd_dn_rising]
-    pfd_run [file join $directory pfd.txt] {dnb_fall 437 dnb_rise 920}
+    pfd_run [file join $directory pfd.txt] {dnb_fall 601 dnb_rise 920}
 } -body {
     pfd_figures $directory
 } -cleanup {
     removeDirectory pfd_dn_rising
-} -result {0 500.000 0.000 37.000 400.000}
+} -result {0 500.000 0.000 201.000 400.000}
 
-test pfd-post-3.2 {dn skew just past 36 ps on the falling edge, positive} -setup {
+test pfd-post-3.2 {dn skew just past 200 ps on the falling edge, positive} -setup {
     set directory [makeDirectory pfd_dn_falling]
-    pfd_run [file join $directory pfd.txt] {dnb_fall 420 dnb_rise 863}
+    pfd_run [file join $directory pfd.txt] {dnb_fall 420 dnb_rise 699}
 } -body {
     lrange [pfd_figures $directory] 2 3
 } -cleanup {
     removeDirectory pfd_dn_falling
-} -result {0.000 37.000}
+} -result {0.000 201.000}
 
-test pfd-post-3.3 {dn skew just under 36 ps} -setup {
+test pfd-post-3.3 {dn skew just under 200 ps} -setup {
     set directory [makeDirectory pfd_dn_inside]
-    pfd_run [file join $directory pfd.txt] {dnb_fall 365 dnb_rise 935}
+    pfd_run [file join $directory pfd.txt] {dnb_fall 201 dnb_rise 1099}
 } -body {
     lindex [pfd_figures $directory] 3
 } -cleanup {
     removeDirectory pfd_dn_inside
-} -result 35.000
+} -result 199.000
 
 test pfd-post-4.1 {a missing file fails} -setup {
     set directory [makeDirectory pfd_missing]

@@ -72,8 +72,8 @@ foreach {number title text pattern} $cases {
 }
 
 # Track order
-proc levels {pins {pairs {}}} {
-    lubra::channel::order $pins $pairs
+proc levels {pins {pairs {}} {bands {}}} {
+    lubra::channel::order $pins $pairs $bands
 }
 
 test rows-2.1 {two nets with no drops that meet get two levels} {
@@ -142,6 +142,22 @@ test rows-2.13 {levels are never shared, over random pins} {
     set shared
 } {}
 
+test rows-2.14 {nets in bands that do not meet share a level} {
+    levels {{a top 0} {a bottom 500} {b top 2000} {b bottom 2500}} {} {a {0 0} b {1 1}}
+} {a 0 b 0}
+
+test rows-2.15 {nets whose bands meet in one band take two levels} {
+    levels {{a top 0} {a bottom 500} {b top 2000} {b bottom 2500}} {} {a {0 1} b {1 2}}
+} {a 0 b 1}
+
+test rows-2.16 {a drop from above still keeps two levels over a net of another band} {
+    levels {{a top 0} {a bottom 3000} {b bottom 0} {b top 2000} {c top 5000} {c bottom 5500}} {} {a {0 0} b {0 0} c {1 1}}
+} {a 0 c 0 b 2}
+
+test rows-2.17 {a pair holds the level between its members over its bands} {
+    levels {{x top 0} {x bottom 9000} {upb top 1000} {up bottom 1000} {y top 2000} {y bottom 3000} {up top 5000} {upb top 6000}} {{up upb}} {x {0 0} up {0 0} upb {0 0} y {0 0}}
+} {x 0 upb 1 up 3 y 4}
+
 # Row tables against a small netlist: an inverter driving a transmission gate
 set small [write small.spice [join {
     ".subckt small vdd vss a y"
@@ -181,7 +197,8 @@ set cases {
     3.12 {a rail labelled as a port} {ports {a left y right vdd left}} {lubra: port vdd is a rail, which is labelled on its Metal4 strap}
     3.13 {a rail that is no port} {rails {top vcc bottom vss}} {lubra: rail net vcc of the top row is not a port of the netlist}
     3.14 {the same net on both rails} {rails {top vss bottom vss}} {lubra: both rails are net vss}
-    3.15 {a garbled entry} {top {XP1 {XP2 flop}}} {lubra: top row entry "XP2 flop" is not -, a device, or a device and flip}
+    3.15 {a garbled entry} {top {XP1 {XP2 flop}}} {lubra: top row entry "XP2 flop" is not -, |, a device, or a device and flip}
+    3.30 {bands split at different columns} {top {XP1 | XP2} bottom {XN1 XN2 |}} {lubra: the rows split their bands at columns 1 and 2}
     3.16 {a pair leaving by two sides} {pairs {{a y}}} {lubra: pair "a y" leaves by two sides}
 }
 foreach {number title change expected} $cases {
@@ -332,10 +349,21 @@ set pfd_table [lubra::rows::read [file join $root cells pfd_layout.tcl]]
 set pfd_netlist [lubra::netlist::devices [file join $root cells pfd.spice] pfd]
 set pfd_plan [plan $pfd_table $pfd_netlist]
 
-test rows-4.1 {the PFD gets one level for each net and never two nets on one} {
+test rows-4.1 {the PFD gets one track for each net, and nets on one level lie in bands that do not meet} {
     set levels [dict get $pfd_plan levels]
-    list [dict size $levels] [llength [lsort -unique [dict values $levels]]]
-} {31 31}
+    set bands [dict get $pfd_plan bands]
+    set meeting {}
+    dict for {a level_a} $levels {
+        dict for {b level_b} $levels {
+            lassign [dict get $bands $a] a1 a2
+            lassign [dict get $bands $b] b1 b2
+            if {$a < $b && $level_a == $level_b && $a1 <= $b2 && $b1 <= $a2} {
+                lappend meeting "$a $b"
+            }
+        }
+    }
+    list [dict size $levels] [llength [dict get $pfd_plan tracks]] $meeting
+} {31 62 {}}
 
 test rows-4.2 {every channel component of the PFD holds exactly one net, and every net one component} {
     set components [components [dict get $pfd_plan shapes] [dict get $pfd_plan drops]]
@@ -349,9 +377,12 @@ test rows-4.2 {every channel component of the PFD holds exactly one net, and eve
 test rows-4.3 {tracks and drops of different nets keep the Metal2 and Metal3 space} {
     set close {}
     set tracks [dict get $pfd_plan tracks]
+    set extents [dict get $pfd_plan extents]
     foreach {a ya} $tracks {
         foreach {b yb} $tracks {
-            if {$a ne $b && abs($ya - $yb) < 40 + 42} {
+            lassign [dict get $extents $a] a1 a2
+            lassign [dict get $extents $b] b1 b2
+            if {$a ne $b && abs($ya - $yb) < 40 + 42 && $a1 < $b2 + 42 && $b1 < $a2 + 42} {
                 lappend close "$a $b"
             }
         }
@@ -369,7 +400,7 @@ test rows-4.3 {tracks and drops of different nets keep the Metal2 and Metal3 spa
     set close
 } {}
 
-test rows-4.4 {up runs beside upb and dn beside dnb, and all four leave by the right side} {
+test rows-4.4 {up runs beside upb and dn beside dnb, each pair and its clock leaving by its side} {
     set levels [dict get $pfd_plan levels]
     set right [lindex [dict get $pfd_plan box] 2]
     set sides {}
@@ -379,7 +410,7 @@ test rows-4.4 {up runs beside upb and dn beside dnb, and all four leave by the r
     }
     list [expr {abs([dict get $levels up] - [dict get $levels upb])}] [expr {abs([dict get $levels dn] - [dict get $levels dnb])}] \
         [dict get $sides up] [dict get $sides upb] [dict get $sides dn] [dict get $sides dnb] [dict get $sides ref] [dict get $sides fb]
-} {1 1 right right right right left left}
+} {1 1 left left right right left right}
 
 test rows-4.5 {ports are labelled in netlist order, the rails on Metal4} {
     lmap label [dict get $pfd_plan labels] {lrange $label 0 1}

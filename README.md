@@ -378,7 +378,8 @@ bottom {XM_up_nclk XM_up_nrst {XM_up_narm flip} ...}
 | `pairs` | Nets that run on neighbouring tracks and leave by the same side (optional) |
 | `top`, `bottom` | The PMOS and NMOS rows as lists of columns, left to right |
 
-A column entry is a device name, a device name and `flip`, or `-` for an empty column.
+A column entry is a device name, a device name and `flip`, `-` for an empty column, or
+`|`, which splits the channel into bands and must stand at the same place in both rows.
 The devices of one column share a centre line, so an inverter's two gates meet on one
 Metal2 drop. A device with `m=2` is listed twice, and `ng` gives the fingers of one
 generated device. `flip` swaps the source and drain sides of a device.
@@ -395,11 +396,19 @@ The wiring follows fixed layers:
   connector to its strap.
 
 Tracks are 0.2 um wide at a 0.41 um pitch and drops 0.2 um wide at least 0.42 um apart.
-Where a drop from the top row and one from the bottom row of different nets lie closer
-than 0.42 um in x, the top row's net is given a track at least two levels above the
-other's, so that their ends keep the Metal2 space. The track order is otherwise by
-leftmost pin. A pair always takes neighbouring levels, with one empty level between them
-only where their own drops meet. The PMOS row sits in one n-well that reaches 0.62 um
+A net's track runs through every band from its first pin to its last, and a port's to
+its side of the cell. Within a band each net has a level of its own, and nets whose
+bands do not meet may take the same level, so that the channel is only as deep as its
+busiest band. Bands matter because the channel's depth sets the length of every drop:
+the PFD in one band needed 31 levels and carried 192 fF of wiring, against 11 levels
+and 102 fF in five bands (pex figures of `signoff run signoff/cp_pfd.toml --only
+drc,lvs,pex` on the working trees of commits b23e549 and 18c3b50 and of the five-band
+change after them). Where a drop from the top row and one from the bottom row of
+different nets lie closer than 0.42 um in x, the top row's net is given a track at least
+two levels above the other's, so that their ends keep the Metal2 space. Levels are
+filled from the top, each with the free nets in order of their leftmost pin. A pair
+always takes neighbouring levels, with one empty level between them only where their
+own drops meet. The PMOS row sits in one n-well that reaches 0.62 um
 beyond its devices and its tap, and each row is covered by one thick-oxide area (Magic's
 `MASKHINTS_THKOX` property), because the oxide that Magic grows around devices of unequal
 width leaves notches narrower than TGO.f.
