@@ -1,9 +1,9 @@
-PFD reset pulse at tt_3v3_27, gear integration and 1 ps steps
+PFD reset pulse at tt_3v3_27 on the extracted cell, gear integration and 1 ps steps
 
-* Run from the project root as
+* Run from the project root after signoff extract signoff/cp_pfd.toml pfd as
 * PDK_ROOT=/opt/pdk ngspice -b benches/pfd_check.sp
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.include cells/pfd.spice
+.include build/extracted/pfd.spice
 .temp 27
 .param vdd=3.3
 .options method=gear maxord=2

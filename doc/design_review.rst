@@ -327,3 +327,36 @@ through ``make check-layout``, DRC and LVS at commit 4248c87. The checker caught
        ``dummy_gate_signal`` fail LVS only, ``ntap_well_removed`` fails DRC only
        (NW.e1, LU.a, LU.b, NBL.e), and ``dummy_moved`` is clean in both, so only
        the checker sees it.
+
+Layout of the PFD
+-----------------
+
+The first layout of the PFD, simulated from its extraction, added the case below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - L1
+     - With all 31 nets in one channel, every internal node of the PFD carried 10
+       to 19 fF of wiring, and the reset pulse grew from 0.37 to 0.81 ns on the
+       schematic to 1.29 to 3.17 ns in the extracted cell. The delay element, a
+       narrow and long pull-up on ``rst``, was itself the most sensitive node. The
+       wiring also draws about 18 uA at 50 MHz from a supply margin of 21 to 31 uA.
+     - high
+     - The channel is split into bands, so that it is 11 levels deep instead of 31
+       and carries 107 fF in all. The reset delay moved to a 2/2.3 um gate
+       capacitor on ``rstb``, whose own capacitance outweighs its wiring, and the
+       state inverters were widened to 2.4 um. The supply margin stays open until
+       the block is simulated from its layout.
+     - Three rows of ``signoff/cp_pfd.toml`` hold the extracted reset pulse to 300
+       to 1000 ps and each output skew to 200 ps in every CI run. At commit
+       88ec710 the extracted pulse is 465 to 922 ps, and the block's transfer
+       testbench on the schematic gives dead-zone ratios of 0.96 to 1.11 at the
+       five corners and at 3.0 V, -40 C on ff and fs (the charge pump study,
+       section PFD layout).

@@ -400,10 +400,9 @@ A net's track runs through every band from its first pin to its last, and a port
 its side of the cell. Within a band each net has a level of its own, and nets whose
 bands do not meet may take the same level, so that the channel is only as deep as its
 busiest band. Bands matter because the channel's depth sets the length of every drop:
-the PFD in one band needed 31 levels and carried 192 fF of wiring, against 11 levels
-and 102 fF in five bands (pex figures of `signoff run signoff/cp_pfd.toml --only
-drc,lvs,pex` on the working trees of commits b23e549 and 18c3b50 and of the five-band
-change after them). Where a drop from the top row and one from the bottom row of
+the PFD in one band needed 31 levels and carried 192 fF of wiring at commit b23e549,
+against 11 levels and 107 fF in five bands at commit 88ec710, whose PFD has one device
+more (pex figures of `signoff run signoff/cp_pfd.toml`). Where a drop from the top row and one from the bottom row of
 different nets lie closer than 0.42 um in x, the top row's net is given a track at least
 two levels above the other's, so that their ends keep the Metal2 space. Levels are
 filled from the top, each with the free nets in order of their leftmost pin. A pair
@@ -659,11 +658,25 @@ starts with `tool:`, and the checker's ring rule with its port check stands in.
 ## Charge pump and PFD
 
 The block `cp_pfd` (ports `vdd vss ref fb iref out`) is a 100 uA charge pump with a
-phase-frequency detector, at schematic level so far. Its top schematic
-cells/cp_pfd.sch places the PFD and the pump, whose sources are the SPICE subcircuits
-cells/pfd.spice and cells/pump.spice. `make` draws cells/pfd.sch and cells/pump.sch from
-them with tcl/make_schematic.tcl, so edit the SPICE files rather than the generated
-schematics. The design study, with its figures per corner, is in doc/cp_pfd_study.md.
+phase-frequency detector. Its top schematic cells/cp_pfd.sch places the PFD and the
+pump, whose sources are the SPICE subcircuits cells/pfd.spice and cells/pump.spice.
+`make` draws cells/pfd.sch and cells/pump.sch from them with tcl/make_schematic.tcl, so
+edit the SPICE files rather than the generated schematics. The design study, with its
+figures per corner, is in doc/cp_pfd_study.md.
+
+The block is laid out in three steps, each signed off before the next: the PFD alone,
+the pump, and then `cp_pfd` whole. The PFD is done. `make` draws it as cell `pfd` in
+device rows from cells/pfd.spice and cells/pfd_layout.tcl (section Device rows), 42.88
+by 15.00 um, and copies its LEF and symbol into views/. The pump and the whole block are
+still schematics, so the block's rows run on the schematic netlist.
+
+| Port of `pfd` | Direction | Side | Layer |
+|---|---|---|---|
+| `vdd`, `vss` | supply | full width | Metal4 |
+| `ref` | input | left | Metal3 |
+| `fb` | input | right | Metal3 |
+| `up`, `upb` | output | left, on neighbouring tracks | Metal3 |
+| `dn`, `dnb` | output | right, on neighbouring tracks | Metal3 |
 
 | Testbench | What it does |
 |---|---|
@@ -676,12 +689,15 @@ The post scripts (benches/*_post.tcl) reduce the waveforms with tcl/measure.tcl.
 transfer bench runs at `reltol=1e-4`, because a 5 fC charge is not resolved at the
 default tolerance (see the study, section Accuracy of the transfer bench).
 
-The PFD bench limits its time step to 20 ps, because the skews are a few tens of
-picoseconds. The deck benches/pfd_check.sp repeats its tt_3v3_27 run with gear
-integration, 1 ps steps and ngspice's own crossing search, and serves as a second
-simulation of the bench's figures. Run it from the project root with
-`ngspice -b benches/pfd_check.sp`, with `PDK_ROOT` set, and compare the printed
-`reset_ps` with that of `signoff sim signoff/cp_pfd.toml pfd --schematic --corner tt_3v3_27`.
+The PFD bench runs on the extracted cell and limits its time step to 20 ps, because
+the skews are a few tens of picoseconds. Its figures are held by three rows of the
+project's own in signoff/cp_pfd.toml: the reset pulse from 300 to 1000 ps and each skew
+at most 200 ps, with their reasons in the rows and in the study, section PFD layout.
+The deck benches/pfd_check.sp repeats the tt_3v3_27 run with gear integration, 1 ps
+steps and ngspice's own crossing search, as a second simulation of the bench's figures.
+Run `signoff extract signoff/cp_pfd.toml pfd` and then, from the project root with
+`PDK_ROOT` set, `ngspice -b benches/pfd_check.sp`, and compare the printed `reset_ps`
+with that of `signoff sim signoff/cp_pfd.toml pfd --corner tt_3v3_27`.
 
 ## Sign-off
 
@@ -693,8 +709,8 @@ signoff/pending, which `make test` prints at the end.
 
 | Configuration | Cells | Run by |
 |---|---|---|
-| `signoff/primitives.toml` | every case in tests/cases | `make test`, so every CI run |
-| `signoff/cp_pfd.toml` | `cp_pfd`, schematic only until the layout exists, at the five corners of the specification | `make test`, so every CI run |
+| `signoff/primitives.toml` | every case in tests/cases, and the row cell `rows_fingers` | `make test`, so every CI run |
+| `signoff/cp_pfd.toml` | `cp_pfd`, schematic only until the layout exists, and `pfd`, laid out, at the five corners of the specification | `make test`, so every CI run |
 | `signoff/cp_pfd_pvt.toml` | `cp_pfd` at all 45 corners of the full-PVT limits | `make characterise`, never CI |
 
 signoff/primitives.toml plants twelve faults, each in a copy of the project. A metal
@@ -732,9 +748,10 @@ The LVS of the two guard ring cells is open in signoff/pending (see Known limita
 so this configuration ends in `SIGNOFF OPEN`.
 
 Both charge pump configurations take the cell, the benches and the project's own
-stretch rows from signoff/cp_pfd.common.toml. signoff/cp_pfd.toml adds the planted
-fault and two rows that run `transfer` at 3.0 V and -40 C on the ff and fs processes,
-where the lag ratio reached 1.30 before the dead-zone work. They are stretch rows until
+stretch rows from signoff/cp_pfd.common.toml. signoff/cp_pfd.toml adds the laid-out
+`pfd` with its LEF, symbol, testbench and three rows, the planted fault, and two rows
+that run `transfer` at 3.0 V and -40 C on the ff and fs processes, where the lag ratio
+reached 1.30 before the dead-zone work. They are stretch rows until
 the block has a layout, and two `[[goal]]` entries hold their schematic figures to 0.7
 to 1.3, so a miss fails every CI run. `make characterise` took 13 minutes 47 s on 8
 idle cores and 107 CPU minutes at commit 35bd466.

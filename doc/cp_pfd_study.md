@@ -5,8 +5,8 @@ PLL. It runs from 3.0 to 3.6 V, holds its up and down currents matched over an o
 of 0.4 to 2.9 V, and is built from sg13_hv devices, cap_cmim and rppd only. This page
 describes the circuit as it stands at schematic level, why the current-steering pump was
 chosen over source-side switching, and what each row of the specification gives at the
-45 corners of the full-PVT limits. No layout exists yet, so every figure here is a
-schematic figure.
+45 corners of the full-PVT limits. Only the PFD is laid out so far (section PFD layout),
+so every other figure here is a schematic figure.
 
 ## Ports
 
@@ -26,9 +26,10 @@ A rising `ref` edge ahead of `fb` asserts UP, and the pump then sources charge i
 The PFD (cells/pfd.spice) holds two dynamic flip-flops with their D input tied high. Each
 flip-flop has a precharged arm node, a clocked stack and a weak keeper, so a single edge
 can hold UP or DN for microseconds. A NAND of the two states resets both through one
-inverter with a narrow, long pull-up (0.4/1.0 um). At zero phase error both currents
-then flow into `out` for 360 ps (ff, 3.6 V, -40 C) to 820 ps (ss, 3.0 V, 125 C), so a
-50 ps error still produces full-height current pulses. Each flip-flop drives a pair of
+inverter, and a 2/2.3 um gate capacitor on the NAND output sets the delay. At zero phase
+error both currents then flow into `out` for 313 ps (ff, 3.6 V, -40 C) to 591 ps (ss,
+3.0 V, 125 C) on the schematic and 465 to 922 ps in the extracted layout, so a 50 ps
+error still produces full-height current pulses. Each flip-flop drives a pair of
 outputs (`up`/`upb`, `dn`/`dnb`) through an inverter branch and a transmission-gate
 branch of equal delay. The `dn`/`dnb` output stage has a strong pull-up (5 um) and a
 weaker pull-down (0.6 um), so that pair crosses high and the NMOS steering switches make
@@ -359,6 +360,111 @@ mid-supply both switches were briefly off, the sink's drain node discharged, and
 charge came back from `out` on the next edge. Making the NMOS pair overlap removed it.
 Making the PMOS pair overlap as well did not improve the ratios.
 
+## PFD layout
+
+The PFD is laid out as cell `pfd`, drawn by tcl/build_rows.tcl from cells/pfd.spice and
+the row table cells/pfd_layout.tcl (README, section Device rows). PMOS devices sit in one
+row over an ntap rail and NMOS devices in one row over a ptap rail, and the channel
+between them is split into five bands: up drivers, up flip-flop, reset, down flip-flop
+and down drivers. The down half is the mirror image of the up half, so that both
+outputs see the same wiring. `ref`, `up` and `upb` leave by the left side, `fb`, `dn`
+and `dnb` by the right side, each pair on neighbouring tracks, and `vdd` and `vss` run
+on Metal4 straps. The cell is DRC and LVS clean in `signoff run signoff/cp_pfd.toml`.
+
+| Figure | Value |
+|---|---|
+| Size | 42.88 x 15.00 um |
+| Area (GDS bounding box) | 649.6 um2 |
+| Gate area, W times L of 55 devices | 33.97 um2 |
+| Layout factor | 19.1 |
+| Wiring capacitance | 107.0 fF |
+| Channel levels | 11, for 31 nets |
+
+The area, wiring and levels come from `signoff run signoff/cp_pfd.toml --only
+drc,lvs,pex` and the build log at commit 88ec710. The area is within the 900 um2 that
+the plan's area budget gives the PFD. `signoff extract signoff/cp_pfd.toml pfd` took
+2.6 CPU seconds.
+
+### Timing on the schematic and after extraction
+
+The testbench benches/pfd.sp drives `ref` and `fb` together at 50 MHz with 100 ps edges
+and loads the outputs with the gates of the pump's steering switches, fed with 100 uA as
+in the pump. It prints the reset pulse (the time both `up` and `dn` are above
+mid-supply), the largest time between the mid-supply crossings of `up` and `upb` and of
+`dn` and `dnb` on one edge, and the delay from the `ref` edge to the `upb` edge. The
+table comes from `signoff sim signoff/cp_pfd.toml pfd` (extracted) and the same with
+`--schematic`, at commit 88ec710. All figures are in ps.
+
+| Figure | Limit | View | tt 3.3 V 27 C | ss 3.0 V 125 C | ff 3.6 V -40 C | sf 3.0 V -40 C | fs 3.6 V 125 C |
+|---|---|---|---|---|---|---|---|
+| `reset_ps` | 300 to 1000 | schematic | 410.2 | 591.3 | 313.3 | 383.1 | 475.3 |
+| | | extracted | 625.1 | 921.6 | 465.3 | 584.3 | 722.3 |
+| `skew_up_ps` | at most 200 | schematic | 40.0 | 79.9 | 20.3 | 43.5 | 41.1 |
+| | | extracted | 21.8 | 58.0 | 13.9 | 21.7 | 23.5 |
+| `skew_dn_ps` | at most 200 | schematic | 109.6 | 146.1 | 91.2 | 91.8 | 137.5 |
+| | | extracted | 131.8 | 172.5 | 111.5 | 114.6 | 163.2 |
+| `delay_ps` | | schematic | 424.0 | 621.7 | 317.5 | 404.5 | 480.3 |
+| | | extracted | 606.0 | 906.9 | 444.6 | 578.3 | 686.4 |
+
+The limits are rows of the project's own in signoff/cp_pfd.toml, judged on the extracted
+cell in every CI run. The pump's steered currents need 36 to 92 ps to reach 90 uA
+(section Source-side switching), and the reset pulse is the shortest pulse they get. It
+must hold a pair's switching skew, at most 200 ps, and the 92 ps of settling, so it must
+last 300 ps or more. A reset pulse of 1 ns lets a 0.5 % up/down mismatch, the design
+target of the plan's charge budget, add 0.5 fC to Q(0), half its budget. The `dn` pair
+crosses high on purpose, so its skew is the larger one. The `up` skew is smaller after
+extraction than on the schematic at every corner, which was not traced further.
+
+A second simulation at tt_3v3_27, benches/pfd_check.sp run with ngspice alone on the
+netlist that `signoff extract` writes (gear integration, 1 ps steps and ngspice's own
+crossing search), gave a reset pulse of 624.4 ps, skews of 20.9 and 130.8 ps and a delay
+of 605.3 ps, against 625.1, 21.8, 131.8 and 606.0 ps from the testbench. The same deck on
+cells/pfd.spice gave 408.8 ps against 410.2 ps. The testbench keeps its time step at
+20 ps, because at 50 ps its skews and delay moved by 8 to 13 ps against the 1 ps run.
+Each corner of the testbench took 7.1 to 10.3 CPU seconds through `signoff sim`, and the
+check deck 35 CPU seconds.
+
+### Why the PFD changed
+
+The first layout put all 31 nets in one channel and gave every internal node 10 to 19 fF
+of wiring. The reset delay was then a narrow, long pull-up (0.4/1 um) on `rst`, and the
+extracted pulse grew four times. Removing the wiring capacitance of one net at a time
+from the extracted netlist of the second attempt (tt, not committed) showed where it
+went. The slow rise of `rst` let the wiring of `rst` and of the arm nodes each add about
+280 ps, and with no wiring at all the pulse was 383 ps. The PFD was therefore changed in
+its layout and on the schematic, and each step was checked with the block's transfer
+testbench on the schematic at the five corners.
+
+| Attempt | Change | Reset, schematic (ps) | Reset, extracted (ps) | Block on the schematic |
+|---|---|---|---|---|
+| 1 | First layout, one channel of 31 levels (commit 84eba68) | 366 to 806 | 1289 to 3171 | unchanged |
+| 2 | Five bands, 11 levels, 102 fF of wiring | 366 to 806 | 758 to 1819 | unchanged |
+| 3 | Pull-up on `rst` 1/0.4 um, no delay element | 203 to 375 | 397 to 833 | `dead_zone_lag` 1.34 at ff, 1.41 at fs, 3.0 V, -40 C |
+| 4 | Gate capacitor 2/2.5 um on `rstb`, pull-up 2/0.4 um, `nq` 1.2 um | 323 to 619 | 499 to 1013 | ratios 0.98 to 1.11 |
+| 5 | `pq` and `nq` 2.4 um, gate capacitor 2/2.3 um (commit 88ec710) | 313 to 591 | 465 to 922 | ratios 0.96 to 1.11 |
+
+Attempts 2 to 4 were run on the working tree after commit 84eba68 and were not
+committed. Attempt 3 shows that the block's lag ratio needs the reset pulse near its
+old length on the schematic, so the delay moved to a node whose own capacitor outweighs
+its wiring. The wider state inverter of attempt 5 drives `state_up` and `state_dn`,
+which cross to the reset gates. Edited into the extracted netlist of attempt 4, it took
+50 ps off the pulse at ss.
+
+With attempt 5, `signoff sim signoff/cp_pfd.toml transfer --schematic --samples 0` at
+commit 88ec710 gave, at the five corners and at 3.0 V and -40 C on ff and fs:
+
+| Figure | tt 3.3 V 27 C | ss 3.0 V 125 C | ff 3.6 V -40 C | sf 3.0 V -40 C | fs 3.6 V 125 C | ff 3.0 V -40 C | fs 3.0 V -40 C |
+|---|---|---|---|---|---|---|---|
+| `inl_pct` | 0.54 | 0.48 | 0.59 | 0.43 | 0.91 | 0.39 | 0.41 |
+| `dz_lead_ratio` | 1.010 | 0.998 | 0.964 | 1.054 | 1.018 | 1.013 | 0.968 |
+| `dz_lag_ratio` | 1.053 | 1.009 | 1.114 | 1.013 | 1.003 | 1.093 | 1.099 |
+| `supply_ua` | 311.1 | 296.2 | 329.1 | 306.5 | 315.3 | 309.7 | 305.3 |
+| `q_zero_fc` | -0.03 | -0.02 | -0.19 | +0.07 | +0.07 | -0.19 | -0.36 |
+| `q_2ns_fc` | 190.9 | 191.0 | 190.8 | 196.3 | 186.1 | 195.5 | 195.5 |
+
+Every ratio stays within 0.85 to 1.15. The wider devices raise the supply current at
+ff, 3.6 V, -40 C from 319.4 to 329.1 uA. That run took 1012 CPU seconds.
+
 ## Open points
 
 - The mismatch stretch rows miss at every corner sampled: 8.6 % at tt, 3.3 V, 27 C,
@@ -379,6 +485,12 @@ Making the PMOS pair overlap as well did not improve the ratios.
   netlist could trigger it.
 - The compensation and hold capacitors take about 1080 um2 of cap_cmim, which the area
   budget of the architecture does not list separately.
+- The PFD's 107 fF of wiring, charged once in each 20 ns cycle, adds about 18 uA at
+  3.3 V to the supply current once the block is simulated from its layout, against 20.9
+  uA of margin at ff, 3.6 V, -40 C on the schematic.
+- The 45-corner table in Results over the 45 corners was made with the PFD before
+  commit 88ec710. After the change, only the five CI corners and the two 3.0 V, -40 C
+  transfer runs have been run on the schematic (section PFD layout).
 
 ## Simulation cost
 
