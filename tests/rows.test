@@ -32,10 +32,10 @@ proc refusal {script} {
 }
 
 # Netlists
-test rows-1.1 {the PFD netlist gives its ports and 54 devices} {
+test rows-1.1 {the PFD netlist gives its ports and 55 devices} {
     set netlist [lubra::netlist::devices [file join $root cells pfd.spice] pfd]
     list [dict get $netlist ports] [dict size [dict get $netlist devices]] [dict get $netlist devices XM_up_pkeep]
-} {{vdd vss ref fb up upb dn dnb} 54 {model sg13_hv_pmos pins {d stateb_up g state_up s vdd b vdd} ng 1 m 1 w 0.3 l 1}}
+} {{vdd vss ref fb up upb dn dnb} 55 {model sg13_hv_pmos pins {d stateb_up g state_up s vdd b vdd} ng 1 m 1 w 0.3 l 1}}
 
 test rows-1.2 {continuation lines, comments and keywords in capitals} {
     set path [write cont.spice "* title\n.SUBCKT inv a\n+ y vdd vss\nX1 y a vdd vdd sg13_hv_pmos\n+ w=1u l=0.4u ng=2 m=3\n* note\nX2 y a vss vss sg13_hv_nmos w=0.5u l=0.45u\n.ENDS\n"]
