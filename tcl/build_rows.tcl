@@ -4,11 +4,6 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root tcl]
 package require lubra
 
-proc fail {message} {
-    puts stderr $message
-    exit 1
-}
-
 proc run_build {} {
     global env root
     set build [file normalize [expr {[info exists env(LUBRA_BUILD)] ? $env(LUBRA_BUILD) : [file join $root build]}]]
@@ -104,10 +99,4 @@ proc run_build {} {
     }
 }
 
-if {[catch run_build message options]} {
-    if {[dict get $options -errorcode] eq {LUBRA REFUSED} || [string match "lubra: *" $message]} {
-        fail [lindex [split $message \n] 0]
-    }
-    fail "lubra: build failed: [lindex [split $message \n] 0]"
-}
-quit -noprompt
+lubra::Build run_build

@@ -33,6 +33,20 @@ proc ::lubra::ReadFile {path what} {
     return $text
 }
 
+# Run the build script of a Magic batch job, print a refusal or failure as one line
+# and leave with its status
+proc ::lubra::Build {script} {
+    if {[catch {uplevel #0 $script} message options]} {
+        if {[dict get $options -errorcode] eq {LUBRA REFUSED} || [string match "lubra: *" $message]} {
+            puts stderr [lindex [split $message \n] 0]
+        } else {
+            puts stderr "lubra: build failed: [lindex [split $message \n] 0]"
+        }
+        exit 1
+    }
+    quit -noprompt
+}
+
 # Source the parts
 apply {{directory} {
     foreach part {case validate pattern netlist symbol gencell ring mirror pair cmim rppd channel rows schematic measure check} {

@@ -202,6 +202,21 @@ proc lubra::rows::check {table netlist} {
     return $columns
 }
 
+# List the devices placed in the columns as side, column index, name and flip
+proc lubra::rows::Placed {columns} {
+    set placed {}
+    foreach side {top bottom} {
+        set index 0
+        foreach entry [dict get $columns $side] {
+            if {$entry ni {{} |}} {
+                lappend placed $side $index {*}$entry
+            }
+            incr index
+        }
+    }
+    return $placed
+}
+
 proc lubra::rows::Pairs {table} {
     expr {[dict exists $table pairs] ? [dict get $table pairs] : {}}
 }
@@ -354,27 +369,21 @@ proc lubra::rows::plan {table netlist units} {
         }
         lappend band_of $band
     }
-    foreach side {top bottom} {
-        set index 0
-        foreach entry [dict get $columns $side] {
-            if {$entry ni {{} |}} {
-                lassign $entry name flip
-                set geometry [dict get $units $name geometry]
-                lassign [dict get $geometry diff] dx1 - dx2 -
-                set centre [expr {($dx1 + $dx2) / 2}]
-                lassign [Pins $side [dict get $devices $name] $geometry $flip [expr {-$centre}] 0 [dict get $rails $side]] drops shapes
-                lassign [dict get $geometry box] bx1 - bx2 -
-                set low [expr {$bx1 - $centre}]
-                set high [expr {$bx2 - $centre}]
-                foreach drop $drops {
-                    set low [expr {min($low, [lindex $drop 1] - $h - $patch)}]
-                    set high [expr {max($high, [lindex $drop 1] + $h + $patch)}]
-                }
-                lset reach_left $index [expr {max([lindex $reach_left $index], -$low)}]
-                lset reach_right $index [expr {max([lindex $reach_right $index], $high)}]
-            }
-            incr index
+    set placed [Placed $columns]
+    foreach {side index name flip} $placed {
+        set geometry [dict get $units $name geometry]
+        lassign [dict get $geometry diff] dx1 - dx2 -
+        set centre [expr {($dx1 + $dx2) / 2}]
+        lassign [Pins $side [dict get $devices $name] $geometry $flip [expr {-$centre}] 0 [dict get $rails $side]] drops shapes
+        lassign [dict get $geometry box] bx1 - bx2 -
+        set low [expr {$bx1 - $centre}]
+        set high [expr {$bx2 - $centre}]
+        foreach drop $drops {
+            set low [expr {min($low, [lindex $drop 1] - $h - $patch)}]
+            set high [expr {max($high, [lindex $drop 1] + $h + $patch)}]
         }
+        lset reach_left $index [expr {max([lindex $reach_left $index], -$low)}]
+        lset reach_right $index [expr {max([lindex $reach_right $index], $high)}]
     }
 
     # Centre the columns
@@ -399,35 +408,28 @@ proc lubra::rows::plan {table netlist units} {
     set supplies {}
     set extent [dict create top {} bottom {}]
     set diffs [dict create top {} bottom {}]
-    foreach side {top bottom} {
-        set index 0
-        foreach entry [dict get $columns $side] {
-            if {$entry ni {{} |}} {
-                lassign $entry name flip
-                set unit [dict get $units $name unit]
-                set geometry [dict get $units $name geometry]
-                lassign [dict get $geometry diff] dx1 dy1 dx2 dy2
-                lassign [dict get $geometry pad] px1 py1 px2 py2
-                set ox [expr {[lindex $centres $index] - ($dx1 + $dx2) / 2}]
-                set oy [expr {$side eq "top" ? -$py1 : -$py2}]
-                lappend instances [list $side $unit $ox $oy]
-                lassign [Pins $side [dict get $devices $name] $geometry $flip $ox $oy [dict get $rails $side]] pins metal supply
-                foreach pin $pins {
-                    lappend drops [list $side {*}$pin]
-                    lappend drop_bands [lindex $band_of $index]
-                }
-                foreach rect $metal {
-                    lappend shapes [list $side {*}$rect]
-                }
-                foreach rect $supply {
-                    dict lappend supplies $side $rect
-                }
-                lassign [dict get $geometry box] bx1 by1 bx2 by2
-                dict set extent $side [lubra::mirror::union [dict get $extent $side] [list [expr {$ox + $bx1}] [expr {$oy + $by1}] [expr {$ox + $bx2}] [expr {$oy + $by2}]]]
-                dict lappend diffs $side [list [expr {$ox + $dx1}] [expr {$oy + $dy1}] [expr {$ox + $dx2}] [expr {$oy + $dy2}]]
-            }
-            incr index
+    foreach {side index name flip} $placed {
+        set unit [dict get $units $name unit]
+        set geometry [dict get $units $name geometry]
+        lassign [dict get $geometry diff] dx1 dy1 dx2 dy2
+        lassign [dict get $geometry pad] px1 py1 px2 py2
+        set ox [expr {[lindex $centres $index] - ($dx1 + $dx2) / 2}]
+        set oy [expr {$side eq "top" ? -$py1 : -$py2}]
+        lappend instances [list $side $unit $ox $oy]
+        lassign [Pins $side [dict get $devices $name] $geometry $flip $ox $oy [dict get $rails $side]] pins metal supply
+        foreach pin $pins {
+            lappend drops [list $side {*}$pin]
+            lappend drop_bands [lindex $band_of $index]
         }
+        foreach rect $metal {
+            lappend shapes [list $side {*}$rect]
+        }
+        foreach rect $supply {
+            dict lappend supplies $side $rect
+        }
+        lassign [dict get $geometry box] bx1 by1 bx2 by2
+        dict set extent $side [lubra::mirror::union [dict get $extent $side] [list [expr {$ox + $bx1}] [expr {$oy + $by1}] [expr {$ox + $bx2}] [expr {$oy + $by2}]]]
+        dict lappend diffs $side [list [expr {$ox + $dx1}] [expr {$oy + $dy1}] [expr {$ox + $dx2}] [expr {$oy + $dy2}]]
     }
     foreach side {top bottom} {
         if {[dict get $extent $side] eq {}} {
