@@ -445,8 +445,12 @@ testbench on the schematic at the five corners.
 
 Attempts 2 to 4 were run on the working tree after commit 84eba68 and were not
 committed. Attempt 3 shows that the block's lag ratio needs the reset pulse near its
-old length on the schematic, so the delay moved to a node whose own capacitor outweighs
-its wiring. The wider state inverter of attempt 5 drives `state_up` and `state_dn`,
+old length on the schematic. A sweep of the pull-up alone, from 0.4/0.4 to 1/1 um, gave
+a lag ratio at ff, 3.6 V, -40 C of 1.065 with a 366 ps pulse, 1.11 at 287 ps, 1.22 at
+235 ps and 1.31 at 211 ps (a transfer testbench cut to the phases of 0 and +/-50 and
++/-250 ps, in scratch copies of the working tree after commit 84eba68, within 0.016 of
+the full testbench where both were run). The delay therefore moved to a node whose own
+capacitor outweighs its wiring. The wider state inverter of attempt 5 drives `state_up` and `state_dn`,
 which cross to the reset gates. Edited into the extracted netlist of attempt 4, it took
 50 ps off the pulse at ss.
 
