@@ -462,6 +462,29 @@ proc lubra::rows::plan {table netlist units} {
         lassign [dict get $bands $net] first last
         dict set bands $net [expr {$side eq "left" ? [list 0 $last] : [list $first [lindex $band_of end]]}]
     }
+
+    # Place the Metal4 connector of each rail net in the channel, and widen its bands
+    # to every band that its track reaches around the connector
+    set connectors [dict create]
+    set taken {}
+    dict for {side net} $rails {
+        if {![dict exists $bands $net]} {
+            continue
+        }
+        set connector [Connector $net $pins $taken]
+        lappend taken $connector
+        dict set connectors $side $connector
+        set low [expr {$connector - 2 * $connector_width}]
+        set high [expr {$connector + 2 * $connector_width}]
+        lassign [dict get $bands $net] first last
+        foreach centre $centres left $reach_left right $reach_right band $band_of {
+            if {$centre - $left <= $high && $centre + $right >= $low} {
+                set first [expr {min($first, $band)}]
+                set last [expr {max($last, $band)}]
+            }
+        }
+        dict set bands $net [list $first $last]
+    }
     set levels [lubra::channel::order $pins [Pairs $table] $bands]
     set depth [expr {[tcl::mathfunc::max {*}[dict values $levels]] + 1}]
 
@@ -536,14 +559,10 @@ proc lubra::rows::plan {table netlist units} {
         dict set spans $net [expr {$side eq "left" ? [list $cell_x1 $cell_x1] : [list $cell_x2 $cell_x2]}]
     }
     set strap_connectors {}
-    set taken {}
-    dict for {side net} $rails {
-        if {[dict exists $levels $net]} {
-            set connector [Connector $net $channel_pins $taken]
-            lappend taken $connector
-            lappend strap_connectors $side $net $connector
-            dict set spans $net [list [expr {$connector - $connector_width}] [expr {$connector + $connector_width}]]
-        }
+    dict for {side connector} $connectors {
+        set net [dict get $rails $side]
+        lappend strap_connectors $side $net $connector
+        dict set spans $net [list [expr {$connector - $connector_width}] [expr {$connector + $connector_width}]]
     }
     lassign [lubra::channel::shapes $channel_pins $levels $channel_top $spans] routed tracks extents
     lappend placed_shapes {*}$routed

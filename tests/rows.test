@@ -432,4 +432,12 @@ test rows-4.7 {a device with two fingers and m=2 places two copies with a drop o
     list [llength [dict get $result instances]] [lsort [lmap drop [dict get $result drops] {lindex $drop 0}]] [lsort [dict values $components]]
 } {3 {a a a y y y y y y} {a y}}
 
+test rows-4.8 {a rail net whose connector lands in the next band keeps its level clear there} {
+    set path [write bands.spice ".subckt bands vdd vss a y\nXP1 n a vdd vdd sg13_hv_pmos w=1u l=0.4u\nXN1 n a vss vss sg13_hv_nmos w=0.5u l=0.45u\nXP2 y vss n vdd sg13_hv_pmos w=1u l=0.4u\nXN2 y vdd n vss sg13_hv_nmos w=0.5u l=0.45u\nXP3 z y vdd vdd sg13_hv_pmos w=1u l=0.4u\nXN3 z y vss vss sg13_hv_nmos w=0.5u l=0.45u\n.ends\n"]
+    set netlist [lubra::netlist::devices $path bands]
+    set result [plan {name bands netlist bands.spice rails {top vdd bottom vss} ports {a left y right} top {XP1 XP2 | XP3} bottom {XN1 XN2 | XN3}} $netlist]
+    set components [components [dict get $result shapes] [dict get $result drops]]
+    list [lsort [dict values $components]] [dict get $result bands vdd] [dict get $result bands vss]
+} {{a n vdd vss y z} {0 1} {0 1}}
+
 cleanupTests
