@@ -360,3 +360,16 @@ The first layout of the PFD, simulated from its extraction, added the case below
        testbench on the schematic gives dead-zone ratios of 0.96 to 1.11 at the
        five corners and at 3.0 V, -40 C on ff and fs (the charge pump study,
        section PFD layout).
+   * - L2
+     - The block's netlist with the extracted PFD in place of its schematic (pump
+       still a schematic) gave Q(0) of -1.14 to +4.00 fC, dead-zone ratios of 0.21
+       to 1.81 and a supply current of 353 uA at ff, 3.6 V, -40 C, at the five CI
+       corners. The wiring delays the ``up`` and ``dn`` paths unequally, and 10 ps
+       of difference is 1 fC.
+     - high
+     - Not fixed in the PFD step. The output drivers must be balanced again against
+       the extracted PFD, and its switching current cut, before the block is laid
+       out. The PFD's own rows do not see it.
+     - A scratch run of the transfer testbench at commit 59c167f (the charge pump
+       study, section PFD layout). The block's rows will fail on it once they run
+       on the extracted block.

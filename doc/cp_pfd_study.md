@@ -60,33 +60,40 @@ near 0 V (review case R3).
 ## Results over the 45 corners
 
 The table comes from `make characterise` (`signoff run signoff/cp_pfd_pvt.toml`) at
-commit e43966f, on the schematic netlist that xschem exports from cells/cp_pfd.sch. It
-gives the worst corner of each row and its margin to the specification's limit. The last
-column is the same run at commit d1ef8a5, before the dead-zone work, with the transfer
-bench at its old tolerance.
+commit 88ec710, on the schematic netlist that xschem exports from cells/cp_pfd.sch, with
+the PFD as changed for its layout (section PFD layout). It gives the worst corner of each
+row and its margin to the specification's limit. The last column is the same run at
+commit e43966f, with the PFD before the change.
 
-| Row | Limit | Worst | Corner | Margin | At d1ef8a5 |
+| Row | Limit | Worst | Corner | Margin | At e43966f |
 |---|---|---|---|---|---|
-| `mismatch` | at most 2 % | 1.01 % | fs, 3.0 V, 125 C | 0.99 % | 1.18 % (ss, 3.0 V, 125 C) |
+| `mismatch` | at most 2 % | 1.02 % | fs, 3.0 V, 125 C | 0.98 % | 1.01 % (fs, 3.0 V, 125 C) |
 | `up_flatness` | at most 5 % | 1.51 % | ss, 3.0 V, 125 C | 3.49 % | 1.51 % (ss, 3.0 V, 125 C) |
-| `down_flatness` | at most 5 % | 0.91 % | fs, 3.0 V, -40 C | 4.09 % | 0.94 % (ff, 3.6 V, -40 C) |
-| `startup_current` | at least 50 uA | 60.5 uA | ff, 3.0 V, -40 C | 10.5 uA | 62.2 uA (ss, 3.0 V, 125 C) |
-| `inl` | at most 3 % | 0.80 % | fs, 3.6 V, 125 C | 2.20 % | 1.64 % (tt, 3.6 V, -40 C) |
-| `dead_zone_lead` | 0.7 to 1.3 | 0.947 to 1.068 | fs, 3.3 V, -40 C and sf, 3.6 V, 125 C | 0.232 | 0.918 to 1.184 |
-| `dead_zone_lag` | 0.7 to 1.3 | 0.909 to 1.100 | ss, 3.6 V, 125 C and ff, 3.3 V, -40 C | 0.200 | 0.796 to 1.305, failed at fs, 3.0 V, -40 C |
-| `supply_current` | at most 350 uA | 319.4 uA | ff, 3.6 V, -40 C | 30.6 uA | 319.9 uA (ff, 3.6 V, -40 C) |
-| `q_zero_fc` (budget, not a row) | within 1 fC | -0.27 to +0.46 fC | fs, 3.3 V, -40 C and ff, 3.6 V, 125 C | 0.54 fC | -1.31 to +1.03 fC |
-| `charge_at_2ns` (stretch) | 180 to 220 fC | 185.6 to 196.1 fC | fs, 3.6 V, 125 C | 5.6 fC | 183.0 to 194.9 fC |
-| `charge_cross_check` (stretch) | at most 10 % | 0.53 % | ff, 3.0 V, -40 C | 9.47 % | 894 % at sf, 3.6 V, -40 C (see Operating points) |
-| `mismatch_mc` (stretch), tt, 3.0 V, -40 C | +/-6 % | -8.4 to +11.4 % | | missed | -8.4 to +11.6 % |
-| `mismatch_mc_3v0` (stretch), ss, 3.0 V, 125 C | +/-6 % | -9.2 to +10.0 % | | missed | -9.5 to +10.4 % |
+| `down_flatness` | at most 5 % | 0.90 % | fs, 3.0 V, -40 C | 4.10 % | 0.91 % (fs, 3.0 V, -40 C) |
+| `startup_current` | at least 50 uA | 57.5 uA | fs, 3.0 V, -40 C | 7.5 uA | 60.5 uA (ff, 3.0 V, -40 C) |
+| `inl` | at most 3 % | 0.91 % | fs, 3.6 V, 125 C | 2.09 % | 0.80 % (fs, 3.6 V, 125 C) |
+| `dead_zone_lead` | 0.7 to 1.3 | 0.935 to 1.076 | fs, 3.3 V, -40 C and ff, 3.0 V, 125 C | 0.224 | 0.947 to 1.068 |
+| `dead_zone_lag` | 0.7 to 1.3 | 0.955 to 1.152 | sf, 3.6 V, 125 C and fs, 3.3 V, -40 C | 0.148 | 0.909 to 1.100 |
+| `supply_current` | at most 350 uA | 329.1 uA | ff, 3.6 V, -40 C | 20.9 uA | 319.4 uA (ff, 3.6 V, -40 C) |
+| `q_zero_fc` (budget, not a row) | within 1 fC | -0.48 to +0.36 fC | fs, 3.3 V, -40 C and ff, 3.6 V, 125 C | 0.52 fC | -0.27 to +0.46 fC |
+| `charge_at_2ns` (stretch) | 180 to 220 fC | 186.1 to 196.3 fC | fs, 3.6 V, 125 C | 6.1 fC | 185.6 to 196.1 fC |
+| `charge_cross_check` (stretch) | at most 10 % | 0.52 % | ff, 3.3 V, -40 C | 9.48 % | 0.53 % |
+| `mismatch_mc` (stretch), tt, 3.0 V, -40 C | +/-6 % | -11.8 to +11.1 % | | missed | -8.4 to +11.4 % |
+| `mismatch_mc_3v0` (stretch), ss, 3.0 V, 125 C | +/-6 % | -11.3 to +8.4 % | | missed | -9.2 to +10.0 % |
 
-Both dead-zone ratios lie within 0.85 to 1.15 at all 45 corners, which leaves the rest
-of the window to the layout, and Q(0) stays within 0.5 fC. Measured with the bench as
-it is now, the design of commit d1ef8a5 gave ratios of 0.831 to 1.162 (see Dead-zone
-margin). The old failure came mostly from the bench, but the old design still missed
-the 0.85 to 1.15 that the layout needs. The mismatch samples run at the first typical
-corner of the set, which is tt, 3.0 V, -40 C.
+The lag ratio reaches 1.152 at fs, 3.3 V, -40 C, so it leaves the 0.85 to 1.15 that the
+plan keeps for the layout by 0.002 at that one corner, and both ratios stay within it at
+the other 44. The reason is the trade described in section PFD layout: a shorter reset
+pulse on the schematic raises the lag ratio, and a longer one stretches the extracted
+pulse past its 1 ns row at ss. The mismatch samples moved although the pump did not change,
+most likely because the added device shifts the random draws of the devices after it,
+which was not checked. The start-up floor also moved, from 60.5 to 57.5 uA, and the
+static testbench reads it during integration ringing (case P3 of the design review). The run took 13404 CPU seconds and 29 minutes of wall time, while
+other simulations shared the 8 cores. Both dead-zone ratios lay within 0.85 to 1.15 at
+all 45 corners at commit e43966f, and Q(0) within 0.5 fC. Measured with the bench as it
+is now, the design of commit d1ef8a5 gave ratios of 0.831 to 1.162 (see Dead-zone
+margin). The mismatch samples run at the first typical corner of the set, which is tt,
+3.0 V, -40 C.
 
 At the five CI corners, `.ci/run` on a clean clone at commit 75dc631 gave:
 
@@ -469,6 +476,31 @@ commit 88ec710 gave, at the five corners and at 3.0 V and -40 C on ff and fs:
 Every ratio stays within 0.85 to 1.15. The wider devices raise the supply current at
 ff, 3.6 V, -40 C from 319.4 to 329.1 uA. That run took 1012 CPU seconds.
 
+### The block with the extracted PFD
+
+The block's testbenches still run on the schematic PFD. To see what the layout will do
+to them, the block's netlist was run with the PFD's subcircuit replaced by the netlist
+that `signoff extract signoff/cp_pfd.toml pfd` writes, through `signoff sim` of a scratch
+configuration with the transfer testbench (`--schematic --samples 0`, at commit
+59c167f, not committed). The pump stayed a schematic.
+
+| Figure | tt 3.3 V 27 C | ss 3.0 V 125 C | ff 3.6 V -40 C | sf 3.0 V -40 C | fs 3.6 V 125 C | fs 3.3 V -40 C | ff 3.0 V -40 C | fs 3.0 V -40 C |
+|---|---|---|---|---|---|---|---|---|
+| `dz_lead_ratio` | 1.220 | 1.808 | 0.794 | 1.356 | 1.241 | 1.036 | 1.075 | 1.304 |
+| `dz_lag_ratio` | 0.816 | 0.214 | 1.267 | 0.722 | 0.739 | 0.997 | 1.004 | 0.765 |
+| `q_zero_fc` | +1.05 | +4.00 | -1.14 | +1.63 | +1.27 | +0.18 | +0.17 | +1.41 |
+| `supply_ua` | 333.0 | 316.1 | 353.0 | 325.8 | 340.0 | 337.1 | 329.0 | 325.0 |
+| `inl_pct` | 0.65 | 0.63 | 0.71 | 0.32 | 0.98 | 0.54 | 0.33 | 0.33 |
+
+The extracted PFD moves Q(0) by up to 4 fC, because its wiring delays the `up` and `dn`
+paths by different amounts, and 10 ps of difference is 1 fC at 100 uA. The dead-zone
+ratios leave the specification's 0.7 to 1.3 at four of the five CI corners, and the
+supply current reaches 353 uA at ff, 3.6 V, -40 C, against 350 uA. The PFD's own rows
+hold, but the block will miss `dead_zone_lead`, `dead_zone_lag` and `supply_current`
+once it is simulated from its layout, unless the output drivers are balanced again
+against the extracted PFD and the PFD's switching current is cut. Both belong to the
+pump and block steps, which will simulate the extracted PFD in any case.
+
 ## Open points
 
 - The mismatch stretch rows miss at every corner sampled: 8.6 % at tt, 3.3 V, 27 C,
@@ -490,11 +522,12 @@ ff, 3.6 V, -40 C from 319.4 to 329.1 uA. That run took 1012 CPU seconds.
 - The compensation and hold capacitors take about 1080 um2 of cap_cmim, which the area
   budget of the architecture does not list separately.
 - The PFD's 107 fF of wiring, charged once in each 20 ns cycle, adds about 18 uA at
-  3.3 V to the supply current once the block is simulated from its layout, against 20.9
-  uA of margin at ff, 3.6 V, -40 C on the schematic.
-- The 45-corner table in Results over the 45 corners was made with the PFD before
-  commit 88ec710. After the change, only the five CI corners and the two 3.0 V, -40 C
-  transfer runs have been run on the schematic (section PFD layout).
+  3.3 V to the supply current, against 20.9 uA of margin at ff, 3.6 V, -40 C on the
+  schematic. With the extracted PFD in the block the supply current reached 353 uA
+  there, and Q(0) moved by up to 4 fC (section PFD layout). The output drivers must be
+  balanced again against the extracted PFD before the block is laid out.
+- The lag ratio reaches 1.152 at fs, 3.3 V, -40 C on the schematic, 0.002 past the
+  0.85 to 1.15 that the plan keeps for the layout (Results over the 45 corners).
 
 ## Simulation cost
 
