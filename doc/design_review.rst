@@ -364,8 +364,8 @@ The first layout of the PFD, simulated from its extraction, added the case below
      - The block's netlist with the extracted PFD in place of its schematic (pump
        still a schematic) gave Q(0) of -1.14 to +4.00 fC, dead-zone ratios of 0.21
        to 1.81 and a supply current of 353 uA at ff, 3.6 V, -40 C, at the five CI
-       corners. The wiring delays the ``up`` and ``dn`` paths unequally, and 10 ps
-       of difference is 1 fC.
+       corners. The likely cause, not traced, is wiring that delays the ``up`` and
+       ``dn`` paths unequally, since 10 ps of difference is 1 fC.
      - high
      - Not fixed in the PFD step. The output drivers must be balanced again against
        the extracted PFD, and its switching current cut, before the block is laid

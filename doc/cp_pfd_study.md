@@ -492,8 +492,9 @@ configuration with the transfer testbench (`--schematic --samples 0`, at commit
 | `supply_ua` | 333.0 | 316.1 | 353.0 | 325.8 | 340.0 | 337.1 | 329.0 | 325.0 |
 | `inl_pct` | 0.65 | 0.63 | 0.71 | 0.32 | 0.98 | 0.54 | 0.33 | 0.33 |
 
-The extracted PFD moves Q(0) by up to 4 fC, because its wiring delays the `up` and `dn`
-paths by different amounts, and 10 ps of difference is 1 fC at 100 uA. The dead-zone
+The extracted PFD moves Q(0) by up to 4 fC. The likely cause, not traced further, is
+that its wiring delays the `up` and `dn` paths by different amounts, since 10 ps of
+difference is 1 fC at 100 uA. The dead-zone
 ratios leave the specification's 0.7 to 1.3 at four of the five CI corners, and the
 supply current reaches 353 uA at ff, 3.6 V, -40 C, against 350 uA. The PFD's own rows
 hold, but the block will miss `dead_zone_lead`, `dead_zone_lag` and `supply_current`
