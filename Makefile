@@ -18,9 +18,10 @@ BLOCK_NETLIST := build/netlist/cp_pfd.spice
 CONFIGS := signoff/primitives.toml signoff/cp_pfd.toml
 
 # Cells drawn in device rows, each from NAME_layout.tcl and NAME.spice in its folder
-ROW_CELLS := pfd rows_fingers
+ROW_CELLS := pfd rows_fingers rows_shallow
 ROW_FOLDER_pfd := cells
 ROW_FOLDER_rows_fingers := tests/cases/rows
+ROW_FOLDER_rows_shallow := tests/cases/rows
 ROW_LAYOUTS := $(ROW_CELLS:%=build/gds/%.gds)
 
 LAYOUTS := $(CELLS:%=build/gds/%.gds)

@@ -495,6 +495,13 @@ proc lubra::rows::plan {table netlist units} {
     set channel_bottom [expr {$channel_top - ($depth - 1) * $lubra::channel::track_pitch - $lubra::channel::track_width - $channel_margin}]
     set shift [expr {$channel_bottom - $bottom_high}]
 
+    # Lower it further where a shallow channel would bring its diffusion within NW.d1 of the n-well
+    set well_bottom [expr {[tcl::mathfunc::min {*}[lmap rect [dict get $diffs top] {lindex $rect 1}]] - $well_margin}]
+    set highest [expr {[tcl::mathfunc::max {*}[lmap rect [dict get $diffs bottom] {lindex $rect 3}]] + $shift}]
+    if {$highest > $well_bottom - $well_margin} {
+        incr shift [expr {$well_bottom - $well_margin - $highest}]
+    }
+
     set moved {}
     foreach instance $instances {
         lassign $instance side unit ox oy
@@ -599,16 +606,11 @@ proc lubra::rows::plan {table netlist units} {
     }
     lappend placed_shapes [list nwell {*}$well]
 
-    # Cover each row and its rail with one thick-oxide area, because the oxide that
-    # Magic grows around devices of unequal width leaves notches narrower than TGO.f
-    set oxide {}
-    foreach side {top bottom} {
-        set y [dict get $rail_y $side]
-        set ys [concat [expr {$y - $tap_half - $oxide_margin}] [expr {$y + $tap_half + $oxide_margin}] \
-            [concat {*}[lmap rect [dict get $diffs $side] {list [expr {[lindex $rect 1] - $oxide_margin}] [expr {[lindex $rect 3] + $oxide_margin}]}]]]
-        lappend oxide [list [expr {$row_x1 - $tap_half - $oxide_margin}] [tcl::mathfunc::min {*}$ys] \
-            [expr {$row_x2 + $tap_half + $oxide_margin}] [tcl::mathfunc::max {*}$ys]]
-    }
+    # Cover both rows, their rails and the channel with one thick-oxide area, because
+    # the oxide that Magic grows around devices of unequal width leaves notches narrower
+    # than TGO.f, and the two rows' own areas can lie closer than TGO.e over a shallow channel
+    set oxide [list [list [expr {$row_x1 - $tap_half - $oxide_margin}] [expr {[dict get $rail_y bottom] - $tap_half - $oxide_margin}] \
+        [expr {$row_x2 + $tap_half + $oxide_margin}] [expr {[dict get $rail_y top] + $tap_half + $oxide_margin}]]]
 
     # Label ports in netlist order: rails on their strap, the rest at their track end
     set labels {}

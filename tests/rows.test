@@ -440,4 +440,14 @@ test rows-4.8 {a rail net whose connector lands in the next band keeps its level
     list [lsort [dict values $components]] [dict get $result bands vdd] [dict get $result bands vss]
 } {{a n vdd vss y z} {0 1} {0 1}}
 
+test rows-4.9 {over a one-level channel the NMOS diffusion keeps NW.d1 from the n-well, and one oxide area covers both rows} {
+    set netlist [lubra::netlist::devices [file join $root tests cases rows rows_shallow.spice] rows_shallow]
+    set table [lubra::rows::read [file join $root tests cases rows rows_shallow_layout.tcl]]
+    set result [plan $table $netlist]
+    set well [lindex [lsearch -inline -index 0 [dict get $result shapes] nwell] 2]
+    set nmos [lindex [dict get $result instances] 1]
+    lassign [dict get [fake sg13_hv_nmos 0.3 0.45 1 bottom] diff] - - - top
+    list [dict size [dict get $result levels]] [expr {$well - ([lindex $nmos 2] + $top) >= 124}] [llength [dict get $result oxide]]
+} {1 1 1}
+
 cleanupTests

@@ -406,11 +406,12 @@ more (pex figures of `signoff run signoff/cp_pfd.toml`). Where a drop from the t
 different nets lie closer than 0.42 um in x, the top row's net is given a track at least
 two levels above the other's, so that their ends keep the Metal2 space. Levels are
 filled from the top, each with the free nets in order of their leftmost pin. A pair
-always takes neighbouring levels, with one empty level between them only where their
-own drops meet. The PMOS row sits in one n-well that reaches 0.62 um
-beyond its devices and its tap, and each row is covered by one thick-oxide area (Magic's
-`MASKHINTS_THKOX` property), because the oxide that Magic grows around devices of unequal
-width leaves notches narrower than TGO.f.
+always takes neighbouring levels, with one empty level between them The PMOS row sits in one n-well that reaches 0.62 um beyond its devices and its tap,
+and the NMOS row is lowered where a shallow channel would bring it within 0.62 um of
+that well (NW.d1). One thick-oxide area (Magic's `MASKHINTS_THKOX` property) covers both
+rows, their rails and the channel, because the oxide that Magic grows around devices of
+unequal width leaves notches narrower than TGO.f, and the two rows' own areas can lie
+closer than TGO.e.
 
 The table and netlist are refused, with one line naming the fault, for a device or port
 that the netlist lacks, a device placed fewer or more times than its `m`, a PMOS in the
@@ -426,9 +427,11 @@ The placement and channel routing (`lubra::rows::plan`, `lubra::channel::order` 
 5 nm, and tcl/build_rows.tcl paints them in Magic. tests/rows.test runs the planner
 without Magic on stand-in device shapes, and joins the drawn Metal2, Via2 and Metal3 to
 show that each net's drops and track form one piece and no piece holds two nets.
-`make` builds the cells named in the Makefile's `ROW_CELLS`. The cell `rows_fingers`
-(tests/cases/rows) holds devices with two and three fingers, two copies, a 2 um gate and
-gates tied to the rails, and is signed off with the primitives.
+`make` builds the cells named in the Makefile's `ROW_CELLS`. Two of them in
+tests/cases/rows are signed off with the primitives: `rows_fingers` holds devices with
+two and three fingers, two copies, a 2 um gate and gates tied to the rails, and
+`rows_shallow` has a channel of one level, where the n-well and the NMOS row come
+closest.
 
 ## Layout checker
 
@@ -709,7 +712,7 @@ signoff/pending, which `make test` prints at the end.
 
 | Configuration | Cells | Run by |
 |---|---|---|
-| `signoff/primitives.toml` | every case in tests/cases, and the row cell `rows_fingers` | `make test`, so every CI run |
+| `signoff/primitives.toml` | every case in tests/cases, and the row cells `rows_fingers` and `rows_shallow` | `make test`, so every CI run |
 | `signoff/cp_pfd.toml` | `cp_pfd`, schematic only until the layout exists, and `pfd`, laid out, at the five corners of the specification | `make test`, so every CI run |
 | `signoff/cp_pfd_pvt.toml` | `cp_pfd` at all 45 corners of the full-PVT limits | `make characterise`, never CI |
 
