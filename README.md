@@ -402,11 +402,14 @@ bands do not meet may take the same level, so that the channel is only as deep a
 busiest band. Bands matter because the channel's depth sets the length of every drop:
 the PFD in one band needed 31 levels and carried 192 fF of wiring at commit b23e549,
 against 11 levels and 107 fF in five bands at commit 88ec710, whose PFD has one device
-more (pex figures of `signoff run signoff/cp_pfd.toml`). Where a drop from the top row and one from the bottom row of
-different nets lie closer than 0.42 um in x, the top row's net is given a track at least
+more (pex figures of `signoff run signoff/cp_pfd.toml`). Where a drop from the top row
+and one from the bottom row of different nets lie closer than 0.42 um in x, the top row's net is given a track at least
 two levels above the other's, so that their ends keep the Metal2 space. Levels are
 filled from the top, each with the free nets in order of their leftmost pin. A pair
-always takes neighbouring levels, with one empty level between them The PMOS row sits in one n-well that reaches 0.62 um beyond its devices and its tap,
+always takes neighbouring levels, with one empty level between them only where their
+own drops meet.
+
+The PMOS row sits in one n-well that reaches 0.62 um beyond its devices and its tap,
 and the NMOS row is lowered where a shallow channel would bring it within 0.62 um of
 that well (NW.d1). One thick-oxide area (Magic's `MASKHINTS_THKOX` property) covers both
 rows, their rails and the channel, because the oxide that Magic grows around devices of
