@@ -119,20 +119,7 @@ proc lubra::channel::order {pins {pairs {}} {bands {}}} {
         if {$free eq {}} {
             lubra::Refuse "channel drops need nets [join [lsort [concat {*}[lmap item $waiting {expr {[dict exists $members $item] ? [dict get $members $item] : $item}}]]] {, }] each above another, in a loop; move a device or swap its source and drain"
         }
-        # Prefer a node that needs no empty level under the last one
-        set free [lsort -command [list lubra::channel::Leftmost $left $members] $free]
-        set first [lindex $free 0]
-        if {$sorted ne {}} {
-            set last [lindex $sorted end]
-            set last_net [lindex [expr {[dict exists $members $last] ? [dict get $members $last] : [list $last]}] end]
-            foreach item $free {
-                set head [lindex [expr {[dict exists $members $item] ? [dict get $members $item] : [list $item]}] 0]
-                if {![dict exists $above [list $last_net $head]]} {
-                    set first $item
-                    break
-                }
-            }
-        }
+        set first [lindex [lsort -command [list lubra::channel::Leftmost $left $members] $free] 0]
         lappend sorted $first
         set waiting [lsearch -all -inline -not -exact $waiting $first]
     }

@@ -55,15 +55,16 @@ proc ::lubra::measure::Positive {what value} {
     return $number
 }
 
-# List the indices of points inside a window
-proc ::lubra::measure::Window {caller name values low high} {
+# List the indices of points inside a window, widened by the Vout slack unless told
+proc ::lubra::measure::Window {caller name values low high {widen ""}} {
     variable slack
+    set margin [expr {$widen eq "" ? $slack : $widen}]
     set low [Number "$caller low" $low]
     set high [Number "$caller high" $high]
     set inside {}
     set index 0
     foreach value $values {
-        if {$value >= $low - $slack && $value <= $high + $slack} {
+        if {$value >= $low - $margin && $value <= $high + $margin} {
             lappend inside $index
         }
         incr index
@@ -167,14 +168,10 @@ proc ::lubra::measure::mismatch {vout iup idn icp {low 0.4} {high 2.9}} {
     SameLength mismatch vout $vout iup $iup idn $idn
     set icp [Positive "mismatch icp" $icp]
 
-    # Keep the first point of largest magnitude with its sign
-    set worst {}
-    foreach index [Window mismatch vout $vout $low $high] {
-        set error [expr {([lindex $iup $index] - [lindex $idn $index]) / $icp * 100.0}]
-        if {$worst eq {} || abs($error) > abs($worst)} {
-            set worst $error
-        }
-    }
+    set errors [lmap index [Window mismatch vout $vout $low $high] {
+        expr {([lindex $iup $index] - [lindex $idn $index]) / $icp * 100.0}
+    }]
+    set worst [largest_magnitude $errors]
     dict create mismatch_pct [expr {abs($worst)}] signed_pct $worst
 }
 
@@ -464,16 +461,6 @@ proc ::lubra::measure::extremes {time values t0 t1} {
     set time [Numbers "extremes time" $time]
     set values [Numbers "extremes values" $values]
     SameLength extremes time $time values $values
-    set t0 [Number "extremes t0" $t0]
-    set t1 [Number "extremes t1" $t1]
-    set window {}
-    foreach t $time v $values {
-        if {$t >= $t0 && $t <= $t1} {
-            lappend window $v
-        }
-    }
-    if {[llength $window] == 0} {
-        lubra::Refuse "extremes has no sample from $t0 to $t1"
-    }
+    set window [lmap index [Window extremes time $time $t0 $t1 0] {lindex $values $index}]
     list [tcl::mathfunc::min {*}$window] [tcl::mathfunc::max {*}$window]
 }

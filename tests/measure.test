@@ -670,13 +670,13 @@ test measure-18.2 {extremes of the greatest first and the least last} {
 } {-0.1 3.3}
 test measure-18.3 {refuse a window without samples} {
     refusal {extremes {0 1 2} {0 1 2} 1.2 1.8}
-} {{LUBRA REFUSED} {lubra: extremes has no sample from 1.2 to 1.8}}
+} {{LUBRA REFUSED} {lubra: extremes has no time point from 1.2 to 1.8}}
 test measure-18.4 {refuse a missing value} {
     refusal {extremes {0 1 2} {0 1} 0 2}
 } {{LUBRA REFUSED} {lubra: extremes values has 2 values and time has 3}}
 test measure-18.5 {refuse a garbled window end} {
     refusal {extremes {0 1 2} {0 1 2} 0 2ns}
-} {{LUBRA REFUSED} {lubra: extremes t1 2ns is not a number}}
+} {{LUBRA REFUSED} {lubra: extremes high 2ns is not a number}}
 
 # Capacitor bank post script
 set root [file dirname $here]

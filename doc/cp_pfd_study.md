@@ -413,6 +413,11 @@ table comes from `signoff sim signoff/cp_pfd.toml pfd` (extracted) and the same 
 | `delay_ps` | | schematic | 424.0 | 621.7 | 317.5 | 404.5 | 480.3 |
 | | | extracted | 606.0 | 906.9 | 444.6 | 578.3 | 686.4 |
 
+The commit after d14a004 dropped a tie-break from the track order, which reordered a
+few tracks of the PFD. Run the same way, it moved the extracted reset pulse by 1.2 ps at
+most, the skews by 0.4 ps, the delay by up to 13.9 ps (920.8 ps at ss) and the wiring
+to 107.5 fF.
+
 The limits are rows of the project's own in signoff/cp_pfd.toml, judged on the extracted
 cell in every CI run. The pump's steered currents need 36 to 92 ps to reach 90 uA
 (section Source-side switching), and the reset pulse is the shortest pulse they get. It
