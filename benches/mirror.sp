@@ -27,7 +27,7 @@ B4 vcas4 0 V=v(iin4)-0.25
 V4 out4 0 1.65
 X4 iin4 out4 vcas4 vdd mirror_p_abba
 
-* Pump sink group, 2:20:5, at the pump's 10 uA reference
+* Pattern of the pump's sink group, 2:20:5, with the pump's currents
 I5 vdd iin5 10u
 B5 vcas5 0 V=v(iin5)+0.25
 V5 out5 0 1.65

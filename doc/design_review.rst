@@ -261,11 +261,11 @@ that build them.
      - The generator ``pair`` takes ``sources common`` (ports ``da db ga gb s
        body``) or ``sources split`` (``da db ga gb sa sb body``). Every unit is
        drawn on its own diffusion, so unlike neighbours never share one.
-     - ``pair_p_fold`` (sized like XAC1 and XAC2) and ``pair_n_min``, both split,
-       pass DRC, LVS and extraction in ``signoff run signoff/primitives.toml`` and
-       the centroid rule of ``make check-layout``. The fault ``pair_source_swapped``
-       wires one A unit of ``pair_p_fold`` to ``sb``, and the checker must report
-       it.
+     - ``pair_p_fold`` (patterned for XAC1 and XAC2, not at their size) and
+       ``pair_n_min``, both split, pass DRC, LVS and extraction in ``signoff run
+       signoff/primitives.toml`` and the centroid rule of ``make check-layout``.
+       The fault ``pair_source_swapped`` wires one A unit of ``pair_p_fold`` to
+       ``sb``, and the checker must report it.
    * - B2
      - The mirror dict had one ``l``, but the pump's sinks are 10/1 um under
        10/0.5 um cascodes, so a 27-unit sink group would be drawn at the wrong

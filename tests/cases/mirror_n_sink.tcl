@@ -1,4 +1,4 @@
-# The pump's sink group: reference XSR, down sink XSD and replica sink XSDR under their cascodes
+# The pattern of the pump's sink group: reference XSR, down sink XSD and replica sink XSDR under their cascodes
 cascode_mirror {
     name       mirror_n_sink
     device     sg13_hv_nmos

@@ -1,4 +1,4 @@
-# The pump's sink group of mirror_n_sink as three rows of nine, with a ptap strip between its tiers
+# The pattern of the pump's sink group of mirror_n_sink as three rows of nine, with a ptap strip between its tiers
 cascode_mirror {
     name       mirror_n_sink3
     device     sg13_hv_nmos

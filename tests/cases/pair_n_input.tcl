@@ -1,4 +1,4 @@
-# Sized like the amplifier's input pair XAN1 and XAN2
+# An input pair patterned for the amplifier, not at its size
 pair {
     name     pair_n_input
     device   sg13_hv_nmos

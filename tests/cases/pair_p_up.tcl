@@ -1,4 +1,4 @@
-# The pump's up device XPU (16 units) and its replica XPR (4 units)
+# The pattern of the pump's up device XPU (16 units) and replica XPR (4 units)
 pair {
     name     pair_p_up
     device   sg13_hv_pmos

@@ -98,28 +98,29 @@ and the reach with and without them:
 build: mirror_n_sink3 has 1 tap strip(s) between rows and 0 between columns, and its farthest diffusion lies 13.940 um from a tap (20.510 um without inner strips)
 ```
 
-The pump's sink group as three rows of nine (`mirror_n_sink3`) gets one ptap strip
-between its mirror and cascode tiers. Four rows of PMOS units (`mirror_p_strip`, W 16 um,
-L 1 um, 4 fingers) lie 21.33 um from the ring alone and get one ntap strip. One row of
-tall PMOS units (`pair_p_tall`, 42 um a finger) gets one ntap column in the middle. A
-cell with `ring none` gets no strip and is not measured. The kit's generator refuses a
-unit wider and taller than about 30 um, so a strip on every side of every unit always
-reaches it, and the refusal for a unit that no set of strips reaches is kept only as a
-guard.
+The pattern of the pump's sink group as three rows of nine (`mirror_n_sink3`) gets one
+ptap strip between its mirror and cascode tiers. Four rows of PMOS units
+(`mirror_p_strip`, W 16 um, L 1 um, 4 fingers) lie 21.33 um from the ring alone and get
+one ntap strip. One row of tall PMOS units (`pair_p_tall`, 42 um a finger) gets one ntap
+column in the middle. A cell with `ring none` gets no strip and is not measured. The
+kit's generator refuses a unit wider and taller than about 30 um, so a strip on every
+side of every unit always reaches it, and the refusal for a unit that no set of strips
+reaches is kept only as a guard.
 
 ## Cascoded current mirror
 
 The generator `cascode_mirror` draws a wide-swing cascoded mirror. `A` units form the
 reference side and `B` units the output side. Letters `C` and `D` add a second and a
 third output. Each output's ratio is its count of units over the count of A, so `BBABB`
-gives 1:4, and the pump's sink group `BBBBCBBBCBBBACABBBCBBBCBBBB` gives 1:10 at `iout`
-and 1:2.5 at `iout2`. The mirror devices are placed in the pattern's rows, and the
-cascodes in the same number of rows above them with the same pattern, each unit under
-its own cascode. Every unit of the mirror rows has the size of `w`, `l` and `fingers`,
-and every cascode unit that of `cascode_w`, `cascode_l` and `cascode_fingers`. Both
-kinds of unit are centred on one column pitch, set by the wider of the two. Each row ends
-in dummy units of its own kind, whose gate, source and drain are tied to `body`. The
-centroids of A, B and the C and D in use must coincide, and D needs C.
+gives 1:4, and the pattern of the pump's sink group `BBBBCBBBCBBBACABBBCBBBCBBBB` gives
+1:10 at `iout` and 1:2.5 at `iout2`. The mirror devices are placed in the pattern's
+rows, and the cascodes in the same number of rows above them with the same pattern, each
+unit under its own cascode. Every unit of the mirror rows has the size of `w`, `l` and
+`fingers`, and every cascode unit that of `cascode_w`, `cascode_l` and
+`cascode_fingers`. Both kinds of unit are centred on one column pitch, set by the wider
+of the two. Each row ends in dummy units of its own kind, whose gate, source and drain
+are tied to `body`. The centroids of A, B and the C and D in use must coincide, and D
+needs C.
 
 ```tcl
 cascode_mirror {
@@ -156,9 +157,9 @@ it drops the `.subckt` line. A netlist without its `.subckt CELL` line is refuse
 The generator `pair` draws two matched devices, `A` and `B`, in rows of units with a
 dummy unit at each row end. One row interdigitates them (`ABBA`, `ABBAABBA`), and
 several rows place them in common centroid (`AB/BA`, `ABBA/BAAB`). The counts may differ
-as long as both letters share one centroid, so the pump's up device and its replica are
-one group of 16 and 4 units (`AABAAAABAA/AAAABBAAAA`). A pattern whose centroids do not
-coincide (`ABAB`, `AAB`) is refused.
+as long as both letters share one centroid, so the pattern of the pump's up device and
+replica is one group of 16 and 4 units (`AABAAAABAA/AAAABBAAAA`). A pattern whose
+centroids do not coincide (`ABAB`, `AAB`) is refused.
 
 ```tcl
 pair {
@@ -532,13 +533,13 @@ farthest gate first and last, a tap tied to no port and a tap of the other kind.
 
 ## Mirror characterisation
 
-The testbench benches/mirror.sp biases every mirror case but the two at the kit
-minimum for 100 uA at each output (25 uA into `iin` of the 1:4 mirror). The sink group
-`mirror_n_sink` runs as in the pump, with 10 uA into `iin`, so its outputs carry 100 uA
-and 25 uA. `vcas` is held 0.25 V above `iin` for NMOS and 0.25 V below it for PMOS, and
-every output not being swept sits at 1.65 V. The bench prints a ratio error for each
-output and a drift for each NMOS output. The sign-off runs it at the five corners of the
-specification on the RC-extracted netlists.
+The testbench benches/mirror.sp biases every mirror case but the two at the kit minimum
+for 100 uA at each output (25 uA into `iin` of the 1:4 mirror). `mirror_n_sink`, the
+pattern of the pump's sink group, runs with the pump's currents, with 10 uA into `iin`,
+so its outputs carry 100 uA and 25 uA. `vcas` is held 0.25 V above `iin` for NMOS and 0.25 V below it
+for PMOS, and every output not being swept sits at 1.65 V. The bench prints a ratio
+error for each output and a drift for each NMOS output. The sign-off runs it at the five
+corners of the specification on the RC-extracted netlists.
 
 | Figure | Meaning | Limit |
 |---|---|---|
@@ -588,13 +589,13 @@ comb and every open bit's wiring count in it. One run of the deck took 0.7 CPU s
 ## Known limitations
 
 The mirror and pair cases in tests/cases run from the kit minimum (`mirror_n_min`,
-`mirror_p_min`, `pair_n_min`) to the groups of the charge pump, and all are DRC and LVS
-clean. The case in tests/cases/misses (`odd_n`) is drawn cleanly but has `ring none`,
-so it has no substrate tie of its own. Built in a scratch copy of the project and run
-through `signoff run signoff/primitives.toml --only drc,lvs`, it fails the latch-up rule
-(LU.b) and LVS on its own. Such a cell is meant to sit inside a ring of the block above
-it. A PMOS mirror with `ring none` keeps its n-well, and fails LU.a and LVS (untied
-well) in the same way.
+`mirror_p_min`, `pair_n_min`) to groups patterned after the charge pump's, and all are
+DRC and LVS clean. The case in tests/cases/misses (`odd_n`) is drawn cleanly but has
+`ring none`, so it has no substrate tie of its own. Built in a scratch copy of the
+project and run through `signoff run signoff/primitives.toml --only drc,lvs`, it fails
+the latch-up rule (LU.b) and LVS on its own. Such a cell is meant to sit inside a ring
+of the block above it. A PMOS mirror with `ring none` keeps its n-well, and fails LU.a
+and LVS (untied well) in the same way.
 
 The planted fault `guard_ring_removed` draws `mirror_n_1to4` without its ring. That
 layout also fails DRC on its own (LU.b, 14 markers) and LVS (the substrate is untied),
@@ -625,7 +626,8 @@ beyond the ring), and the same cells built with `ring none` in a scratch folder.
 The last three rows, the cases with inner tap strips, come from the CI run of a clean
 clone of commit a1f1499; the layouts of the other cases came out the same as before it,
 timestamps aside, so their areas stand.
-The sink group as one row of 27 units (`mirror_n_sink`) is 112.7 um long and 2728.3 um2.
+The pattern of the pump's sink group as one row of 27 units (`mirror_n_sink`) is 112.7 um
+long and 2728.3 um2.
 As three rows of nine with one ptap strip between its tiers (`mirror_n_sink3`) it is
 46.3 by 69.4 um and 3275.5 um2, 20 % more, because each of its six rows of units carries
 its own tracks and the strip adds 0.9 um. Without the strip its middle units would lie
