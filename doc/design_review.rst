@@ -368,11 +368,11 @@ The first layout of the PFD, simulated from its extraction, added the case below
        ``dn`` paths unequally, since 10 ps of difference is 1 fC.
      - high
      - Not fixed in the PFD step. The output drivers must be balanced again against
-       the extracted PFD, and its switching current cut, before the block is laid
-       out. The PFD's own rows do not see it.
+       the extracted PFD before the block is laid out. The supply current passed
+       350 uA with the pump of that run. The PFD's own rows do not see it.
      - A scratch run of the transfer testbench at commit 59c167f (the charge pump
-       study, section PFD layout). The block's rows will fail on it once they run
-       on the extracted block.
+       study, section PFD layout). The block's dead-zone rows will fail on it once
+       they run on the extracted block.
 
 Review of the fourth sizing attempt
 -----------------------------------

@@ -677,10 +677,12 @@ edit the SPICE files rather than the generated schematics. The design study, wit
 figures per corner, is in doc/cp_pfd_study.md.
 
 The block is laid out in three steps, each signed off before the next: the PFD alone,
-the pump, and then `cp_pfd` whole. The PFD is done. `make` draws it as cell `pfd` in
-device rows from cells/pfd.spice and cells/pfd_layout.tcl (section Device rows), 42.88
-by 15.00 um, and copies its LEF and symbol into views/. The pump and the whole block are
-still schematics, so the block's rows run on the schematic netlist.
+the pump, and then `cp_pfd` whole. The PFD is done. With its extracted netlist in the
+block, the dead-zone rows fail at ss_3v0_125 (study, section The block with the
+extracted PFD). `make` draws it as cell `pfd` in device rows from cells/pfd.spice and
+cells/pfd_layout.tcl (section Device rows), 42.88 by 15.00 um, and copies its LEF and
+symbol into views/. The pump and the whole block are still schematics, so the block's
+rows run on the schematic netlist.
 
 | Port of `pfd` | Direction | Side | Layer |
 |---|---|---|---|
@@ -693,7 +695,7 @@ still schematics, so the block's rows run on the schematic netlist.
 | Testbench | What it does |
 |---|---|
 | benches/static.sp | Holds UP (then DN) with one clock edge, keeps `out` at 0 V for 1 us while the replica loop settles and then ramps it to 2.9 V in 29 us, and prints the mismatch, drift and start-up figures and the UP and DN levels. It integrates with the Gear method, because the trapezoidal rule rang on i(Vout) after the edge. The run fails unless the held flag sits at its rail |
-| benches/transfer.sp | Steps the phase error from -2 to +2 ns at 50 MHz in one transient with `out` held at 1.65 V, and prints INL, the dead-zone ratios, supply current and the charge at 0 and +2 ns |
+| benches/transfer.sp | Steps the phase error from -2 to +2 ns at 50 MHz in one transient with `out` held at 1.65 V, and prints INL, the dead-zone ratios, supply current and the charge at 0 and +2 ns. INL and the dead-zone ratios are specified and met with `out` at 1.65 V. At 0.4 V and 2.9 V they fail: the offset charge grows until a 50 ps lagging error gives charge of the wrong sign, INL exceeds 3 %, and the charge per ns of up and of down error falls below Icp by different amounts, because the dump node is not held while only one current is steered to `out`. The static up and down currents stay matched over the whole range |
 | benches/charge.sp | Clears both PFDs with a common edge, then compares the charge integrated from the output source with the voltage step on 100 pF, at +2 ns |
 | benches/replica_loop.tcl | Breaks the replica loop at the gates of XAN1 and XAP1 in a copy of the netlist and injects a series voltage and a shunt current there, in two AC runs from 1 kHz to 10 GHz at 20 points per decade, with `out` held at 0.4, 1.65 and 2.9 V. It prints the least phase margin (`pm_deg`) and its unity-gain frequency (`ugf_mhz`), and the margin, crossing and low-frequency loop gain at each level (`pm_1v65_deg`, `ugf_1v65_mhz`, `gain_1v65_db`). The run fails if either gate is not on `rep` exactly once in the pump, or if a loop gain has no unity crossing in the sweep |
 | benches/pfd.sp | Drives ref and fb together at 50 MHz into the PFD alone, with the gates of the pump's steering switches as its load, and prints the reset pulse width (`reset_ps`, mean of the second and third cycles), the largest skew of up against upb and of dn against dnb at mid-supply (`skew_up_ps`, `skew_dn_ps`) and the delay from ref to upb (`delay_ps`). The run fails unless every output reaches 10 and 90 % of vdd in each cycle |

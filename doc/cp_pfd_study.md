@@ -1,11 +1,11 @@
 # Charge pump and PFD: schematic study
 
 `cp_pfd` is a 100 uA charge pump with a phase-frequency detector for the loop filter of a
-PLL. It runs from 3.0 to 3.6 V, holds its up and down currents matched over an output range
-of 0.4 to 2.9 V, and is built from sg13_hv devices, cap_cmim and rppd only. This page
-describes the circuit as it stands at schematic level, why the current-steering pump was
-chosen over source-side switching, and what each row of the specification gives at the
-45 corners of the full-PVT limits. Only the PFD is laid out so far (section PFD layout),
+PLL. It runs from 3.0 to 3.6 V, holds its static up and down currents matched over an
+output range of 0.4 to 2.9 V, and is built from sg13_hv devices, cap_cmim and rppd only.
+This page describes the circuit as it stands at schematic level, why the
+current-steering pump was chosen over source-side switching, and what each row of the
+specification gives at the 45 corners of the full-PVT limits. Only the PFD is laid out so far (section PFD layout),
 so every other figure here is a schematic figure.
 
 ## Ports
@@ -14,8 +14,8 @@ so every other figure here is a schematic figure.
 |---|---|---|
 | `vdd` | supply | 3.3 V, 3.0 to 3.6 V |
 | `vss` | ground | substrate |
-| `ref` | input | reference clock, 50 MHz, CMOS levels |
-| `fb` | input | divided oscillator clock |
+| `ref` | input | reference clock, 50 MHz, CMOS levels with edges of 100 ps, as the testbench drives them; the dead-zone rows fail with edges of 3 ns |
+| `fb` | input | divided oscillator clock, CMOS levels with edges of 100 ps, as the testbench drives them; the dead-zone rows fail with edges of 3 ns |
 | `iref` | input | 10 uA bias current, sunk by the block |
 | `out` | output | pump output to the loop filter, 0.4 to 2.9 V |
 
@@ -100,6 +100,12 @@ mismatch miss at both corners (section Where the mismatch comes from), and those
 miss by far (section Offset charge under mismatch). The run took 16499 CPU seconds
 (275 CPU minutes) and 34 minutes 45 s of wall time on 8 cores, of which the 40 transfer
 samples took about 85 CPU minutes.
+
+INL and the dead-zone ratios are specified and met with `out` at 1.65 V. At 0.4 V and
+2.9 V they fail: the offset charge grows until a 50 ps lagging error gives charge of the
+wrong sign, INL exceeds 3 %, and the charge per ns of up and of down error falls below
+Icp by different amounts, because the dump node is not held while only one current is
+steered to `out`. The static up and down currents stay matched over the whole range.
 
 The five corners of signoff/cp_pfd.toml are not all among the 45: its ss corner takes
 rppd and cap_cmim at their high corner and its ff corner at their low one. At those
@@ -726,13 +732,14 @@ configuration with the transfer testbench (`--schematic --samples 0`, at commit
 
 The extracted PFD moves Q(0) by up to 4 fC. The likely cause, not traced further, is
 that its wiring delays the `up` and `dn` paths by different amounts, since 10 ps of
-difference is 1 fC at 100 uA. The dead-zone
-ratios leave the specification's 0.7 to 1.3 at four of the five CI corners, and the
-supply current reaches 353 uA at ff, 3.6 V, -40 C, against 350 uA. The PFD's own rows
-hold, but the block will miss `dead_zone_lead`, `dead_zone_lag` and `supply_current`
-once it is simulated from its layout, unless the output drivers are balanced again
-against the extracted PFD and the PFD's switching current is cut. Both belong to the
-pump and block steps, which will simulate the extracted PFD in any case.
+difference is 1 fC at 100 uA. The dead-zone ratios leave the specification's 0.7 to 1.3
+at two of the five CI corners (ss, 3.0 V, 125 C and sf, 3.0 V, -40 C) and at fs, 3.0 V,
+-40 C, and the supply current reaches 353 uA at ff, 3.6 V, -40 C, against 350 uA. The
+PFD's own rows hold, but with the extracted PFD the block misses `dead_zone_lead` and
+`dead_zone_lag`, and with the pump of that run (commit 59c167f) it also misses
+`supply_current`. The output drivers must be balanced again against the extracted PFD,
+which belongs to the pump and block steps, since they will simulate the extracted PFD in
+any case.
 
 ## Open points
 
@@ -758,9 +765,10 @@ pump and block steps, which will simulate the extracted PFD in any case.
   compensation change, against 1076 um2 in the area budget of the architecture.
 - The PFD's 107 fF of wiring, charged once in each 20 ns cycle, adds about 18 uA at
   3.3 V to the supply current, against 47.3 uA of margin at ff, 3.6 V, -40 C on the
-  schematic at commit a2a237f. With the extracted PFD in the block (pump of commit
-  59c167f) the supply current reached 353 uA there, and Q(0) moved by up to 4 fC
-  (section PFD layout). The output drivers must be balanced again against the
+  schematic at commit a2a237f. With the extracted PFD in the block, Q(0) moved by up to
+  4 fC and the dead-zone rows fail at ss, 3.0 V, 125 C, and with the pump of that run
+  (commit 59c167f) the supply current reached 353 uA there (section The block with the
+  extracted PFD). The output drivers must be balanced again against the
   extracted PFD before the block is laid out. Whether the weak hold of the dump node
   (section Offset charge under mismatch) takes part in that shift was not checked.
 - The lag ratio reaches 1.135 at fs, 3.3 V, -40 C on the schematic, 0.015 inside the
