@@ -5,8 +5,8 @@ PLL. It runs from 3.0 to 3.6 V, holds its static up and down currents matched ov
 output range of 0.4 to 2.9 V, and is built from sg13_hv devices, cap_cmim and rppd only.
 This page describes the circuit as it stands at schematic level, why the
 current-steering pump was chosen over source-side switching, and what each row of the
-specification gives at the 45 corners of the full-PVT limits. Only the PFD is laid out so far (section PFD layout),
-so every other figure here is a schematic figure.
+specification gives at the 45 corners of the full-PVT limits. Only the PFD is laid out
+so far (section PFD layout), so every other figure here is a schematic figure.
 
 ## Ports
 
@@ -768,9 +768,9 @@ any case.
   schematic at commit a2a237f. With the extracted PFD in the block, Q(0) moved by up to
   4 fC and the dead-zone rows fail at ss, 3.0 V, 125 C, and with the pump of that run
   (commit 59c167f) the supply current reached 353 uA there (section The block with the
-  extracted PFD). The output drivers must be balanced again against the
-  extracted PFD before the block is laid out. Whether the weak hold of the dump node
-  (section Offset charge under mismatch) takes part in that shift was not checked.
+  extracted PFD). The output drivers must be balanced again against the extracted PFD
+  before the block is laid out. Whether the weak hold of the dump node (section Offset
+  charge under mismatch) takes part in that shift was not checked.
 - The lag ratio reaches 1.135 at fs, 3.3 V, -40 C on the schematic, 0.015 inside the
   0.85 to 1.15 that the plan keeps for the layout (Results over the 45 corners).
 - The replica loop keeps 45.5 degrees of margin at the CI ff corner, with rppd and
